@@ -25,7 +25,7 @@ T {C} 0 -12 0 0 0.4 0.4 {hcenter=true}
 T {A} -26 -26 0 0 0.2 0.2 {}
 T {B} -26 14 0 0 0.2 0.2 {}
 T {Z} 26 -6 0 1 0.2 0.2 {}
-T {VDD} 3 -38 0 0 0.15 0.15 {}
-T {VSS} 3 28 0 0 0.15 0.15 {}
+T {VDD} 0 -38 0 0 0.15 0.15 {hcenter=true}
+T {VSS} 0 28 0 0 0.15 0.15 {hcenter=true}
 T {@name} 35 -55 0 0 0.2 0.2 {}
 T {@symname} 35 45 0 0 0.2 0.2 {}

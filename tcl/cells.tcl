@@ -1,0 +1,301 @@
+# Logic function of each OLKA cell, and what follows from it
+namespace eval ::cells {
+    # Conditions use Liberty's operators (! & |) on input names. Z rises when
+    # rise is true, falls when fall is true, and holds when neither is.
+    variable table {
+        olka_c2_wk_1 {
+            ports {A B Z VDD VSS} inputs {A B} output Z
+            rise {A & B} fall {!A & !B}
+        }
+        olka_c2_maj_1 {
+            ports {A B Z VDD VSS} inputs {A B} output Z
+            rise {A & B} fall {!A & !B}
+        }
+        olka_ac2_wk_1 {
+            ports {A B Z VDD VSS} inputs {A B} output Z
+            rise {A & B} fall {!A}
+        }
+    }
+}
+
+proc ::cells::names {} {
+    variable table
+    return [lsort [dict keys $table]]
+}
+
+proc ::cells::function {cell} {
+    variable table
+    if {![dict exists $table $cell]} {
+        error "cell $cell has no function in tcl/cells.tcl"
+    }
+    return [dict get $table $cell]
+}
+
+# Turn a Liberty condition into a Tcl expression over the array values
+proc ::cells::to_expr {condition} {
+    set text [string map {& && | ||} $condition]
+    if {![regexp {^[A-Za-z_0-9!&|() \t]*$} $text]} {
+        error "cannot read condition \"$condition\""
+    }
+    regsub -all {([A-Za-z_][A-Za-z_0-9]*)} $text {$values(\1)} text
+    return $text
+}
+
+# Value of a condition for one assignment (a dict of 0 and 1)
+proc ::cells::holds {condition assignment} {
+    if {[string trim $condition] eq ""} {
+        return 1
+    }
+    array set values $assignment
+    set text [to_expr $condition]
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z_0-9]*} $condition] {
+        if {![info exists values($name)]} {
+            error "condition \"$condition\" names $name, which is not an input"
+        }
+    }
+    return [expr $text ? 1 : 0]
+}
+
+# Every assignment of the given inputs, in binary order (first input is the MSB)
+proc ::cells::vectors {inputs} {
+    set result {}
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector {}
+        for {set i 0} {$i < $count} {incr i} {
+            dict set vector [lindex $inputs $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+        }
+        lappend result $vector
+    }
+    return $result
+}
+
+# Next output for a vector and a present output
+proc ::cells::next {cell vector state} {
+    set function [function $cell]
+    set up [holds [dict get $function rise] $vector]
+    set down [holds [dict get $function fall] $vector]
+    if {$up && $down} {
+        error "cell $cell both rises and falls for [dict values $vector]"
+    }
+    if {$up} {return 1}
+    if {$down} {return 0}
+    return $state
+}
+
+# Output states that can stand with a vector: one if it is forced, both if it holds
+proc ::cells::standing {cell vector} {
+    return [lsort -unique [list [next $cell $vector 0] [next $cell $vector 1]]]
+}
+
+# Stable states as {vector output} pairs
+proc ::cells::stable_states {cell} {
+    set result {}
+    foreach vector [vectors [dict get [function $cell] inputs]] {
+        foreach state [standing $cell $vector] {
+            lappend result [list $vector $state]
+        }
+    }
+    return $result
+}
+
+# Arcs: an input edge that moves the output when it arrives last. Each arc
+# carries the side states (values of the other inputs) in which it happens.
+proc ::cells::arcs {cell} {
+    set function [function $cell]
+    set inputs [dict get $function inputs]
+    set arcs {}
+    foreach pin $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        foreach from {0 1} {
+            foreach edge {rise fall} {
+                set old [expr {$edge eq "rise" ? 0 : 1}]
+                set sides {}
+                foreach side [vectors $others] {
+                    set before [dict merge $side [dict create $pin $from]]
+                    set after [dict merge $side [dict create $pin [expr {1 - $from}]]]
+                    if {$old ni [standing $cell $before]} continue
+                    if {[next $cell $after $old] != 1 - $old} continue
+                    lappend sides $side
+                }
+                if {[llength $sides] == 0} continue
+                lappend arcs [dict create pin $pin \
+                    input [expr {$from ? "fall" : "rise"}] edge $edge \
+                    sides $sides others $others \
+                    when [when $others $sides]]
+            }
+        }
+    }
+    return $arcs
+}
+
+# Sum of products for a set of side states; empty when every state is in it
+proc ::cells::when {others sides} {
+    set cubes {}
+    foreach side $sides {
+        set cube {}
+        foreach name $others {
+            lappend cube [dict get $side $name]
+        }
+        lappend cubes $cube
+    }
+    set cubes [merge_cubes $cubes]
+    if {[llength $cubes] == 1 && [lsearch -not [lindex $cubes 0] -] < 0} {
+        return ""
+    }
+    set terms {}
+    foreach cube $cubes {
+        set literals {}
+        foreach name $others value $cube {
+            switch -- $value {
+                1 {lappend literals $name}
+                0 {lappend literals "!$name"}
+            }
+        }
+        lappend terms [join $literals &]
+    }
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
+    }
+    return [join [lsort [lmap term $terms {expr {[string first & $term] >= 0 ? "($term)" : $term}}]] |]
+}
+
+# Join cubes that differ in one position until none do
+proc ::cells::merge_cubes {cubes} {
+    set cubes [lsort -unique $cubes]
+    while 1 {
+        set joined 0
+        set result {}
+        set used {}
+        foreach first $cubes {
+            foreach second $cubes {
+                if {$first eq $second} continue
+                set differ {}
+                foreach a $first b $second position [lsearch -all $first *] {
+                    if {$a ne $b} {lappend differ $position}
+                }
+                if {[llength $differ] != 1} continue
+                set position [lindex $differ 0]
+                if {"-" in [list [lindex $first $position] [lindex $second $position]]} continue
+                lappend result [lreplace $first $position $position -]
+                lappend used $first $second
+                set joined 1
+            }
+        }
+        foreach cube $cubes {
+            if {$cube ni $used} {lappend result $cube}
+        }
+        set cubes [lsort -unique $result]
+        if {!$joined} {
+            return $cubes
+        }
+    }
+}
+
+# Input walk from a vector that forces the output to old, to the target
+# vector, flipping one input at a time and never letting the output move
+proc ::cells::walk {cell old target} {
+    set inputs [dict get [function $cell] inputs]
+    set target [ordered $inputs $target]
+    set queue {}
+    set seen {}
+    foreach vector [vectors $inputs] {
+        if {[standing $cell $vector] eq $old} {
+            lappend queue [list $vector]
+            dict set seen $vector 1
+        }
+    }
+    while {[llength $queue]} {
+        set path [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set vector [lindex $path end]
+        if {$vector eq $target} {
+            return $path
+        }
+        foreach name $inputs {
+            set step [dict replace $vector $name [expr {1 - [dict get $vector $name]}]]
+            if {[dict exists $seen $step] || [next $cell $step $old] != $old} continue
+            dict set seen $step 1
+            lappend queue [concat $path [list $step]]
+        }
+    }
+    error "cell $cell cannot reach [dict values $target] with the output held at $old"
+}
+
+# A vector with its inputs in the cell's order
+proc ::cells::ordered {inputs vector} {
+    set result {}
+    foreach name $inputs {
+        dict set result $name [dict get $vector $name]
+    }
+    return $result
+}
+
+# Statetable rows in Liberty's L/H/N form, in binary order of the inputs
+proc ::cells::statetable {cell} {
+    set rows {}
+    foreach vector [vectors [dict get [function $cell] inputs]] {
+        set levels [lmap value [dict values $vector] {expr {$value ? "H" : "L"}}]
+        set standing [standing $cell $vector]
+        set out [expr {[llength $standing] == 2 ? "N" : ([lindex $standing 0] ? "H" : "L")}]
+        lappend rows "[join $levels { }] : - : $out"
+    }
+    return $rows
+}
+
+# Rows of a sequential UDP: 0/1 vectors first, then rows with x that still
+# give one value, each for the present state it needs
+proc ::cells::udp_rows {cell} {
+    set inputs [dict get [function $cell] inputs]
+    set rows {}
+    foreach vector [vectors $inputs] {
+        set standing [standing $cell $vector]
+        set out [expr {[llength $standing] == 2 ? "-" : [lindex $standing 0]}]
+        lappend rows [list [dict values $vector] ? $out]
+    }
+    set count [llength $inputs]
+    for {set code 0} {$code < int(pow(3, $count))} {incr code} {
+        set levels {}
+        set rest $code
+        for {set i 0} {$i < $count} {incr i} {
+            set levels [linsert $levels 0 [lindex {0 1 x} [expr {$rest % 3}]]]
+            set rest [expr {$rest / 3}]
+        }
+        if {"x" ni $levels} continue
+        set single {}
+        foreach state {0 1} {
+            set outcomes {}
+            foreach vector [resolutions $inputs $levels] {
+                lappend outcomes [next $cell $vector $state]
+            }
+            set outcomes [lsort -unique $outcomes]
+            if {[llength $outcomes] == 1} {
+                dict set single $state $outcomes
+            }
+        }
+        if {[dict size $single] == 2 && [dict get $single 0] == [dict get $single 1]} {
+            lappend rows [list $levels ? [dict get $single 0]]
+            continue
+        }
+        dict for {state out} $single {
+            lappend rows [list $levels $state [expr {$out == $state ? "-" : $out}]]
+        }
+    }
+    return $rows
+}
+
+# All 0/1 vectors that an input list with x can be
+proc ::cells::resolutions {inputs levels} {
+    set result [list {}]
+    foreach name $inputs level $levels {
+        set choices [expr {$level eq "x" ? {0 1} : [list $level]}]
+        set grown {}
+        foreach vector $result {
+            foreach choice $choices {
+                lappend grown [dict merge $vector [dict create $name $choice]]
+            }
+        }
+        set result $grown
+    }
+    return $result
+}

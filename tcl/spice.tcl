@@ -1,0 +1,358 @@
+# ngspice decks, the worker pool and result parsing for the OLKA bench scripts
+namespace eval ::spice {
+    variable kit ihp-sg13g2
+    variable tag olka_result
+    variable setup_ramp 20e-12
+}
+
+# Corners and kit
+
+# Read kit and corners from a limits file; only the keys we use are taken
+proc ::spice::read_config {path} {
+    if {![file readable $path]} {
+        error "cannot read configuration $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set config [dict create kit "" corners {}]
+    set corners {}
+    set section top
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^\[+([^\]]*)\]+$} $line -> name]} {
+            set section $name
+            if {$name eq "corner"} {
+                lappend corners {}
+            }
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: cannot read \"$line\""
+        }
+        regexp {^"(.*)"$} $value -> value
+        if {$section eq "corner"} {
+            lset corners end [dict replace [lindex $corners end] $key $value]
+        } elseif {$section eq "top" && $key eq "kit"} {
+            dict set config kit $value
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $corner name]} {
+            error "$path: a corner has no name"
+        }
+        dict set config corners [dict get $corner name] $corner
+    }
+    return $config
+}
+
+# Corner dict (process vdd temp library); fails on a kit we have no models for
+proc ::spice::corner {config name} {
+    variable kit
+    if {[dict get $config kit] ne $kit} {
+        error "kit \"[dict get $config kit]\" is not supported; the characteriser knows only $kit"
+    }
+    if {![dict exists $config corners $name]} {
+        error "no corner $name in the configuration"
+    }
+    set corner [dict get $config corners $name]
+    foreach key {process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "corner $name has no $key"
+        }
+    }
+    dict set corner name $name
+    dict set corner library [library_name $name [dict get $corner vdd] [dict get $corner temp]]
+    return $corner
+}
+
+# Library name in the kit's pattern, e.g. olka_fast_1p32V_m40C
+proc ::spice::library_name {name vdd temp} {
+    set volts [string map {. p} [format %.2f $vdd]]
+    set degrees [string map {- m} [format %d [expr {int($temp)}]]]
+    return "olka_${name}_${volts}V_${degrees}C"
+}
+
+proc ::spice::models {} {
+    variable kit
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set root [file join $env(PDK_ROOT) $kit libs.tech ngspice]
+    set library [file join $root models cornerMOSlv.lib]
+    if {![file readable $library]} {
+        error "cannot read $library"
+    }
+    set osdi {}
+    foreach name {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        set path [file join $root osdi $name]
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+        lappend osdi $path
+    }
+    return [dict create library $library osdi $osdi]
+}
+
+# Run folders
+
+proc ::spice::prepare {folder deck} {
+    file mkdir $folder
+    set models [models]
+    set init "set num_threads=1\n"
+    foreach path [dict get $models osdi] {
+        append init "osdi '$path'\n"
+    }
+    write [file join $folder .spiceinit] $init
+    write [file join $folder deck.cir] $deck
+}
+
+proc ::spice::write {path text} {
+    set file [open $path w]
+    fconfigure $file -translation lf
+    puts -nonewline $file $text
+    close $file
+}
+
+# Numbers in SPICE form, without trailing noise
+proc ::spice::number {value} {
+    return [format %.6g $value]
+}
+
+# Deck parts
+
+proc ::spice::header {title corner netlist} {
+    set models [models]
+    set text "* $title\n"
+    append text ".lib \"[dict get $models library]\" mos_[dict get $corner process]\n"
+    append text ".include \"[file normalize $netlist]\"\n"
+    append text ".temp [dict get $corner temp]\n"
+    return $text
+}
+
+proc ::spice::instance {cell} {
+    set ports [dict get [::cells::function $cell] ports]
+    return "X1 $ports $cell\n"
+}
+
+# Piecewise-linear source for one input: setup steps, then maybe the arc edge
+proc ::spice::pwl {name levels vdd {edge {}}} {
+    variable setup_ramp
+    set points [list 0 [number [expr {[lindex $levels 0] * $vdd}]]]
+    set previous [lindex $levels 0]
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        set level [lindex $levels $i]
+        if {$level != $previous} {
+            lappend points [number [expr {$i * 1e-9}]] [number [expr {$previous * $vdd}]]
+            lappend points [number [expr {$i * 1e-9 + $setup_ramp}]] [number [expr {$level * $vdd}]]
+        }
+        set previous $level
+    }
+    if {$edge ne ""} {
+        set start [number [expr {[llength $levels] * 1e-9}]]
+        set from [number [expr {$previous * $vdd}]]
+        set to [number [expr {(1 - $previous) * $vdd}]]
+        lappend points $start $from "{$start+slew/0.6}" $to
+    }
+    return "V$name $name 0 PWL([join $points { }])\n"
+}
+
+# Time after the edge that the output is given to settle
+proc ::spice::settle {slew load} {
+    return [expr {3e-9 + $slew / 0.6 + 40e-9 * $load / 1e-12}]
+}
+
+# Arc deck: one input edge with the output at the other rail, swept over the
+# grid inside one process. Times in the deck are in seconds.
+proc ::spice::arc_deck {cell corner netlist arc side slews loads} {
+    variable tag
+    set vdd [dict get $corner vdd]
+    set pin [dict get $arc pin]
+    set function [::cells::function $cell]
+    set old [expr {[dict get $arc edge] eq "rise" ? 0 : 1}]
+    set from [expr {[dict get $arc input] eq "rise" ? 0 : 1}]
+    set before [dict merge $side [dict create $pin $from]]
+    set path [::cells::walk $cell $old $before]
+    set start [expr {[llength $path] * 1e-9}]
+    set output [string tolower [dict get $function output]]
+
+    set text [header "$cell [dict get $arc pin] [dict get $arc input] to [dict get $arc edge], side [join $side { }], corner [dict get $corner name]" $corner $netlist]
+    append text ".param slew=[number [lindex $slews 0]] load=[number [lindex $loads 0]]\n"
+    append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
+    foreach name [dict get $function inputs] {
+        set levels [lmap vector $path {dict get $vector $name}]
+        append text [pwl $name $levels $vdd [expr {$name eq $pin ? "edge" : ""}]]
+    }
+    append text "CL [dict get $function output] 0 {load}\n"
+    append text [instance $cell]
+
+    set half [number [expr {$vdd / 2}]]
+    set low [number [expr {$vdd * 0.2}]]
+    set high [number [expr {$vdd * 0.8}]]
+    set in [string tolower [dict get $arc input]]
+    set out [dict get $arc edge]
+    set source v[string tolower $pin]
+    set td [number $start]
+    append text ".control\nset num_threads=1\nset numdgt=9\n"
+    set point 0
+    foreach slew $slews {
+        foreach load $loads {
+            set stop [expr {$start + [settle $slew $load]}]
+            set stop [number $stop]
+            set window [number [expr {$stop - $td}]]
+            append text "alterparam slew=[number $slew]\nalterparam load=[number $load]\nreset\n"
+            append text "tran 1p [number [expr {$stop + 10e-12}]] 0 5p\n"
+            append text "meas tran delay trig v($pin) val=$half td=$td $in=1 targ v($output) val=$half td=$td $out=1\n"
+            if {$out eq "rise"} {
+                append text "meas tran transition trig v($output) val=$low td=$td rise=1 targ v($output) val=$high td=$td rise=1\n"
+            } else {
+                append text "meas tran transition trig v($output) val=$high td=$td fall=1 targ v($output) val=$low td=$td fall=1\n"
+            }
+            append text "meas tran supply_charge integ i(vdd) from=$td to=$stop\n"
+            append text "meas tran supply_end find i(vdd) at=$stop\n"
+            append text "meas tran input_charge integ i($source) from=$td to=$stop\n"
+            append text "meas tran input_end find i($source) at=$stop\n"
+            append text "meas tran output_end find v($output) at=$stop\n"
+            foreach name {delay transition supply_charge supply_end input_charge input_end output_end} {
+                append text "echo $tag $point $name \$&$name\n"
+            }
+            append text "let window = $window\necho $tag $point window \$&window\n"
+            incr point
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Leakage deck: each stable state as a DC operating point, held by a nodeset on the output
+proc ::spice::leakage_deck {cell corner netlist} {
+    variable tag
+    set vdd [dict get $corner vdd]
+    set function [::cells::function $cell]
+    set inputs [dict get $function inputs]
+    set output [dict get $function output]
+    set states [::cells::stable_states $cell]
+
+    set text [header "$cell leakage, corner [dict get $corner name]" $corner $netlist]
+    set params [lmap name $inputs {string cat level_$name=0}]
+    append text ".param [join $params { }] held=0\n"
+    append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
+    foreach name $inputs {
+        append text "V$name $name 0 {level_$name}\n"
+    }
+    append text ".nodeset v($output)={held}\n"
+    append text [instance $cell]
+    append text ".control\nset num_threads=1\nset numdgt=9\n"
+    set point 0
+    foreach state $states {
+        lassign $state vector held
+        foreach name $inputs {
+            append text "alterparam level_$name=[number [expr {[dict get $vector $name] * $vdd}]]\n"
+        }
+        append text "alterparam held=[number [expr {$held * $vdd}]]\nreset\nop\n"
+        append text "let supply_current = vdd#branch\necho $tag $point supply_current \$&supply_current\n"
+        foreach name $inputs {
+            set lower [string tolower $name]
+            append text "let current_$lower = v$lower#branch\necho $tag $point current_$name \$&current_$lower\n"
+        }
+        append text "let output_level = v([string tolower $output])\necho $tag $point output_level \$&output_level\n"
+        incr point
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Output parsing
+
+# Results as a dict point -> name -> value; every expected figure must be there
+proc ::spice::parse {text points names} {
+    variable tag
+    set results {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {\mfailed\M|^\s*error|\merror:|fatal|unable to find|singular|timestep too small|no such vector|aborted} $line]} {
+            error "ngspice line $number: [string trim $line]"
+        }
+        if {![string match "$tag*" $line]} continue
+        if {![regexp "^$tag (\\d+) (\\w+) (\\S+)\\s*\$" $line -> point name value]
+                || ![string is double -strict $value]} {
+            error "ngspice line $number cannot be read: [string trim $line]"
+        }
+        if {[dict exists $results $point $name]} {
+            error "ngspice line $number repeats $name of point $point"
+        }
+        dict set results $point $name $value
+    }
+    for {set point 0} {$point < $points} {incr point} {
+        foreach name $names {
+            if {![dict exists $results $point $name]} {
+                error "ngspice gave no $name for point $point"
+            }
+        }
+    }
+    return $results
+}
+
+# Worker pool
+
+# Run each folder's deck.cir with at most jobs ngspice processes at once.
+# Returns folder -> output; a failed run raises an error naming its folder.
+proc ::spice::run_all {folders jobs} {
+    variable pool
+    array unset pool
+    set pool(waiting) $folders
+    set pool(running) 0
+    set pool(failures) {}
+    set pool(outputs) {}
+    set pool(jobs) [expr {max(1, $jobs)}]
+    start_next
+    while {$pool(running) > 0} {
+        vwait ::spice::pool(running)
+    }
+    if {[llength $pool(failures)]} {
+        error [join $pool(failures) \n]
+    }
+    return $pool(outputs)
+}
+
+proc ::spice::start_next {} {
+    variable pool
+    while {$pool(running) < $pool(jobs) && [llength $pool(waiting)]} {
+        set folder [lindex $pool(waiting) 0]
+        set pool(waiting) [lrange $pool(waiting) 1 end]
+        set here [pwd]
+        cd $folder
+        set failed [catch {open "|ngspice -b deck.cir 2>@1" r} channel]
+        cd $here
+        if {$failed} {
+            lappend pool(failures) "$folder: cannot start ngspice: $channel"
+            continue
+        }
+        fconfigure $channel -blocking 0
+        set pool(text,$channel) ""
+        fileevent $channel readable [list ::spice::collect $channel $folder]
+        incr pool(running)
+    }
+}
+
+proc ::spice::collect {channel folder} {
+    variable pool
+    append pool(text,$channel) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set text $pool(text,$channel)
+    unset pool(text,$channel)
+    write [file join $folder ngspice.log] $text
+    if {[catch {close $channel} message]} {
+        lappend pool(failures) "$folder: ngspice failed: [lindex [split [string trim $message] \n] end]"
+    } else {
+        dict set pool(outputs) $folder $text
+    }
+    incr pool(running) -1
+    start_next
+}
