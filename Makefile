@@ -1,0 +1,80 @@
+# OLKA cell library: views, sign-off and tests
+
+CELLS    := olka_c2_wk_1 olka_c2_maj_1
+CORNERS  := typ slow fast
+LIB_typ  := olka_typ_1p20V_25C
+LIB_slow := olka_slow_1p08V_125C
+LIB_fast := olka_fast_1p32V_m40C
+JOBS     ?= $(shell nproc)
+
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+            --tcl 'set undo_type memory' --tcl 'set lvs_netlist 1'
+
+SPICE    := $(CELLS:%=build/spice/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS     := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
+VERILOG  := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all netlists layouts extract liberty verilog views signoff test unit clean
+.DELETE_ON_ERROR:
+
+all: views
+
+netlists: $(SPICE)
+layouts: $(GDS)
+extract: $(EXTRACTED)
+liberty: $(LIBS)
+verilog: $(VERILOG)
+
+# Schematic netlists from xschem, the source of truth
+build/spice/%.spice: cells/%/%.sch cells/%/%.sym
+	@mkdir -p build/spice $(HOME)/.xschem
+	$(XSCHEM) -o build/spice -N $*.spice $<
+
+# Layout, GDS and LEF from the Magic script; the .mag is never reloaded
+build/gds/%.gds build/lef/%.lef: cells/%/layout.tcl tcl/draw.tcl tcl/row.tcl
+	@mkdir -p build/gds build/lef build/magic
+	GDS_DIR=$(CURDIR)/build/gds LEF_DIR=$(CURDIR)/build/lef $(MAGIC) $< > build/magic/$*.out 2>&1 \
+	    || { cat build/magic/$*.out; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# Extraction by signoff, so that we characterise what signoff simulates
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice build/lef/%.lef signoff/olka.toml
+	signoff extract signoff/olka.toml $*
+
+# Liberty at each corner from the extracted netlists
+define corner_rule
+build/lib/$(LIB_$(1)).lib: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) bench/characterise.tcl tcl/spice.tcl tcl/liberty.tcl tcl/cells.tcl
+	@mkdir -p build/lib
+	tclsh bench/characterise.tcl -corner $(1) -netlists build/extracted -lef build/lef -out $$@ -jobs $(JOBS) $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rule,$(corner))))
+
+# Verilog models from the typical Liberty
+$(VERILOG) &: build/lib/$(LIB_typ).lib bench/verilog.tcl tcl/liberty.tcl tcl/cells.tcl
+	@mkdir -p build/verilog
+	tclsh bench/verilog.tcl -lib $< -out build/verilog $(CELLS)
+
+# Every view; the committed copies in lef/, lib/ and verilog/ are compared by signoff's rebuilt check
+views: $(SPICE) $(GDS) $(EXTRACTED) $(LIBS) $(VERILOG)
+
+# Copy the built views over the committed ones, after a change that moves them
+commit-views: views
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
+signoff: views
+	signoff run signoff/olka.toml
+
+unit:
+	tclsh tests/all.tcl
+
+# What CI runs: each stage timed, then one line with the totals
+test:
+	tclsh tests/ci.tcl
+
+clean:
+	rm -rf build

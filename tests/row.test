@@ -1,0 +1,147 @@
+# Row numbers of every built cell GDS, and broken copies that must fail
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set cases [file join $root tests cases]
+set scratch [file join $root build tests row]
+file delete -force $scratch
+file mkdir $scratch
+
+# An unset PYTHON_EXE is left empty so that every case fails instead of skipping
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : ""}]
+set row tcl/row.tcl
+
+# Run the checker; returns its exit code and output
+proc checker {row_file args} {
+    set code [catch {exec $::python klayout/row_check.py --row $row_file {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+# Exit code and the checks that failed, in order
+proc row_check {row_file args} {
+    lassign [checker $row_file {*}$args] code output
+    set failed {}
+    foreach {line check} [regexp -all -inline -line {^FAIL (?:\S+ )?(\w+):} $output] {
+        lappend failed $check
+    }
+    return [list $code $failed]
+}
+
+# Built cells
+
+set built [lsort [glob -nocomplain build/gds/*.gds]]
+
+test row-built {the build wrote at least one cell GDS} -body {
+    expr {[llength $built] > 0}
+} -result 1
+
+foreach gds $built {
+    set cell [file rootname [file tail $gds]]
+    test row-built-$cell "$cell meets every row number" -body {
+        lassign [checker $row $gds] code output
+        list $code [regexp -all -line "^FAIL .*" $output] [regexp -all -line "^PASS $cell \\w+\$" $output]
+    } -result {0 0 13}
+}
+
+# Broken copies of one built cell
+
+set source [lindex $built 0]
+if {"build/gds/olka_c2_wk_1.gds" in $built} {
+    set source build/gds/olka_c2_wk_1.gds
+}
+set breakages {
+    wide=0.24 psd_cut=0.10 psd_cut=0.005 nwell_short=0.01
+    label_off=0.006 label_off=0.005 pin_high=0.005 pin_high=0
+    contact_off=0.005 contact_gone=3 no_boundary second_top
+}
+if {$source ne ""} {
+    if {[catch {exec $python tests/cases/row_break.py --row $row $source $scratch {*}$breakages 2>@1} broken]} {
+        puts "row_break.py: $broken"
+    }
+}
+
+proc broken {mode} {
+    return [file join $::scratch $mode [file tail $::source]]
+}
+
+test row-wide {a cell 0.24 um too wide fails the boundary} -body {
+    row_check $row [broken wide=0.24]
+} -result {1 boundary}
+
+test row-psd-cut {a pSD band 0.10 um short of the right side fails} -body {
+    row_check $row [broken psd_cut=0.10]
+} -result {1 psd_pmos}
+
+test row-psd-cut-edge {a pSD band 0.005 um short still fails} -body {
+    row_check $row [broken psd_cut=0.005]
+} -result {1 psd_pmos}
+
+test row-nwell-short {an NWell 0.01 um short of the left overhang fails} -body {
+    row_check $row [broken nwell_short=0.01]
+} -result {1 nwell}
+
+test row-label-over {a pin label 0.006 um off the grid fails} -body {
+    row_check $row [broken label_off=0.006]
+} -result {1 pins}
+
+test row-label-limit {a pin label 0.005 um off the grid passes} -body {
+    row_check $row [broken label_off=0.005]
+} -result {0 {}}
+
+test row-pin-over {a pin 0.005 um into the rail clearance fails} -body {
+    row_check $row [broken pin_high=0.005]
+} -result {1 pins}
+
+test row-pin-limit {a pin reaching exactly the rail clearance passes} -body {
+    row_check $row [broken pin_high=0]
+} -result {0 {}}
+
+test row-contact-off {a tie contact 0.005 um off its grid fails} -body {
+    row_check $row [broken contact_off=0.005]
+} -result {1 contacts_vss}
+
+test row-contact-gone {a site without its well tie contact fails} -body {
+    row_check $row [broken contact_gone=3]
+} -result {1 contacts_vdd}
+
+test row-no-boundary {a missing boundary layer fails every check that needs it} -body {
+    row_check $row [broken no_boundary]
+} -result {1 {boundary rail_vss rail_vdd nwell psd_pmos psd_tie tie_vss tie_vdd contacts_vss contacts_vdd pins}}
+
+test row-second-top {a GDS with two top cells fails} -body {
+    row_check $row [broken second_top]
+} -result {1 top}
+
+# Missing and garbled inputs
+
+test row-no-file {a missing GDS fails} -body {
+    row_check $row [file join $scratch olka_none.gds]
+} -result {1 read}
+
+test row-unreadable {a GDS that is not a stream file fails} -body {
+    set bad [file join $scratch olka_bad.gds]
+    set file [open $bad w]
+    puts $file "not a stream file"
+    close $file
+    row_check $row $bad
+} -result {1 read}
+
+test row-no-gds {a run without any GDS fails} -body {
+    lindex [row_check $row] 0
+} -result 1
+
+test row-garbled-row {a row file with an unparsed line fails} -body {
+    row_check [file join $cases row_garbled.tcl] $source
+} -result {1 row}
+
+test row-missing-row {a row file without pin_clear fails} -body {
+    row_check [file join $cases row_missing.tcl] $source
+} -result {1 row}
+
+test row-no-row {a missing row file fails} -body {
+    row_check [file join $scratch none.tcl] $source
+} -result {1 row}
+
+cleanupTests
