@@ -1,0 +1,156 @@
+# Tests of the Verilog writer: which Liberty entry each specify delay is
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench verilog.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests verilog]
+file delete -force $scratch
+file mkdir $scratch
+
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc spit {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+set base [slurp [file join $cases char_vlib.lib]]
+
+# Write a Liberty variant, run the writer on it, return {exit-code specify-lines}
+proc write_model {text {cell olka_c2_wk_1}} {
+    set lib [file join $::scratch olka_typ_1p20V_25C.lib]
+    set out [file join $::scratch out]
+    file delete -force $out
+    spit $lib $text
+    if {[catch {exec tclsh [file join $::root bench verilog.tcl] -lib $lib -out $out $cell 2>@1} message]} {
+        return [list 1 $message [file exists [file join $out $cell.v]]]
+    }
+    set lines {}
+    set inside 0
+    foreach line [split [slurp [file join $out $cell.v]] \n] {
+        set line [string trim $line]
+        if {$line eq "endspecify"} {set inside 0}
+        if {$inside} {lappend lines $line}
+        if {$line eq "specify"} {set inside 1}
+    }
+    return [list 0 $lines]
+}
+
+# Swap the first two rows of every table, and the first two slews with them
+proc swap_slews {text} {
+    set result {}
+    set lines [split $text \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[string match "*values (*" $line]} {
+            lappend result $line [lindex $lines $i+2] [lindex $lines $i+1]
+            incr i 2
+            continue
+        }
+        lappend result [string map {{"0.0186, 0.174,} {"0.174, 0.0186,}} $line]
+    }
+    return [join $result \n]
+}
+
+# Swap the first two loads, and the first two columns of every row
+proc swap_loads {text} {
+    set text [string map {{"0.001, 0.039,} {"0.039, 0.001,}} $text]
+    regsub -all -line {^(\s+)"([0-9.]+), ([0-9.]+),} $text {\1"\3, \2,} text
+    return $text
+}
+
+# Move the second timing group of the output pin ahead of the first
+proc swap_groups {text} {
+    set first [string first "      timing () \{" $text]
+    set second [string first "      timing () \{" $text $first+1]
+    set third [string first "      timing () \{" $text $second+1]
+    return [string cat [string range $text 0 $first-1] [string range $text $second $third-1] \
+        [string range $text $first $second-1] [string range $text $third end]]
+}
+
+set expected {{if (!B) (A => Z) = 0.311;} {if (B) (A => Z) = 0.211;} {if (!A) (B => Z) = 0.511;} {if (A) (B => Z) = 0.411;}}
+
+test delays-second-grid-point {each delay is its arc's entry at slew 0.174 and load 0.039} -body {
+    write_model $base
+} -result [list 0 $expected]
+
+test slews-swapped {with the first two slews swapped, the delay still comes from slew 0.174} -body {
+    write_model [swap_slews $base]
+} -result [list 0 $expected]
+
+test loads-swapped {with the first two loads swapped, the delay still comes from load 0.039} -body {
+    write_model [swap_loads $base]
+} -result [list 0 $expected]
+
+test groups-swapped {rise and fall timing groups in either order give the same delays} -body {
+    write_model [swap_groups $base]
+} -result [list 0 $expected]
+
+test rise-fall-swapped {a rise table given as a fall is a fall, and the writer follows it} -body {
+    set text [string map {cell_rise cell_FALL cell_fall cell_rise} $base]
+    write_model [string map {cell_FALL cell_fall} $text]
+} -match glob -result {1 {*no delay can be taken*} 0}
+
+test table-missing {a Liberty with no table for an arc fails and writes no model} -body {
+    set start [string first "        cell_fall" $base]
+    set end [string first "        fall_transition" $base $start]
+    write_model [string replace $base $start $end-1]
+} -match glob -result {1 {*0 cell_fall tables from A when !B*} 0}
+
+test grid-point-missing {a table without slew 0.174 fails} -body {
+    write_model [string map {0.174 0.175} $base]
+} -match glob -result {1 {*no entry at slew 0.174*} 0}
+
+test entry-garbled {a garbled table entry fails} -body {
+    write_model [string map {0.411 0.4x1} $base]
+} -match glob -result {1 {*0.4x1*} 0}
+
+test cell-missing {a cell that the Liberty does not hold fails} -body {
+    write_model $base olka_c2_maj_1
+} -match glob -result {1 {*olka_c2_maj_1 is not in the library*} 0}
+
+test forbidden-arc {an arc that the function does not allow fails} -body {
+    set text [string map {olka_c2_wk_1 olka_ac2_wk_1} $base]
+    set text [string map {{"L L : - : L, L H : - : N,} {"L L : - : L, L H : - : L,}} $text]
+    set text [string map [list "        when : \"!B\";\n" "" "        sdf_cond : \"!B\";\n" ""] $text]
+    write_model $text olka_ac2_wk_1
+} -match glob -result {1 {*cell_fall from B that its function does not allow*} 0}
+
+test when-missing {the asymmetric cell's fall from A must have no when} -body {
+    write_model [string map {olka_c2_wk_1 olka_ac2_wk_1} $base] olka_ac2_wk_1
+} -match glob -result {1 {*0 cell_fall tables from A always*} 0}
+
+test asymmetric-paths {the asymmetric cell gets a fall from A in both states of B and no fall from B} -body {
+    set delays [dict create \
+        {A rise rise} {sides {{B 1}} delay 0.2} \
+        {A fall fall} {sides {{B 0} {B 1}} delay 0.3} \
+        {B rise rise} {sides {{A 1}} delay 0.4}]
+    verilog::paths olka_ac2_wk_1 $delays
+} -result {{if (!B) (A => Z) = 0.3;} {if (B) (A => Z) = (0.2, 0.3);} {if (A) (B => Z) = 0.4;}}
+
+test udp-rows {the UDP holds in 01 and 10, and through x where the known input agrees with the state} -body {
+    lmap row [cells::udp_rows olka_c2_wk_1] {string cat [join [lindex $row 0] " "] " : " [lindex $row 1] " : " [lindex $row 2]}
+} -result {{0 0 : ? : 0} {0 1 : ? : -} {1 0 : ? : -} {1 1 : ? : 1} {0 x : 0 : -} {1 x : 1 : -} {x 0 : 0 : -} {x 1 : 1 : -}}
+
+test first-line {the model names the command that wrote it} -body {
+    write_model $base
+    string match "// Generated by tclsh bench/verilog.tcl -lib *" [lindex [split [slurp [file join $scratch out olka_c2_wk_1.v]] \n] 0]
+} -result 1
+
+testConstraint iverilog [expr {![catch {exec which iverilog}]}]
+
+test compiles {Icarus reads the model} -constraints iverilog -body {
+    write_model $base
+    exec iverilog -o [file join $scratch a.out] [file join $scratch out olka_c2_wk_1.v]
+} -result {}
+
+file delete -force $scratch
+cleanupTests
