@@ -29,12 +29,15 @@ liberty: $(LIBS)
 verilog: $(VERILOG)
 
 # Schematic netlists from xschem, the source of truth
-build/spice/%.spice: cells/%/%.sch cells/%/%.sym
+define netlist_rule
+build/spice/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym
 	@mkdir -p build/spice $(HOME)/.xschem
-	$(XSCHEM) -o build/spice -N $*.spice $<
+	$(XSCHEM) -o build/spice -N $(1).spice $$<
+endef
+$(foreach cell,$(CELLS),$(eval $(call netlist_rule,$(cell))))
 
 # Layout, GDS and LEF from the Magic script; the .mag is never reloaded
-build/gds/%.gds build/lef/%.lef: cells/%/layout.tcl tcl/draw.tcl tcl/row.tcl
+build/gds/%.gds build/lef/%.lef &: cells/%/layout.tcl tcl/draw.tcl tcl/row.tcl
 	@mkdir -p build/gds build/lef build/magic
 	GDS_DIR=$(CURDIR)/build/gds LEF_DIR=$(CURDIR)/build/lef $(MAGIC) $< > build/magic/$*.out 2>&1 \
 	    || { cat build/magic/$*.out; exit 1; }
