@@ -1,0 +1,138 @@
+Design review
+=============
+
+This table tracks every finding against the plan, from the first round
+("Design review of the OLKA plan") and from the second review filed as issue 6.
+Each row says how the case fails, how serious it is, what we changed in
+"OLKA architecture" (or why nothing changed), and which test or run covers it.
+Where the part is not built yet, the last column names the step of
+"OLKA architecture, Order of work" that will bring the check in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - Magic grows pSD from the PMOS diffusion, so it stops about 0.12 um inside
+       the cell side. Two of our cells side by side leave a gap narrower than
+       pSD.b (0.31 um), and tie contacts off the 0.48 um grid half-overlap those
+       of a kit cell sharing the rail.
+     - serious
+     - The drawing script sets ``MASKHINTS_PSD`` to the row band and writes the
+       GDS itself. Tie contacts are centred on x = 0.24 + 0.48 k.
+       ("OLKA architecture, The row")
+     - signoff's abutment check against kit cells, run in CI, and
+       tests/row.test, which reads our GDS and fails on a cell 0.24 um too wide
+       and on a pSD band short of the side.
+   * - R2
+     - With one leaf's ``P`` cut, leakage alone keeps that leaf's ``x_`` at
+       0.87 to 1.04 V of 1.2 V at every corner, so its ``Z`` never moves and a
+       hold row that watches outputs passes.
+     - serious
+     - The hold row of ctree8_sk probes ``x_`` of every leaf and requires it
+       within 10% of its rail. ("OLKA architecture, Blocks")
+     - Step 7: the three trees and the leaf_p_cut fault.
+   * - R3
+     - The 0.26 um foot (foot_short) is told apart from the 1.3 um foot only by
+       the pull-up write at tt 0.45 V. At ss no supply separates them, and a
+       wider stack would close the window.
+     - serious
+     - Sizes are the smallest that meet the invariant at every stated supply,
+       and no cell is resized to expose a fault. If foot_short survives, it
+       stays a listed miss with its margins.
+       ("OLKA architecture, The keeper invariant")
+     - Step 4: the keeper invariant with its Monte Carlo, and the foot_short
+       fault at tt with 200 samples.
+   * - R4
+     - The locked pending list had no row for a study miss, and a per-cell
+       row would also hide a second miss on the same cell.
+     - serious
+     - Misses are narrowed rows of the locked row ``study:invariant``, keyed by
+       cell, corner, supply, side and form. Any key that is not listed fails.
+       ("OLKA architecture, The keeper invariant")
+     - Step 4: a unit case with one listed and one unlisted miss arriving
+       together, and ``signoff lock``.
+   * - R5
+     - Near threshold the currents are log-normal. At 0.45 V the keeper Ion
+       minus 3 sigma goes negative, so hold "fails" while the weakest sample
+       still restores hundreds of times the leakage.
+     - serious
+     - Each condition is judged as written and on ln I, and is met only when
+       both forms are met. The report prints both with the extreme samples.
+       ("OLKA architecture, The keeper invariant")
+     - Step 4: a unit case with log-normal data, and the 0.45 V run.
+   * - R6
+     - The hold search passed at its 0.30 V floor and returned the floor. A
+       write judged by delay failed even the majority gate at 0.45 V, which
+       measured speed rather than writability.
+     - major
+     - Writes are judged in DC from the old state. The floor is 0.10 V, both
+       ends are tried first, and an unbracketed search prints "above" or
+       "below" with no number. Delay is reported per supply and never judges.
+       ("OLKA architecture, The keeper study")
+     - Step 5: unit cases that pass and that fail at both ends, and
+       olka_c2_maj_1 at 0.45 V.
+   * - R7
+     - With A = B = 1 and ``RESET_B`` low, a reset PMOS alone gives 41 uA
+       against 91 uA of the main stack at 1.2 V, so ``Z`` stays high.
+     - major
+     - An NMOS gated by ``RESET_B`` is placed in series with the main pull-down
+       stack, beside the reset PMOS. ("OLKA architecture, The cells")
+     - Step 6: signoff logic on olka_c2r_wk_1 at the slow corner.
+   * - R8
+     - The first budget came to 109 minutes on 2 cores and left out the
+       lowest-supply searches.
+     - serious
+     - Samples run inside one ngspice process per worker with ``setseed``
+       before every ``reset`` and a restart every 200 samples. The budget is in
+       core-minutes from measured costs. ("OLKA architecture, Budget")
+     - The stage times that ``make test`` prints, and the clean-clone runs
+       under ``taskset -c 0,1``.
+   * - R9
+     - The Pelgrom second opinion used the threshold term only and gave 1.2%
+       of current for the foot at 1.2 V against 3.0% from Monte Carlo, so a
+       correct Monte Carlo would have failed it.
+     - major
+     - All four mismatch terms of the kit go in quadrature (3.1% against
+       3.0%). ("OLKA architecture, Second opinions")
+     - Step 4: the keeper invariant with its Monte Carlo, with the
+       second-opinion test on the foot at 1.2 V and on a minimum device at
+       0.45 V.
+   * - R10
+     - Three leaves on one foot switch into a large load while a fourth holds.
+       Their keepers stay on until their loaded ``Z`` falls and pull ``Q`` (or
+       ``P``) towards the holding leaf's threshold. Found wrong within the
+       rating: at 0.3 pF ``Q`` peaks at 0.39 to 0.56 V (ss to ff) and the
+       holding ``Z`` moves at most 1.8%. It moves 5.6% at 1 pF and 14.1% at
+       3 pF (ff, ``P`` side), and never flips.
+     - minor (beyond the drive-1 load range only)
+     - No circuit change. Driving the keeper gates from an inverter inside the
+       leaf keeps the holding ``Z`` within 0.4% at every load, so it stays the
+       remedy if the drawn cells show less margin. The tree gets a transient
+       row so the drawn cells are checked.
+     - The stand-in runs of study/standin (``tclsh study/standin/run.tcl
+       disturb``). Step 7: the ctree8_sk transient with three leaves switching
+       into the largest load while the fourth holds, both polarities, every
+       corner.
+   * - R11
+     - Three neighbours on one foot held at the old state tie ``Q`` (or ``P``)
+       to the rail through their own keepers, which bypasses the long foot. The
+       written leaf then sees 4.8 times the keeper Ioff of a leaf alone on the
+       foot at 1.2 V (pull-up write) and 7.9 times (pull-down write). The
+       pull-up write condition misses from 0.6 V down instead of at 0.45 V
+       only, the pull-down one misses at 0.45 V where it was met, and one of
+       200 samples is not written at 0.45 V against none for a leaf alone.
+     - serious
+     - The invariant currents, the lowest write supply and the Liberty delays
+       of the shared leaf are measured with the rated number of leaves on the
+       foot and the neighbours driven to the old state. Leaves per foot is
+       judged at 0.45 V as well.
+     - The stand-in runs of study/standin (``tclsh study/standin/run.tcl
+       write write_mc keeper_mc``). Step 2: the foot's bench with four leaves.
+       Step 4: the invariant of olka_c2sk_1 with driven neighbours. Step 5:
+       leaves per foot at 1.2, 0.6 and 0.45 V.

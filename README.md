@@ -17,6 +17,13 @@ The main stacks and the output inverter of both cells use the drive of sg13g2_in
 
 **olka_c2_maj_1.** The pull-down is factored as `A&B | Z&(A|B)`, that is MNA1-MNB1 in series beside MNZ in series with MNA2 parallel to MNB2, and the pull-up is its mirror. This factoring keeps at most two devices in series with five devices a side, and every device is sized as a gate. Its diffusion is cut into three pieces (x_ A1 n1 B1 VSS, then n2 B2 VSS A2 n2 Z x_, then the inverter) so that B1 and B2 join by a poly bar and the Z gate reaches its contact under the x_ strap. The cell uses Metal1 only.
 
+## Planned cells
+
+The other cells of the plan (olka_c2sk_1 with olka_skfoot_4, olka_ac2_wk_1, olka_c2_cfb_1, olka_c2r_wk_1, olka_c3_maj_1 and the drive-2 of the keeper study's winner) are listed in signoff/pending until they are drawn. Two rules for the shared-foot leaf come from stand-in runs of a second review (study/standin, rows R10 and R11 of doc/design_review.rst):
+
+- The write currents, lowest write supply and Liberty delays of olka_c2sk_1 are measured with four leaves on one olka_skfoot_4 and the three neighbours driven to the old state. Neighbours that hold the old state tie `Q` (or `P`) to the rail through their own keepers and bypass the long foot, so one leaf alone on the foot makes the write look easier than it is. Leaves per foot is judged at 0.45 V as well as at 1.2 and 0.6 V.
+- ctree8_sk gets a transient row at every corner in which three leaves switch into the largest load while the fourth holds, for both polarities. In the stand-in runs the holding `Z` moved at most 1.8% at 0.3 pF, so the keeper gates stay on `Z`; an inverter inside the leaf driving them is the remedy if the drawn cells show less margin.
+
 ## The row
 
 These are our own numbers. They match the kit's sg13g2_inv_1, nand2_1 and o21ai_1, and tests/row.test reads each built GDS and checks them.
