@@ -22,7 +22,7 @@ The main stacks and the output inverter of both cells use the drive of sg13g2_in
 The other cells of the plan (olka_c2sk_1 with olka_skfoot_4, olka_ac2_wk_1, olka_c2_cfb_1, olka_c2r_wk_1, olka_c3_maj_1 and the drive-2 of the keeper study's winner) are listed in signoff/pending until they are drawn. Two rules for the shared-foot leaf come from stand-in runs of a second review (study/standin, rows R10 and R11 of doc/design_review.rst):
 
 - The write currents, lowest write supply and Liberty delays of olka_c2sk_1 are measured with four leaves on one olka_skfoot_4 and the three neighbours driven to the old state. Neighbours that hold the old state tie `Q` (or `P`) to the rail through their own keepers and bypass the long foot, so one leaf alone on the foot makes the write look easier than it is. Leaves per foot is judged at 0.45 V as well as at 1.2 and 0.6 V.
-- ctree8_sk gets a transient row at every corner in which three leaves switch into the largest load while the fourth holds, for both polarities. In the stand-in runs the holding `Z` moved at most 1.8% at 0.3 pF, so the keeper gates stay on `Z`; an inverter inside the leaf driving them is the remedy if the drawn cells show less margin.
+- ctree8_sk gets a transient row at every corner in which three leaves switch into the largest load while the fourth holds, for both polarities, judged on `Z`. The hold row's bound of `x_` within 10% of its rail applies to settled states only, because the holding leaf's `x_` moved 28 to 39% of VDD during this transient while its `Z` stayed put. In the stand-in runs the holding `Z` moved at most 1.8% at 0.3 pF, so the keeper gates stay on `Z`; an inverter inside the leaf driving them is the remedy if the drawn cells show less margin.
 
 ## The row
 
