@@ -17,7 +17,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS     := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all netlists layouts extract liberty verilog views signoff test unit clean
+.PHONY: all netlists layouts extract liberty verilog views commit-views signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: views

@@ -102,19 +102,19 @@ test unknown-cell {a cell with no function fails} -body {
 # Parsing ngspice output
 
 test parse-good {a clean output gives every figure} -body {
-    spice::parse [slurp [file join $cases char_good.log]] 2 {delay transition}
+    spice::parse [slurp [file join $cases char_good.txt]] 2 {delay transition}
 } -result {0 {delay 2.38991E-10 transition 1.68112E-10} 1 {delay 2.71914E-10 transition 1.7E-10}}
 
 test parse-garbled {a garbled result line fails} -body {
-    spice::parse [slurp [file join $cases char_garbled.log]] 2 {delay transition}
+    spice::parse [slurp [file join $cases char_garbled.txt]] 2 {delay transition}
 } -returnCodes error -match glob -result {*cannot be read*}
 
 test parse-failed-meas {a failed measurement fails} -body {
-    spice::parse [slurp [file join $cases char_failed.log]] 2 {delay transition}
+    spice::parse [slurp [file join $cases char_failed.txt]] 2 {delay transition}
 } -returnCodes error -match glob -result {*Error: measure*}
 
 test parse-missing {a figure that never came fails} -body {
-    spice::parse [slurp [file join $cases char_short.log]] 2 {delay transition}
+    spice::parse [slurp [file join $cases char_short.txt]] 2 {delay transition}
 } -returnCodes error -result {ngspice gave no delay for point 1}
 
 test parse-repeated {a figure given twice fails} -body {
