@@ -1,6 +1,6 @@
 # OLKA cell library: views, sign-off and tests
 
-CELLS    := olka_c2_wk_1 olka_c2_maj_1
+CELLS    := olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1
 CORNERS  := typ slow fast
 LIB_typ  := olka_typ_1p20V_25C
 LIB_slow := olka_slow_1p08V_125C

@@ -1,0 +1,132 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -200 -260 540 -260 {lab=VDD}
+N -200 260 540 260 {lab=VSS}
+C {iopin.sym} -200 -260 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -200 260 0 1 {name=p5 lab=VSS}
+C {ipin.sym} -200 -40 0 0 {name=p1 lab=A}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPB
+l=0.13u
+w=1.12u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -40 -200 -20 -200 {lab=B}
+C {lab_pin.sym} -40 -200 0 0 {name=l1 sig_type=std_logic lab=B}
+N 20 -200 100 -200 {lab=VDD}
+C {lab_pin.sym} 100 -200 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MPA
+l=0.13u
+w=1.12u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -40 -80 -20 -80 {lab=A}
+C {lab_pin.sym} -40 -80 0 0 {name=l3 sig_type=std_logic lab=A}
+N 20 -80 100 -80 {lab=VDD}
+C {lab_pin.sym} 100 -80 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MNA
+l=0.13u
+w=0.74u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -40 80 -20 80 {lab=A}
+C {lab_pin.sym} -40 80 0 0 {name=l5 sig_type=std_logic lab=A}
+N 20 80 100 80 {lab=VSS}
+C {lab_pin.sym} 100 80 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNB
+l=0.13u
+w=0.74u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -40 200 -20 200 {lab=B}
+C {lab_pin.sym} -40 200 0 0 {name=l7 sig_type=std_logic lab=B}
+N 20 200 100 200 {lab=VSS}
+C {lab_pin.sym} 100 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
+N 20 -260 20 -230 {lab=VDD}
+N 20 -170 20 -140 {lab=p1}
+N 20 -140 20 -110 {lab=p1}
+C {lab_wire.sym} 20 -140 0 0 {name=l9 sig_type=std_logic lab=p1}
+N 20 -50 20 0 {lab=x_}
+N 20 0 20 50 {lab=x_}
+N 20 110 20 140 {lab=n1}
+N 20 140 20 170 {lab=n1}
+C {lab_wire.sym} 20 140 0 0 {name=l10 sig_type=std_logic lab=n1}
+N 20 230 20 260 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -80 0 0 {name=MPK
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 240 -80 260 -80 {lab=Z}
+C {lab_pin.sym} 240 -80 0 0 {name=l13 sig_type=std_logic lab=Z}
+N 300 -80 380 -80 {lab=VDD}
+C {lab_pin.sym} 380 -80 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 80 0 0 {name=MNK
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 240 80 260 80 {lab=Z}
+C {lab_pin.sym} 240 80 0 0 {name=l15 sig_type=std_logic lab=Z}
+N 300 80 380 80 {lab=VSS}
+C {lab_pin.sym} 380 80 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 300 -140 300 -110 {lab=P}
+N 300 -50 300 0 {lab=x_}
+N 300 0 300 50 {lab=x_}
+N 300 110 300 140 {lab=Q}
+N 20 0 160 0 {lab=x_}
+C {lab_wire.sym} 160 0 0 0 {name=l21 sig_type=std_logic lab=x_}
+N 160 0 300 0 {lab=x_}
+N 300 0 500 0 {lab=x_}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MPO
+l=0.13u
+w=1.12u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=MNO
+l=0.13u
+w=0.74u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 500 -80 500 0 {lab=x_}
+N 500 0 500 80 {lab=x_}
+N 540 -80 620 -80 {lab=VDD}
+C {lab_pin.sym} 620 -80 0 1 {name=l22 sig_type=std_logic lab=VDD}
+N 540 80 620 80 {lab=VSS}
+C {lab_pin.sym} 620 80 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N 540 -260 540 -110 {lab=VDD}
+N 540 110 540 260 {lab=VSS}
+N 540 -50 540 0 {lab=Z}
+N 540 0 540 50 {lab=Z}
+N 540 0 640 0 {lab=Z}
+C {opin.sym} 640 0 0 0 {name=p3 lab=Z}
+C {iopin.sym} 300 -140 0 1 {name=p6 lab=P}
+C {iopin.sym} 300 140 0 1 {name=p7 lab=Q}
