@@ -64,6 +64,25 @@ proc ::characterise::area {options cell} {
     return [expr {$width * $height}]
 }
 
+# Ports of a .subckt, with its + continuation lines; empty when there is none
+proc ::characterise::subckt_ports {text cell} {
+    set lines [split [string map {\r ""} $text] \n]
+    set pattern "(?i)^\\s*\\.subckt\\s+[string map {. \\.} $cell](\\s+.*)?$"
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {![regexp $pattern [lindex $lines $i] -> ports]} continue
+        for {incr i} {$i < [llength $lines]} {incr i} {
+            set line [lindex $lines $i]
+            if {[regexp {^\s*\+(.*)$} $line -> more]} {
+                append ports " $more"
+            } elseif {![regexp {^\s*(\*.*)?$} $line]} {
+                break
+            }
+        }
+        return [list 1 [regexp -all -inline {\S+} $ports]]
+    }
+    return [list 0 {}]
+}
+
 # The netlist must define the cell with the ports in the cell's order
 proc ::characterise::netlist {options cell} {
     set path [file join [dict get $options netlists] $cell.spice]
@@ -74,32 +93,56 @@ proc ::characterise::netlist {options cell} {
     set text [read $file]
     close $file
     set ports [dict get [::cells::function $cell] ports]
-    set pattern "(?ni)^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(\[^\\n\]*)$"
-    if {![regexp $pattern $text -> found]} {
+    lassign [subckt_ports $text $cell] defined found
+    if {!$defined} {
         error "$path has no .subckt $cell"
     }
-    if {[string toupper [join $found " "]] ne [string toupper $ports]} {
-        error "$path gives $cell the ports \"[string trim $found]\"; expected \"$ports\""
+    if {[string toupper $found] ne [string toupper $ports]} {
+        error "$path gives $cell the ports \"[join $found { }]\"; expected \"$ports\""
     }
     return $path
+}
+
+# Netlists of a deck: the cell's, then its fixture's from the same folder
+proc ::characterise::netlists {options cell} {
+    set paths [list [netlist $options $cell]]
+    set fixture [::cells::fixture $cell]
+    if {$fixture ne ""} {
+        lappend paths [netlist $options [dict get $fixture cell]]
+    }
+    return $paths
 }
 
 # One run folder per deck
 proc ::characterise::plan {options corner cells} {
     set runs {}
     foreach cell $cells {
-        set netlist [netlist $options $cell]
+        set netlists [netlists $options $cell]
         set base [file join [dict get $options work] [dict get $corner name] $cell]
         foreach arc [::cells::arcs $cell] {
             foreach side [dict get $arc sides] {
                 set label [join [lmap {name value} $side {string cat $name $value}] _]
                 set folder [file join $base [join [list [dict get $arc pin] [dict get $arc input] {*}$label] _]]
-                set deck [::spice::arc_deck $cell $corner $netlist $arc $side $::liberty::slews_si $::liberty::loads_si]
+                set deck [::spice::arc_deck $cell $corner $netlists $arc $side $::liberty::slews_si $::liberty::loads_si]
                 lappend runs [dict create folder $folder deck $deck kind arc cell $cell arc $arc side $side]
             }
         }
+
+        # inouts: charge with the pin's device off, or small signal where nothing turns off
+        foreach pin [::cells::inouts $cell] {
+            set folder [file join $base ${pin}_capacitance]
+            if {[::cells::has_logic $cell]} {
+                set vector [::cells::off_vector $cell $pin]
+                set deck [::spice::pin_deck $cell $corner $netlists $pin $vector [lindex $::liberty::slews_si 0]]
+                lappend runs [dict create folder $folder deck $deck kind pin cell $cell pin $pin vector $vector]
+            } else {
+                set deck [::spice::admittance_deck $cell $corner $netlists $pin]
+                lappend runs [dict create folder $folder deck $deck kind admittance cell $cell pin $pin]
+            }
+        }
+
         set folder [file join $base leakage]
-        lappend runs [dict create folder $folder deck [::spice::leakage_deck $cell $corner $netlist] kind leakage cell $cell]
+        lappend runs [dict create folder $folder deck [::spice::leakage_deck $cell $corner $netlists] kind leakage cell $cell]
     }
     return $runs
 }
@@ -133,34 +176,105 @@ proc ::characterise::arc_figures {text corner arc folder} {
     return $figures
 }
 
-# Leakage of each stable state in pW, every source counted
+# Leakage of each stable state in pW, every source counted, as
+# {vector held power leaf}. With a fixture, leaf is the power that goes into
+# the cell itself through every port; without one it is empty. A cell with
+# no logic has one state, with an empty vector and no held output.
 proc ::characterise::leakage_figures {text corner cell folder} {
     set vdd [dict get $corner vdd]
     set function [::cells::function $cell]
     set inputs [dict get $function inputs]
-    set states [::cells::stable_states $cell]
-    set names [list supply_current {*}[lmap name $inputs {string cat current_ $name}] output_level]
+    set output [dict get $function output]
+    set fixture [::cells::fixture $cell]
+    set probed [expr {$fixture eq "" ? {} : [dict get $fixture nodes]}]
+    set names [list supply_current {*}[lmap name $inputs {string cat current_ $name}]]
+    if {$output ne ""} {
+        set states [::cells::stable_states $cell]
+        lappend names output_level
+    } else {
+        set states [list {{} {}}]
+        lappend names {*}[lmap pin [::cells::inouts $cell] {string cat level_ $pin}]
+    }
+    foreach node $probed {
+        lappend names leaf_current_$node node_level_$node
+    }
     set results [::spice::parse $text [llength $states] $names]
     set figures {}
     set point 0
     foreach state $states {
         lassign $state vector held
         set figure [dict get $results $point]
-        set level [dict get $figure output_level]
-        if {abs($level - $held * $vdd) > 0.1 * $vdd} {
-            error "$folder: the operating point lost state [join [dict values $vector] {}]/Z$held (Z at $level V)"
+        set label [expr {$output eq "" ? "of $cell" : "[join [dict values $vector] {}]/$output$held"}]
+        if {$output ne ""} {
+            set level [dict get $figure output_level]
+            if {abs($level - $held * $vdd) > 0.1 * $vdd} {
+                error "$folder: the operating point lost state $label ($output at $level V)"
+            }
+        } else {
+            foreach pin [::cells::inouts $cell] {
+                set level [dict get $figure level_$pin]
+                set expected [expr {[::cells::held_level $cell $pin] * $vdd}]
+                if {abs($level - $expected) > 0.1 * $vdd} {
+                    error "$folder: $cell leaves $pin at $level V, not at [::spice::number $expected] V"
+                }
+            }
         }
         set power [expr {-$vdd * [dict get $figure supply_current]}]
         foreach name $inputs {
             set power [expr {$power - [dict get $vector $name] * $vdd * [dict get $figure current_$name]}]
         }
         if {$power <= 0} {
-            error "$folder: leakage of $power W in state [join [dict values $vector] {}]/Z$held"
+            error "$folder: leakage of $power W in state $label"
         }
-        lappend figures [list $vector $held [expr {$power * 1e12}]]
+        set leaf ""
+        if {[llength $probed]} {
+            set leaf 0.0
+            foreach name $inputs {
+                set leaf [expr {$leaf - [dict get $vector $name] * $vdd * [dict get $figure current_$name]}]
+            }
+            foreach node $probed {
+                set leaf [expr {$leaf + [dict get $figure node_level_$node] * [dict get $figure leaf_current_$node]}]
+            }
+            set leaf [expr {$leaf * 1e12}]
+        }
+        lappend figures [list $vector $held [expr {$power * 1e12}] $leaf]
         incr point
     }
     return $figures
+}
+
+# Inout capacitance in pF for each edge of a charge run: the charge less the
+# steady current at the window's end, over the swing
+proc ::characterise::pin_figures {text corner cell folder} {
+    set vdd [dict get $corner vdd]
+    set output [dict get [::cells::logic $cell] output]
+    set names {rise_charge rise_end fall_charge fall_end output_end window held}
+    set results [::spice::parse $text 1 $names]
+    dict with results 0 {}
+    if {abs($output_end - $held) > 0.1 * $vdd} {
+        error "$folder: the pin's swing moved $output from $held V to $output_end V"
+    }
+    set figures {}
+    foreach edge {rise fall} {
+        set charge [expr {abs([set ${edge}_charge] - [set ${edge}_end] * $window)}]
+        dict set figures $edge [expr {$charge / $vdd * 1e12}]
+    }
+    return $figures
+}
+
+# Inout capacitance in pF from a small-signal run. The run's two frequencies
+# must agree within 5%, or the lower is not below the pin's RC corner.
+proc ::characterise::admittance_figures {text folder} {
+    set results [::spice::parse $text 1 {low_capacitance high_capacitance}]
+    dict with results 0 {}
+    if {$low_capacitance <= 0} {
+        error "$folder: capacitance of $low_capacitance F"
+    }
+    set spread [expr {abs($high_capacitance - $low_capacitance) / $low_capacitance}]
+    if {$spread > 0.05} {
+        error "$folder: the capacitance a decade up differs by [format %.1f [expr {$spread * 100}]]%, more than 5%"
+    }
+    return [expr {$low_capacitance * 1e12}]
 }
 
 # Worst of several side states, point by point
@@ -202,7 +316,20 @@ proc ::characterise::leakage_when {cell vector held} {
     return [join $literals &]
 }
 
-proc ::characterise::cell_text {cell area arcs leakage} {
+# Inout pins carry only a capacitance in pF
+proc ::characterise::inout_text {cell capacitances} {
+    set text ""
+    foreach pin [::cells::inouts $cell] {
+        if {![dict exists $capacitances $pin]} {
+            error "no run of $cell gives the capacitance of $pin"
+        }
+        append text "    pin ($pin) \{\n      direction : inout;\n"
+        append text "      capacitance : [::liberty::number [dict get $capacitances $pin]];\n    \}\n"
+    }
+    return $text
+}
+
+proc ::characterise::cell_text {cell area arcs leakage {capacitances {}}} {
     set function [::cells::function $cell]
     set inputs [dict get $function inputs]
     set output [dict get $function output]
@@ -214,6 +341,14 @@ proc ::characterise::cell_text {cell area arcs leakage} {
         set total [expr {$total + [lindex $state 2]}]
     }
     append text "    cell_leakage_power : [$n [expr {$total / [llength $leakage]}]];\n"
+
+    # no logic: one leakage state and the inouts
+    if {$output eq ""} {
+        append text [inout_text $cell $capacitances]
+        append text "  \}\n"
+        return $text
+    }
+
     foreach state $leakage {
         lassign $state vector held power
         append text "    leakage_power () \{\n      value : [$n $power];\n"
@@ -282,6 +417,7 @@ proc ::characterise::cell_text {cell area arcs leakage} {
         }
         append text "      max_transition : [$n [lindex $::liberty::slews end]];\n    \}\n"
     }
+    append text [inout_text $cell $capacitances]
     append text "  \}\n"
     return $text
 }
@@ -317,18 +453,48 @@ proc ::characterise::main {arguments} {
 
     set arcs {}
     set leakage {}
+    set capacitances {}
     foreach run $runs {
         set folder [dict get $run folder]
         set text [dict get $outputs $folder]
         set cell [dict get $run cell]
-        if {[dict get $run kind] eq "leakage"} {
-            dict set leakage $cell [leakage_figures $text $corner $cell $folder]
-            continue
+        switch -- [dict get $run kind] {
+            leakage {
+                dict set leakage $cell [leakage_figures $text $corner $cell $folder]
+            }
+            pin {
+                set pin [dict get $run pin]
+                set edges [pin_figures $text $corner $cell $folder]
+                set value [expr {([dict get $edges rise] + [dict get $edges fall]) / 2}]
+                dict set capacitances $cell $pin $value
+                puts [format "characterise: %s %s capacitance %.4f fF (rise %.4f, fall %.4f) with inputs %s" \
+                    $cell $pin [expr {$value * 1e3}] [expr {[dict get $edges rise] * 1e3}] [expr {[dict get $edges fall] * 1e3}] \
+                    [join [lmap {name level} [dict get $run vector] {string cat $name=$level}] { }]]
+            }
+            admittance {
+                set pin [dict get $run pin]
+                set value [admittance_figures $text $folder]
+                dict set capacitances $cell $pin $value
+                puts [format "characterise: %s %s capacitance %.4f fF, small signal at %s V" \
+                    $cell $pin [expr {$value * 1e3}] [::spice::number [expr {[::cells::held_level $cell $pin] * [dict get $corner vdd]}]]]
+            }
+            arc {
+                set arc [dict get $run arc]
+                set key [list $cell [dict get $arc pin] [dict get $arc input] [dict get $arc edge]]
+                dict lappend arcs $key [arc_figures $text $corner $arc $folder]
+            }
         }
-        set arc [dict get $run arc]
-        set key [list $cell [dict get $arc pin] [dict get $arc input] [dict get $arc edge]]
-        set figures [arc_figures $text $corner $arc $folder]
-        dict lappend arcs $key $figures
+    }
+
+    # leakage with the fixture's share, and the cell's own, for comparison
+    dict for {cell states} $leakage {
+        foreach state $states {
+            lassign $state vector held power leaf
+            if {$leaf eq ""} continue
+            set output [dict get [::cells::function $cell] output]
+            puts [format "characterise: %s leakage in %s/%s%s: %.2f pW with its fixture, %.2f pW in the cell alone" \
+                $cell [join [dict values $vector] {}] $output $held $power $leaf]
+        }
     }
 
     set header "/* Generated by tclsh bench/characterise.tcl -corner [dict get $corner name] -netlists [dict get $options netlists] -lef [dict get $options lef] -out $out"
@@ -345,7 +511,8 @@ proc ::characterise::main {arguments} {
             set capacitance [tcl::mathfunc::max {*}[lmap table $tables {dict get $table 0 capacitance}]]
             lappend entries [dict create arc $arc figures [worst $tables] capacitance $capacitance]
         }
-        append text [cell_text $cell [dict get $areas $cell] $entries [dict get $leakage $cell]]
+        set pins [expr {[dict exists $capacitances $cell] ? [dict get $capacitances $cell] : {}}]
+        append text [cell_text $cell [dict get $areas $cell] $entries [dict get $leakage $cell] $pins]
     }
     append text "\}\n"
 

@@ -2,6 +2,10 @@
 namespace eval ::cells {
     # Conditions use Liberty's operators (! & |) on input names. Z rises when
     # rise is true, falls when fall is true, and holds when neither is.
+    # Inouts are pins with no function. A logic cell gives for each the input
+    # vector in which the device on that pin is off; a cell with no logic
+    # gives the level (0 or 1) it holds each at. A fixture is a cell that is
+    # always simulated around this one, its ports on the nodes named.
     variable table {
         olka_c2_wk_1 {
             ports {A B Z VDD VSS} inputs {A B} output Z
@@ -15,7 +19,18 @@ namespace eval ::cells {
             ports {A B Z VDD VSS} inputs {A B} output Z
             rise {A & B} fall {!A}
         }
+        olka_c2sk_1 {
+            ports {A B P Q Z VDD VSS} inputs {A B} output Z
+            rise {A & B} fall {!A & !B}
+            inouts {P {A 1 B 1} Q {A 0 B 0}}
+            fixture {cell olka_skfoot_4 nodes {P Q VDD VSS}}
+        }
+        olka_skfoot_4 {
+            ports {P Q VDD VSS} inputs {} output {}
+            inouts {P 1 Q 0}
+        }
     }
+    variable supplies {VDD VSS}
 }
 
 proc ::cells::names {} {
@@ -28,7 +43,88 @@ proc ::cells::function {cell} {
     if {![dict exists $table $cell]} {
         error "cell $cell has no function in tcl/cells.tcl"
     }
-    return [dict get $table $cell]
+    return [dict merge {inouts {} fixture {}} [dict get $table $cell]]
+}
+
+# Function of a cell that has logic; a cell without an output has none
+proc ::cells::logic {cell} {
+    set function [function $cell]
+    if {[dict get $function output] eq ""} {
+        error "cell $cell has no logic function"
+    }
+    return $function
+}
+
+proc ::cells::has_logic {cell} {
+    return [expr {[dict get [function $cell] output] ne ""}]
+}
+
+proc ::cells::inouts {cell} {
+    return [dict keys [dict get [function $cell] inouts]]
+}
+
+# Inputs in which the device on an inout of a logic cell is off; they must
+# force the output, so that the state is known
+proc ::cells::off_vector {cell pin} {
+    set function [logic $cell]
+    set inputs [dict get $function inputs]
+    if {![dict exists $function inouts $pin]} {
+        error "cell $cell has no inout $pin"
+    }
+    set vector [dict get $function inouts $pin]
+    if {[lsort [dict keys $vector]] ne [lsort $inputs]} {
+        error "cell $cell holds $pin off with \"$vector\", which does not set every input"
+    }
+    set vector [ordered $inputs $vector]
+    if {[llength [standing $cell $vector]] != 1} {
+        error "cell $cell holds $pin off with \"$vector\", which does not force [dict get $function output]"
+    }
+    return $vector
+}
+
+# Level (0 or 1) at which a cell with no logic holds an inout
+proc ::cells::held_level {cell pin} {
+    set function [function $cell]
+    if {[dict get $function output] ne ""} {
+        error "cell $cell has logic, so its inouts have off vectors rather than levels"
+    }
+    if {![dict exists $function inouts $pin]} {
+        error "cell $cell has no inout $pin"
+    }
+    set level [dict get $function inouts $pin]
+    if {$level ni {0 1}} {
+        error "cell $cell holds $pin at \"$level\"; expected 0 or 1"
+    }
+    return $level
+}
+
+# Fixture as a dict of cell and nodes, or empty; its nodes must be ports of this cell
+proc ::cells::fixture {cell} {
+    set function [function $cell]
+    set fixture [dict get $function fixture]
+    if {$fixture eq ""} {
+        return ""
+    }
+    set ports [dict get [function [dict get $fixture cell]] ports]
+    set nodes [dict get $fixture nodes]
+    if {[llength $nodes] != [llength $ports]} {
+        error "fixture of $cell names [llength $nodes] nodes for the [llength $ports] ports of [dict get $fixture cell]"
+    }
+    foreach node $nodes {
+        if {$node ni [dict get $function ports]} {
+            error "fixture of $cell names $node, which is not a port of $cell"
+        }
+    }
+    return $fixture
+}
+
+# Ports other than the supplies, in the cell's order
+proc ::cells::signals {cell} {
+    variable supplies
+    return [lmap port [dict get [function $cell] ports] {
+        if {$port in $supplies} continue
+        set port
+    }]
 }
 
 # Turn a Liberty condition into a Tcl expression over the array values
@@ -72,7 +168,7 @@ proc ::cells::vectors {inputs} {
 
 # Next output for a vector and a present output
 proc ::cells::next {cell vector state} {
-    set function [function $cell]
+    set function [logic $cell]
     set up [holds [dict get $function rise] $vector]
     set down [holds [dict get $function fall] $vector]
     if {$up && $down} {
@@ -91,7 +187,7 @@ proc ::cells::standing {cell vector} {
 # Stable states as {vector output} pairs
 proc ::cells::stable_states {cell} {
     set result {}
-    foreach vector [vectors [dict get [function $cell] inputs]] {
+    foreach vector [vectors [dict get [logic $cell] inputs]] {
         foreach state [standing $cell $vector] {
             lappend result [list $vector $state]
         }
@@ -101,10 +197,14 @@ proc ::cells::stable_states {cell} {
 
 # Arcs: an input edge that moves the output when it arrives last. Each arc
 # carries the side states (values of the other inputs) in which it happens.
+# A cell with no logic has none.
 proc ::cells::arcs {cell} {
     set function [function $cell]
     set inputs [dict get $function inputs]
     set arcs {}
+    if {![has_logic $cell]} {
+        return $arcs
+    }
     foreach pin $inputs {
         set others [lsearch -all -inline -exact -not $inputs $pin]
         foreach from {0 1} {
@@ -195,7 +295,7 @@ proc ::cells::merge_cubes {cubes} {
 # Input walk from a vector that forces the output to old, to the target
 # vector, flipping one input at a time and never letting the output move
 proc ::cells::walk {cell old target} {
-    set inputs [dict get [function $cell] inputs]
+    set inputs [dict get [logic $cell] inputs]
     set target [ordered $inputs $target]
     set queue {}
     set seen {}
@@ -234,7 +334,7 @@ proc ::cells::ordered {inputs vector} {
 # Statetable rows in Liberty's L/H/N form, in binary order of the inputs
 proc ::cells::statetable {cell} {
     set rows {}
-    foreach vector [vectors [dict get [function $cell] inputs]] {
+    foreach vector [vectors [dict get [logic $cell] inputs]] {
         set levels [lmap value [dict values $vector] {expr {$value ? "H" : "L"}}]
         set standing [standing $cell $vector]
         set out [expr {[llength $standing] == 2 ? "N" : ([lindex $standing 0] ? "H" : "L")}]
@@ -246,7 +346,7 @@ proc ::cells::statetable {cell} {
 # Rows of a sequential UDP: 0/1 vectors first, then rows with x that still
 # give one value, each for the present state it needs
 proc ::cells::udp_rows {cell} {
-    set inputs [dict get [function $cell] inputs]
+    set inputs [dict get [logic $cell] inputs]
     set rows {}
     foreach vector [vectors $inputs] {
         set standing [standing $cell $vector]

@@ -3,6 +3,13 @@ namespace eval ::spice {
     variable kit ihp-sg13g2
     variable tag olka_result
     variable setup_ramp 20e-12
+
+    # inout charge runs: settle time before the first edge, and each edge's window
+    variable pin_start 1e-9
+    variable pin_window 2e-9
+
+    # small-signal runs of a cell with no logic, at this frequency and a decade above
+    variable ac_frequency 1e6
 }
 
 # Corners and kit
@@ -125,18 +132,40 @@ proc ::spice::number {value} {
 
 # Deck parts
 
-proc ::spice::header {title corner netlist} {
+# Netlists: the cell's own, then its fixture's if it has one
+proc ::spice::header {title corner netlists} {
     set models [models]
     set text "* $title\n"
     append text ".lib \"[dict get $models library]\" mos_[dict get $corner process]\n"
-    append text ".include \"[file normalize $netlist]\"\n"
+    foreach netlist $netlists {
+        append text ".include \"[file normalize $netlist]\"\n"
+    }
     append text ".temp [dict get $corner temp]\n"
     return $text
 }
 
-proc ::spice::instance {cell} {
+# The cell as X1 and its fixture as XF. Fixture ports on a node in open are
+# left on a node of their own. With probe, zero-volt sources Vleaf_NODE sit
+# between the cell and each node it shares with the fixture, so that the
+# cell's own currents can be read apart from the fixture's.
+proc ::spice::instance {cell {open {}} {probe 0}} {
     set ports [dict get [::cells::function $cell] ports]
-    return "X1 $ports $cell\n"
+    set fixture [::cells::fixture $cell]
+    if {$fixture eq ""} {
+        return "X1 $ports $cell\n"
+    }
+    set nodes [dict get $fixture nodes]
+    set text ""
+    if {$probe} {
+        set ports [lmap port $ports {expr {$port in $nodes ? "leaf_$port" : $port}}]
+        foreach node $nodes {
+            append text "Vleaf_$node $node leaf_$node 0\n"
+        }
+    }
+    set text "X1 $ports $cell\n$text"
+    set nodes [lmap node $nodes {expr {$node in $open ? "free_$node" : $node}}]
+    append text "XF $nodes [dict get $fixture cell]\n"
+    return $text
 }
 
 # Piecewise-linear source for one input: setup steps, then maybe the arc edge
@@ -174,7 +203,7 @@ proc ::spice::step {load} {
 
 # Arc deck: one input edge with the output at the other rail, swept over the
 # grid inside one process. Times in the deck are in seconds.
-proc ::spice::arc_deck {cell corner netlist arc side slews loads} {
+proc ::spice::arc_deck {cell corner netlists arc side slews loads} {
     variable tag
     set vdd [dict get $corner vdd]
     set pin [dict get $arc pin]
@@ -186,7 +215,7 @@ proc ::spice::arc_deck {cell corner netlist arc side slews loads} {
     set start [expr {[llength $path] * 1e-9}]
     set output [string tolower [dict get $function output]]
 
-    set text [header "$cell [dict get $arc pin] [dict get $arc input] to [dict get $arc edge], side [join $side { }], corner [dict get $corner name]" $corner $netlist]
+    set text [header "$cell [dict get $arc pin] [dict get $arc input] to [dict get $arc edge], side [join $side { }], corner [dict get $corner name]" $corner $netlists]
     append text ".param slew=[number [lindex $slews 0]] load=[number [lindex $loads 0]]\n"
     append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
     foreach name [dict get $function inputs] {
@@ -234,24 +263,31 @@ proc ::spice::arc_deck {cell corner netlist arc side slews loads} {
     return $text
 }
 
-# Leakage deck: each stable state as a DC operating point, held by a nodeset on the output
-proc ::spice::leakage_deck {cell corner netlist} {
+# Leakage deck: each stable state as a DC operating point, held by a nodeset
+# on the output. A cell with no logic has one state, its inouts left to the
+# levels it holds them at. With a fixture, the cell's own currents are read
+# through probes as well.
+proc ::spice::leakage_deck {cell corner netlists} {
     variable tag
     set vdd [dict get $corner vdd]
     set function [::cells::function $cell]
     set inputs [dict get $function inputs]
     set output [dict get $function output]
-    set states [::cells::stable_states $cell]
+    set states [expr {$output eq "" ? [list {{} {}}] : [::cells::stable_states $cell]}]
+    set fixture [::cells::fixture $cell]
+    set probed [expr {$fixture eq "" ? {} : [dict get $fixture nodes]}]
 
-    set text [header "$cell leakage, corner [dict get $corner name]" $corner $netlist]
+    set text [header "$cell leakage, corner [dict get $corner name]" $corner $netlists]
     set params [lmap name $inputs {string cat level_$name=0}]
     append text ".param [join $params { }] held=0\n"
     append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
     foreach name $inputs {
         append text "V$name $name 0 {level_$name}\n"
     }
-    append text ".nodeset v($output)={held}\n"
-    append text [instance $cell]
+    if {$output ne ""} {
+        append text ".nodeset v($output)={held}\n"
+    }
+    append text [instance $cell {} 1]
     append text ".control\nset num_threads=1\nset numdgt=9\n"
     set point 0
     foreach state $states {
@@ -259,14 +295,100 @@ proc ::spice::leakage_deck {cell corner netlist} {
         foreach name $inputs {
             append text "alterparam level_$name=[number [expr {[dict get $vector $name] * $vdd}]]\n"
         }
-        append text "alterparam held=[number [expr {$held * $vdd}]]\nreset\nop\n"
+        append text "alterparam held=[number [expr {($held eq "" ? 0 : $held) * $vdd}]]\nreset\nop\n"
         append text "let supply_current = vdd#branch\necho $tag $point supply_current \$&supply_current\n"
         foreach name $inputs {
             set lower [string tolower $name]
             append text "let current_$lower = v$lower#branch\necho $tag $point current_$name \$&current_$lower\n"
         }
-        append text "let output_level = v([string tolower $output])\necho $tag $point output_level \$&output_level\n"
+        if {$output ne ""} {
+            append text "let output_level = v([string tolower $output])\necho $tag $point output_level \$&output_level\n"
+        } else {
+            foreach pin [::cells::inouts $cell] {
+                set lower [string tolower $pin]
+                append text "let level_$lower = v($lower)\necho $tag $point level_$pin \$&level_$lower\n"
+            }
+        }
+        foreach node $probed {
+            set lower [string tolower $node]
+            append text "let leaf_$lower = vleaf_$lower#branch\necho $tag $point leaf_current_$node \$&leaf_$lower\n"
+            append text "let node_$lower = v($lower)\necho $tag $point node_level_$node \$&node_$lower\n"
+        }
         incr point
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Inout charge deck: the inputs hold vector, and a source alone drives the pin
+# from 0 to VDD and back at the given slew. The fixture's device on that pin
+# is left off it; the fixture stays on every other pin.
+proc ::spice::pin_deck {cell corner netlists pin vector slew} {
+    variable tag
+    variable pin_start
+    variable pin_window
+    set vdd [dict get $corner vdd]
+    set function [::cells::logic $cell]
+    set inputs [dict get $function inputs]
+    set output [dict get $function output]
+    set standing [::cells::standing $cell $vector]
+    if {[llength $standing] != 1} {
+        error "cell $cell does not force [dict get $function output] with [join [dict values $vector] {}]"
+    }
+    set held [lindex $standing 0]
+    set rise $pin_start
+    set fall [expr {$pin_start + $pin_window}]
+    set stop [expr {$pin_start + 2 * $pin_window}]
+    set label [join [lmap {name value} $vector {string cat $name $value}] _]
+
+    set text [header "$cell $pin capacitance, inputs $label, corner [dict get $corner name]" $corner $netlists]
+    append text ".param slew=[number $slew]\n"
+    append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
+    foreach name $inputs {
+        append text "V$name $name 0 [number [expr {[dict get $vector $name] * $vdd}]]\n"
+    }
+    set points [list 0 0 [number $rise] 0 "{[number $rise]+slew/0.6}" [number $vdd] \
+        [number $fall] [number $vdd] "{[number $fall]+slew/0.6}" 0]
+    append text "V$pin $pin 0 PWL([join $points { }])\n"
+    append text ".nodeset v($output)=[number [expr {$held * $vdd}]]\n"
+    append text [instance $cell [list $pin]]
+
+    set source v[string tolower $pin]
+    append text ".control\nset num_threads=1\nset numdgt=9\n"
+    append text "tran 1p [number [expr {$stop + 10e-12}]] 0 2p\n"
+    append text "meas tran rise_charge integ i($source) from=[number $rise] to=[number $fall]\n"
+    append text "meas tran rise_end find i($source) at=[number $fall]\n"
+    append text "meas tran fall_charge integ i($source) from=[number $fall] to=[number $stop]\n"
+    append text "meas tran fall_end find i($source) at=[number $stop]\n"
+    append text "meas tran output_end find v([string tolower $output]) at=[number $stop]\n"
+    foreach name {rise_charge rise_end fall_charge fall_end output_end} {
+        append text "echo $tag 0 $name \$&$name\n"
+    }
+    append text "let window = [number $pin_window]\necho $tag 0 window \$&window\n"
+    append text "let held = [number [expr {$held * $vdd}]]\necho $tag 0 held \$&held\n"
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Small-signal deck of a cell with no logic: the pin at the level the cell
+# holds it at, every other inout left to the cell, two frequencies a decade apart
+proc ::spice::admittance_deck {cell corner netlists pin} {
+    variable tag
+    variable ac_frequency
+    set vdd [dict get $corner vdd]
+    set level [expr {[::cells::held_level $cell $pin] * $vdd}]
+
+    set text [header "$cell $pin admittance, corner [dict get $corner name]" $corner $netlists]
+    append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
+    append text "V$pin $pin 0 DC [number $level] AC 1\n"
+    append text [instance $cell]
+    set source v[string tolower $pin]
+    append text ".control\nset num_threads=1\nset numdgt=9\n"
+    append text "ac dec 1 [number $ac_frequency] [number [expr {10 * $ac_frequency}]]\n"
+    append text "let capacitance = -imag($source#branch)/(2*pi*real(frequency))\n"
+    append text "let low_capacitance = capacitance\[0\]\nlet high_capacitance = capacitance\[1\]\n"
+    foreach name {low_capacitance high_capacitance} {
+        append text "echo $tag 0 $name \$&$name\n"
     }
     append text "quit\n.endc\n.end\n"
     return $text

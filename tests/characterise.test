@@ -9,6 +9,11 @@ set scratch [file join $root build tests characterise]
 file delete -force $scratch
 file mkdir $scratch
 
+# ngspice runs of our own go to a temporary folder, one run folder each
+set temporary [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] olka-characterise-[pid]]
+file delete -force $temporary
+file mkdir $temporary
+
 proc slurp {path} {
     set file [open $path]
     set text [read $file]
@@ -223,7 +228,7 @@ test ngspice-arc {delays of one arc grow with the load at every slew} -constrain
     set folder [file join $scratch arc]
     set arc [lindex [cells::arcs olka_c2_wk_1] 0]
     set corner [spice::corner [spice::read_config [file join $root signoff olka.limits.toml]] typ]
-    spice::prepare $folder [spice::arc_deck olka_c2_wk_1 $corner [file join $cases char_c2.spice] \
+    spice::prepare $folder [spice::arc_deck olka_c2_wk_1 $corner [list [file join $cases char_c2.spice]] \
         $arc {B 1} $liberty::slews_si $liberty::loads_si]
     set output [dict get [spice::run_all [list $folder] 1] $folder]
     set rows [characterise::rows [characterise::arc_figures $output $corner $arc $folder] delay]
@@ -236,5 +241,293 @@ test ngspice-arc {delays of one arc grow with the load at every slew} -constrain
     list $growing [expr {[lindex $rows 1 1] > 0.05 && [lindex $rows 1 1] < 1.0}]
 } -result {1 1}
 
+# Asymmetric cell: decks and Liberty only for the arcs its function allows
+
+# A folder of netlists under the names the characteriser looks for
+proc netlist_folder {name files} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    dict for {cell case} $files {
+        file copy [file join $::cases $case] [file join $folder $cell.spice]
+    }
+    return $folder
+}
+
+test plan-asymmetric {the asymmetric cell gets a deck for each allowed arc and side, and none from B to a falling Z} -body {
+    set options [dict create netlists [netlist_folder ac2 {olka_ac2_wk_1 char_ac2.spice}] work [file join $scratch work]]
+    set corner [spice::corner [spice::read_config [file join $root signoff olka.limits.toml]] typ]
+    set arcs {}
+    set titles {}
+    foreach run [characterise::plan $options $corner olka_ac2_wk_1] {
+        if {[dict get $run kind] ne "arc"} continue
+        set arc [dict get $run arc]
+        lappend arcs [list [dict get $arc pin] [dict get $arc input] [dict get $arc edge] [dict get $arc when] [dict get $run side]]
+        lappend titles [lindex [split [dict get $run deck] \n] 0]
+    }
+    list $arcs [lsearch -all -inline $titles "* B * to fall*"]
+} -result {{{A rise rise B {B 1}} {A fall fall {} {B 0}} {A fall fall {} {B 1}} {B rise rise A {A 1}}} {}}
+
+# Timing groups of a pin in a Liberty cell, as {related_pin when tables}
+proc timing_groups {cell pin} {
+    lmap timing [liberty::groups [lindex [liberty::groups $cell pin $pin] 0] timing] {
+        list [liberty::attribute $timing related_pin] [liberty::attribute $timing when ""] \
+            [lmap group [dict get $timing groups] {dict get $group kind}]
+    }
+}
+
+# Liberty of one cell from canned figures, read back
+proc canned_cell {cell {capacitances {}}} {
+    set entries {}
+    foreach arc [cells::arcs $cell] {
+        set edge [dict get $arc edge]
+        set figures [characterise::arc_figures [arc_output {} [expr {$edge eq "rise" ? 1.2 : 0}]] \
+            $::corner_typ $arc stand-in]
+        lappend entries [dict create arc $arc figures $figures capacitance 0.003]
+    }
+    set leakage {}
+    if {[cells::has_logic $cell]} {
+        foreach state [cells::stable_states $cell] {
+            lappend leakage [list {*}$state 300.0 ""]
+        }
+    } else {
+        set leakage {{{} {} 200.0 {}}}
+    }
+    set text [liberty::header olka_typ_1p20V_25C $::corner_typ]
+    append text [characterise::cell_text $cell 10 $entries $leakage $capacitances] "\}\n"
+    return [liberty::cell [liberty::parse $text] $cell]
+}
+
+test liberty-asymmetric {the asymmetric cell's Liberty has exactly the arcs its function needs} -body {
+    timing_groups [canned_cell olka_ac2_wk_1] Z
+} -result {{A B {cell_rise rise_transition}} {A {} {cell_fall fall_transition}} {B A {cell_rise rise_transition}}}
+
+test liberty-asymmetric-power {B has rise power only, and one capacitance} -body {
+    set cell [canned_cell olka_ac2_wk_1]
+    set power [lindex [liberty::groups [lindex [liberty::groups $cell pin Z] 0] internal_power] 1]
+    set pin [lindex [liberty::groups $cell pin B] 0]
+    list [liberty::attribute $power related_pin] [lmap group [dict get $power groups] {dict get $group kind}] \
+        [liberty::attribute $pin capacitance] [liberty::attribute $pin rise_capacitance none]
+} -result {B rise_power 0.003 none}
+
+test liberty-inouts {the leaf's P and Q are inouts with a capacitance and nothing else} -body {
+    set cell [canned_cell olka_c2sk_1 {P 0.0002 Q 0.0003}]
+    lmap pin {P Q} {
+        set group [lindex [liberty::groups $cell pin $pin] 0]
+        list [dict get $group attributes] [llength [dict get $group groups]]
+    }
+} -result {{{direction inout capacitance 0.0002} 0} {{direction inout capacitance 0.0003} 0}}
+
+test liberty-inout-missing {a leaf without a figure for Q fails} -body {
+    canned_cell olka_c2sk_1 {P 0.0002}
+} -returnCodes error -result {no run of olka_c2sk_1 gives the capacitance of Q}
+
+test liberty-foot {the foot has area, one leakage and two inouts, and no function} -body {
+    set cell [canned_cell olka_skfoot_4 {P 0.001 Q 0.002}]
+    list [dict get $cell attributes] [lmap group [dict get $cell groups] {
+        list [dict get $group kind] [dict get $group args] [dict get $group attributes]
+    }]
+} -result {{area 10 cell_leakage_power 200} {{pin P {direction inout capacitance 0.001}} {pin Q {direction inout capacitance 0.002}}}}
+
+# Cells with and without logic
+
+test foot-no-logic {the foot has no arcs, and its logic procs say it has none} -body {
+    list [cells::arcs olka_skfoot_4] [catch {cells::statetable olka_skfoot_4} message] $message \
+        [catch {cells::stable_states olka_skfoot_4} message] $message
+} -result {{} 1 {cell olka_skfoot_4 has no logic function} 1 {cell olka_skfoot_4 has no logic function}}
+
+test off-vectors {each of the leaf's inouts is held off by a vector that forces Z} -body {
+    list [cells::off_vector olka_c2sk_1 P] [cells::standing olka_c2sk_1 [cells::off_vector olka_c2sk_1 P]] \
+        [cells::off_vector olka_c2sk_1 Q] [cells::standing olka_c2sk_1 [cells::off_vector olka_c2sk_1 Q]]
+} -result {{A 1 B 1} 1 {A 0 B 0} 0}
+
+test off-vector-holding {an off vector in which the output holds fails} -setup {
+    dict set ::cells::table test_sk {ports {A B P Z VDD VSS} inputs {A B} output Z rise {A & B} fall {!A & !B} inouts {P {A 1 B 0}}}
+} -body {
+    cells::off_vector test_sk P
+} -cleanup {
+    dict unset ::cells::table test_sk
+} -returnCodes error -match glob -result {*does not force Z}
+
+test signals {Verilog ports leave out the supplies and keep the cell's order} -body {
+    list [cells::signals olka_c2sk_1] [cells::signals olka_skfoot_4] [cells::signals olka_c2_wk_1]
+} -result {{A B P Q Z} {P Q} {A B Z}}
+
+# Netlist ports
+
+test ports-continued {ports continued on a + line are read} -body {
+    set folder [netlist_folder plus {olka_c2_wk_1 char_ports_plus.spice}]
+    file tail [characterise::netlist [dict create netlists $folder] olka_c2_wk_1]
+} -result olka_c2_wk_1.spice
+
+test ports-continued-wrong {a continuation line with the ports out of order fails} -body {
+    set folder [netlist_folder plus_wrong {olka_c2_wk_1 char_ports_plus_wrong.spice}]
+    characterise::netlist [dict create netlists $folder] olka_c2_wk_1
+} -returnCodes error -match glob -result {*gives olka_c2_wk_1 the ports "A B VDD Z VSS"; expected "A B Z VDD VSS"}
+
+test foot-netlist-missing {a leaf whose foot has no netlist stops the characteriser} -body {
+    set out [file join $scratch olka_typ_1p20V_25C.lib]
+    list {*}[run_characterise -corner typ -netlists [netlist_folder no_foot {olka_c2sk_1 char_sk.spice}] \
+        -lef $scratch -area 5 -out $out -work [file join $scratch work] olka_c2sk_1] [file exists $out]
+} -match glob -result {1 {*cannot read netlist */olka_skfoot_4.spice*} 0}
+
+test foot-netlist-ports {a foot netlist with its supplies swapped stops the characteriser} -body {
+    set out [file join $scratch olka_typ_1p20V_25C.lib]
+    set folder [netlist_folder bad_foot {olka_c2sk_1 char_sk.spice olka_skfoot_4 char_foot_ports.spice}]
+    list {*}[run_characterise -corner typ -netlists $folder -lef $scratch -area 5 -out $out \
+        -work [file join $scratch work] olka_c2sk_1] [file exists $out]
+} -match glob -result {1 {*gives olka_skfoot_4 the ports "P Q VSS VDD"; expected "P Q VDD VSS"*} 0}
+
+test fixture-in-decks {every deck of the leaf includes the foot and places it on P Q VDD VSS} -body {
+    set options [dict create netlists [netlist_folder decks {olka_c2sk_1 char_sk.spice olka_skfoot_4 char_foot.spice}] \
+        work [file join $scratch work]]
+    set corner [spice::corner [spice::read_config [file join $root signoff olka.limits.toml]] typ]
+    set result {}
+    foreach run [characterise::plan $options $corner olka_c2sk_1] {
+        set deck [dict get $run deck]
+        set foot [regexp -inline -line {^XF .*$} $deck]
+        set included [regexp -all -line {^\.include .*/olka_skfoot_4\.spice"$} $deck]
+        dict lappend result [dict get $run kind] [list $included {*}$foot]
+    }
+    dict map {kind decks} $result {lsort -unique $decks}
+} -result {arc {{1 {XF P Q VDD VSS olka_skfoot_4}}} pin {{1 {XF P free_Q VDD VSS olka_skfoot_4}} {1 {XF free_P Q VDD VSS olka_skfoot_4}}} leakage {{1 {XF P Q VDD VSS olka_skfoot_4}}}}
+
+# Leakage with a fixture, and of the foot
+
+proc sk_leakage_output {} {
+    set text ""
+    set point 0
+    foreach state [cells::stable_states olka_c2sk_1] {
+        set held [lindex $state 1]
+        append text "olka_result $point supply_current -3e-10\nolka_result $point current_A -1e-11\n"
+        append text "olka_result $point current_B -2e-11\nolka_result $point output_level [expr {$held * 1.2}]\n"
+        foreach {node current level} {P -5e-12 1.2 Q 4e-12 0.0001 VDD 1e-10 1.2 VSS -9e-11 0} {
+            append text "olka_result $point leaf_current_$node $current\nolka_result $point node_level_$node $level\n"
+        }
+        incr point
+    }
+    return $text
+}
+
+test leakage-leaf-alone {with a foot, the cell's own leakage is the power into it through every port} -body {
+    set figures [characterise::leakage_figures [sk_leakage_output] $corner_typ olka_c2sk_1 stand-in]
+    lmap state $figures {format "%.4g %.4g" [lindex $state 2] [lindex $state 3]}
+} -result {{360 114} {384 138} {384 138} {372 126} {372 126} {396 150}}
+
+proc foot_leakage_output {p q} {
+    return "olka_result 0 supply_current -2e-10\nolka_result 0 level_P $p\nolka_result 0 level_Q $q\n"
+}
+
+test leakage-foot {the foot's one state counts the supply and has no figure of its own} -body {
+    characterise::leakage_figures [foot_leakage_output 1.2 0] $corner_typ olka_skfoot_4 stand-in
+} -result {{{} {} 240.0 {}}}
+
+test leakage-foot-level-just-inside {a foot that leaves P at 0.91 of VDD holds it} -body {
+    llength [characterise::leakage_figures [foot_leakage_output 1.092 0.108] $corner_typ olka_skfoot_4 stand-in]
+} -result 1
+
+test leakage-foot-level-just-past {a foot that leaves P at 0.89 of VDD does not hold it} -body {
+    characterise::leakage_figures [foot_leakage_output 1.068 0] $corner_typ olka_skfoot_4 stand-in
+} -returnCodes error -match glob -result {*leaves P at 1.068 V, not at 1.2 V}
+
+test leakage-foot-q-just-past {a foot that leaves Q at 0.11 of VDD does not hold it} -body {
+    characterise::leakage_figures [foot_leakage_output 1.2 0.132] $corner_typ olka_skfoot_4 stand-in
+} -returnCodes error -match glob -result {*leaves Q at 0.132 V, not at 0 V}
+
+# Inout charge runs
+
+proc pin_output {output_end} {
+    return "olka_result 0 rise_charge -2.4e-15\nolka_result 0 rise_end -1e-7\nolka_result 0 fall_charge 2.4e-15\nolka_result 0 fall_end 0\nolka_result 0 output_end $output_end\nolka_result 0 window 2e-9\nolka_result 0 held 1.2\n"
+}
+
+test pin-steady-current {the steady current at the window's end comes off the charge} -body {
+    set figures [characterise::pin_figures [pin_output 1.2] $corner_typ olka_c2sk_1 stand-in]
+    dict map {edge value} $figures {format %.4g $value}
+} -result {rise 0.001833 fall 0.002}
+
+test pin-state-just-inside {an output that ends 0.09 of VDD from its state has kept it} -body {
+    dict size [characterise::pin_figures [pin_output 1.092] $corner_typ olka_c2sk_1 stand-in]
+} -result 2
+
+test pin-state-just-past {an output that ends 0.11 of VDD from its state has lost it} -body {
+    characterise::pin_figures [pin_output 1.068] $corner_typ olka_c2sk_1 stand-in
+} -returnCodes error -match glob -result {*moved Z from 1.2 V to 1.068 V}
+
+# Run pin decks of the stand-in leaf and foot; returns pin -> {rise fall} in pF
+proc measure_pins {name cases vectors} {
+    set corner [spice::corner [spice::read_config [file join $::root signoff olka.limits.toml]] typ]
+    set netlists [lmap case $cases {file join $::cases $case}]
+    set folders {}
+    dict for {pin vector} $vectors {
+        set folder [file join $::temporary $name $pin]
+        spice::prepare $folder [spice::pin_deck olka_c2sk_1 $corner $netlists $pin $vector [lindex $liberty::slews_si 0]]
+        lappend folders $folder
+    }
+    set outputs [spice::run_all $folders 1]
+    set result {}
+    foreach pin [dict keys $vectors] folder $folders {
+        dict set result $pin [characterise::pin_figures [dict get $outputs $folder] $corner olka_c2sk_1 $folder]
+    }
+    return $result
+}
+
+# Within 2% of a value in pF, on both edges
+proc near {figures value} {
+    expr {abs([dict get $figures rise] - $value) < 0.02 * $value && abs([dict get $figures fall] - $value) < 0.02 * $value}
+}
+
+test ngspice-pin-off {P and Q measured with their devices off see 2 fF, not the 52 fF behind the switch} -body {
+    set figures [measure_pins off {char_sk.spice char_foot.spice} \
+        [dict create P [cells::off_vector olka_c2sk_1 P] Q [cells::off_vector olka_c2sk_1 Q]]]
+    list [near [dict get $figures P] 0.002] [near [dict get $figures Q] 0.002]
+} -result {1 1}
+
+test ngspice-pin-wrong-state {measured in the state that turns their switches on, P and Q would see 52 fF} -body {
+    set figures [measure_pins on {char_sk.spice char_foot.spice} \
+        [dict create P [cells::off_vector olka_c2sk_1 Q] Q [cells::off_vector olka_c2sk_1 P]]]
+    list [near [dict get $figures P] 0.052] [near [dict get $figures Q] 0.052]
+} -result {1 1}
+
+# Small-signal runs of the foot
+
+test admittance-just-inside {figures 4.9% apart a decade up give the lower one} -body {
+    characterise::admittance_figures "olka_result 0 low_capacitance 1e-15\nolka_result 0 high_capacitance 1.049e-15\n" stand-in
+} -result 0.001
+
+test admittance-just-past {figures 5.1% apart a decade up fail} -body {
+    characterise::admittance_figures "olka_result 0 low_capacitance 1e-15\nolka_result 0 high_capacitance 0.949e-15\n" stand-in
+} -returnCodes error -match glob -result {*differs by 5.1%, more than 5%}
+
+# Run the foot's small-signal decks on a stand-in; returns pin -> figure or error
+proc measure_foot {name case} {
+    set corner [spice::corner [spice::read_config [file join $::root signoff olka.limits.toml]] typ]
+    set folders {}
+    foreach pin {P Q} {
+        set folder [file join $::temporary $name $pin]
+        spice::prepare $folder [spice::admittance_deck olka_skfoot_4 $corner [list [file join $::cases $case]] $pin]
+        lappend folders $folder
+    }
+    set outputs [spice::run_all $folders 1]
+    set result {}
+    foreach pin {P Q} folder $folders {
+        if {[catch {characterise::admittance_figures [dict get $outputs $folder] $folder} value]} {
+            set value [lindex [split $value :] end]
+        } else {
+            set value [format %.4g $value]
+        }
+        dict set result $pin $value
+    }
+    return $result
+}
+
+test ngspice-foot {the foot's pins at their own levels give their capacitances} -body {
+    measure_foot foot char_foot.spice
+} -result {P 0.003 Q 0.004}
+
+test ngspice-foot-corner {a capacitance behind 10 Mohm is above its corner at 1 MHz and fails} -body {
+    measure_foot slow char_foot_slow.spice
+} -match glob -result {P { the capacitance a decade up differs by *%, more than 5%} Q 0.004}
+
+file delete -force $temporary
 file delete -force $scratch
 cleanupTests

@@ -152,5 +152,54 @@ test compiles {Icarus reads the model} -constraints iverilog -body {
     exec iverilog -o [file join $scratch a.out] [file join $scratch out olka_c2_wk_1.v]
 } -result {}
 
+# Module head: every line from the module line up to the first blank line
+proc module_head {text} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "module *" $line]} {set inside 1}
+        if {$inside && $line eq ""} break
+        if {$inside} {lappend lines $line}
+    }
+    return $lines
+}
+
+set leaf_delays [dict create \
+    {A rise rise} {sides {{B 1}} delay 0.2} {A fall fall} {sides {{B 0}} delay 0.3} \
+    {B rise rise} {sides {{A 1}} delay 0.4} {B fall fall} {sides {{A 0}} delay 0.5}]
+
+test leaf-inouts {the leaf's P and Q are inouts in the cell's port order, and the UDP leaves them out} -body {
+    set text [verilog::text olka_c2sk_1 $leaf_delays test]
+    list [module_head $text] [regexp -inline -line {^  olka_c2sk_1_udp .*$} $text]
+} -result {{{module olka_c2sk_1 (A, B, P, Q, Z);} {  input A, B;} {  inout P, Q;} {  output Z;}} {{  olka_c2sk_1_udp state (Z, A, B);}}}
+
+test leaf-specify {the leaf keeps one specify path per input and side state} -body {
+    verilog::paths olka_c2sk_1 $leaf_delays
+} -result {{if (!B) (A => Z) = 0.3;} {if (B) (A => Z) = 0.2;} {if (!A) (B => Z) = 0.5;} {if (A) (B => Z) = 0.4;}}
+
+test foot-module {the foot is a module of two inouts with no logic, no supplies and no specify} -body {
+    set text [verilog::text olka_skfoot_4 {} test]
+    list [module_head $text] [regexp -all {primitive|specify|VDD|VSS} $text]
+} -result {{{module olka_skfoot_4 (P, Q);} {  inout P, Q;} endmodule `endcelldefine} 0}
+
+test foot-missing {a foot that the Liberty does not hold fails} -body {
+    write_model $base olka_skfoot_4
+} -match glob -result {1 {*olka_skfoot_4 is not in the library*} 0}
+
+test foot-in-library {a foot in the Liberty with only its inouts gives its module} -body {
+    set foot "  cell (olka_skfoot_4) \{\n    area : 9;\n    cell_leakage_power : 200;\n"
+    append foot "    pin (P) \{\n      direction : inout;\n      capacitance : 0.001;\n    \}\n"
+    append foot "    pin (Q) \{\n      direction : inout;\n      capacitance : 0.001;\n    \}\n  \}\n"
+    set end [string last "\}" $base]
+    write_model [string cat [string range $base 0 $end-1] $foot "\}\n"] olka_skfoot_4
+} -result {0 {}}
+
+test compiles-inouts {Icarus reads the leaf and foot models} -body {
+    foreach cell {olka_c2sk_1 olka_skfoot_4} delays [list $leaf_delays {}] {
+        spit [file join $scratch $cell.v] [verilog::text $cell $delays test]
+        exec iverilog -o [file join $scratch a.out] [file join $scratch $cell.v]
+    }
+} -result {}
+
 file delete -force $scratch
 cleanupTests
