@@ -528,6 +528,152 @@ test ngspice-foot-corner {a capacitance behind 10 Mohm is above its corner at 1 
     measure_foot slow char_foot_slow.spice
 } -match glob -result {P { the capacitance a decade up differs by *%, more than 5%} Q 0.004}
 
+# Second opinion on the inout capacitances: a small step in a transient
+
+# Step of 10 mV around the pin's level with a 2 ps edge, then 3 ns to settle
+set step_height 0.01
+set step_edge 2e-12
+set step_start 0.1e-9
+set step_stop 3.1e-9
+
+# Capacitance in pF seen by a source that steps pin around level, with the
+# other elements of the deck in lines. The charge is taken less the final
+# current over the window, and the edge's share of the resistive current is
+# put back, so that a resistor in parallel with a capacitor comes out exact.
+proc step_capacitance {name netlists lines pin level} {
+    global step_height step_edge step_start step_stop
+    set corner [spice::corner [spice::read_config [file join $::root signoff olka.limits.toml]] typ]
+    set n spice::number
+    set low [$n [expr {$level - $step_height / 2}]]
+    set high [$n [expr {$level + $step_height / 2}]]
+    set start [$n $step_start]
+    set stop [$n $step_stop]
+
+    set deck "* $pin step of [$n $step_height] V at [$n $level] V\n"
+    append deck ".lib \"[dict get [spice::models] library]\" mos_[dict get $corner process]\n"
+    foreach netlist $netlists {
+        append deck ".include \"[file normalize $netlist]\"\n"
+    }
+    append deck ".temp [dict get $corner temp]\n"
+    append deck "VDD VDD 0 [$n [dict get $corner vdd]]\nVSS VSS 0 0\n" $lines
+    append deck "Vstep $pin 0 PWL(0 $low $start $low [$n [expr {$step_start + $step_edge}]] $high)\n"
+    append deck ".control\nset num_threads=1\nset numdgt=9\n"
+    append deck "tran 0.5p [$n [expr {$step_stop + 10e-12}]] 0 2p\n"
+    append deck "meas tran before find i(vstep) at=$start\n"
+    append deck "meas tran charge integ i(vstep) from=$start to=$stop\n"
+    append deck "meas tran after find i(vstep) at=$stop\n"
+
+    # The steady current can carry a thousand times the step's charge, more
+    # than echo's six digits can take apart, so the sum is made in ngspice.
+    # The source's current is negative while it charges the pin.
+    set window [$n [expr {$step_stop - $step_start}]]
+    set share [$n [expr {$step_edge / 2}]]
+    append deck "let capacitance = (after*$window - charge + $share*(before - after))/[$n $step_height]\n"
+    append deck "echo olka_result 0 capacitance \$&capacitance\n"
+    append deck "quit\n.endc\n.end\n"
+
+    set folder [file join $::scratch step $name]
+    spice::prepare $folder $deck
+    set results [spice::parse [dict get [spice::run_all [list $folder] 1] $folder] 1 capacitance]
+    return [expr {[dict get $results 0 capacitance] * 1e12}]
+}
+
+# Foot alone, the other pin left to it; P sits at VDD and Q at VSS
+proc foot_step {name netlist pin} {
+    set level [dict get {P 1.2 Q 0} $pin]
+    return [step_capacitance $name [list $netlist] "X1 P Q VDD VSS olka_skfoot_4\n" $pin $level]
+}
+
+# Leaf with its inputs at levels (A B) and the foot on the other pin only,
+# as in the characteriser's charge run; the step sits at mid-supply
+proc leaf_step {name netlists pin levels} {
+    lassign $levels a b
+    set lines "VA A 0 [expr {$a * 1.2}]\nVB B 0 [expr {$b * 1.2}]\n.nodeset v(Z)=[expr {$a * 1.2}]\n"
+    append lines "X1 A B P Q Z VDD VSS olka_c2sk_1\n"
+    append lines "XF [string map [list $pin free_$pin] {P Q VDD VSS}] olka_skfoot_4\n"
+    return [step_capacitance $name $netlists $lines $pin 0.6]
+}
+
+# The characteriser's figures in pF on the stand-ins, each run once
+proc characteriser_figures {} {
+    global characterised
+    if {[info exists characterised]} {
+        return $characterised
+    }
+    set corner [spice::corner [spice::read_config [file join $::root signoff olka.limits.toml]] typ]
+    set foot [file join $::cases char_foot.spice]
+    foreach pin {P Q} {
+        set folder [file join $::scratch step ac_$pin]
+        spice::prepare $folder [spice::admittance_deck olka_skfoot_4 $corner [list $foot] $pin]
+        dict set characterised foot $pin \
+            [characterise::admittance_figures [dict get [spice::run_all [list $folder] 1] $folder] $folder]
+    }
+    set ramps [measure_pins ramp {char_sk.spice char_foot.spice} \
+        [dict create P [cells::off_vector olka_c2sk_1 P] Q [cells::off_vector olka_c2sk_1 Q]]]
+    dict for {pin edges} $ramps {
+        dict set characterised leaf $pin [expr {([dict get $edges rise] + [dict get $edges fall]) / 2}]
+    }
+    return $characterised
+}
+
+# ok when figure lies within tolerance of the second opinion, else both in fF
+proc verdict {figure opinion tolerance} {
+    if {abs($figure - $opinion) <= $tolerance * $opinion} {
+        return ok
+    }
+    return [format "off: %.4g fF against %.4g fF" [expr {$figure * 1e3}] [expr {$opinion * 1e3}]]
+}
+
+test verdict-limits {15% either side of the second opinion passes, just past it fails} -body {
+    lmap figure {1.149 1.151 0.851 0.849} {verdict $figure 1.0 0.15}
+} -result {ok {off: 1151 fF against 1000 fF} ok {off: 849 fF against 1000 fF}}
+
+test verdict-limits-leaf {the leaf's 25% holds the same way} -body {
+    lmap figure {1.249 1.251 0.751 0.749} {verdict $figure 1.0 0.25}
+} -result {ok {off: 1251 fF against 1000 fF} ok {off: 749 fF against 1000 fF}}
+
+test step-exact {a step on 100 kohm in parallel with 3 fF gives 3 fF} -body {
+    set netlist [file join $scratch step rc.spice]
+    file mkdir [file dirname $netlist]
+    spice::write $netlist ".subckt step_rc P VSS\nR1 P VSS 100k\nC1 P VSS 3f\n.ends\n"
+    format %.4f [expr {[step_capacitance rc [list $netlist] "X1 P VSS step_rc\n" P 0.6] * 1e3}]
+} -result 3.0000
+
+test step-garbled {a step on a pin the deck never connects fails} -body {
+    step_capacitance floating {} "" P 0.6
+} -returnCodes error -match glob -result {*ngspice*}
+
+test step-foot {the foot's small-signal figures agree with a step at each pin's level} -body {
+    set figures [characteriser_figures]
+    lmap pin {P Q} {
+        list $pin [verdict [dict get $figures foot $pin] [foot_step foot_$pin [file join $cases char_foot.spice] $pin] 0.15]
+    }
+} -result {{P ok} {Q ok}}
+
+test step-foot-doubled {a foot figure twice too large is caught} -body {
+    set figures [characteriser_figures]
+    verdict [expr {2 * [dict get $figures foot P]}] [foot_step foot_doubled [file join $cases char_foot.spice] P] 0.15
+} -match glob -result {off: 6* fF against 3* fF}
+
+# The ramp gives the average capacitance over the whole swing and the step
+# the value at one level, so they agree only as far as the capacitance is
+# flat. At mid-supply the junction curvature stays well inside 25%.
+test step-leaf {the leaf's ramp figures agree with a step at mid-supply with the keeper off} -body {
+    set figures [characteriser_figures]
+    set netlists [lmap case {char_sk.spice char_foot.spice} {file join $cases $case}]
+    lmap {pin levels} {P {1 1} Q {0 0}} {
+        list $pin [verdict [dict get $figures leaf $pin] [leaf_step leaf_$pin $netlists $pin $levels] 0.25]
+    }
+} -result {{P ok} {Q ok}}
+
+test step-leaf-keeper-on {a step with the keeper on sees far more than the ramp figure} -body {
+    set figures [characteriser_figures]
+    set netlists [lmap case {char_sk.spice char_foot.spice} {file join $cases $case}]
+    lmap {pin levels} {P {0 0} Q {1 1}} {
+        list $pin [verdict [dict get $figures leaf $pin] [leaf_step on_$pin $netlists $pin $levels] 0.25]
+    }
+} -match glob -result {{P {off: 2* fF against 5* fF}} {Q {off: 2* fF against 5* fF}}}
+
 file delete -force $temporary
 file delete -force $scratch
 cleanupTests

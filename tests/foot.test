@@ -10,19 +10,24 @@ file delete -force $scratch
 file mkdir $scratch
 
 # The deck as signoff runs it: its title, then models, supply, cells, and the rest
-proc foot_run {leaf {feet foot_feet.spice}} {
-    set file [open [file join $::root bench foot.cir]]
+# Runs are kept by leaf and deck, since several cases read the same run
+set runs {}
+proc foot_run {leaf {deck foot.cir} {feet foot_feet.spice}} {
+    if {[dict exists $::runs $leaf $deck]} {
+        return [dict get $::runs $leaf $deck]
+    }
+    set file [open [file join $::root bench $deck]]
     set lines [split [read $file] \n]
     close $file
     set models [::spice::models]
-    set deck "[lindex $lines 0]\n"
-    append deck ".lib \"[dict get $models library]\" mos_tt\n.param vdd=1.2\n.temp 25\n"
+    set text "[lindex $lines 0]\n"
+    append text ".lib \"[dict get $models library]\" mos_tt\n.param vdd=1.2\n.temp 25\n"
     foreach name [list $leaf $feet] {
-        append deck ".include \"[file join $::cases $name]\"\n"
+        append text ".include \"[file join $::cases $name]\"\n"
     }
-    append deck [join [lrange $lines 1 end] \n]
-    set folder [file join $::scratch [file rootname $leaf]]
-    ::spice::prepare $folder $deck
+    append text [join [lrange $lines 1 end] \n]
+    set folder [file join $::scratch [file rootname $deck]_[file rootname $leaf]]
+    ::spice::prepare $folder $text
     set here [pwd]
     cd $folder
     set code [catch {exec ngspice -b deck.cir 2>@1} output]
@@ -39,9 +44,11 @@ proc foot_run {leaf {feet foot_feet.spice}} {
             dict set figures $name $value
         }
     }
-    if {$code || ![dict exists $figures written] || ![dict exists $figures held]} {
+    set prefix [expr {$deck eq "foot.cir" ? "" : "four_"}]
+    if {$code || ![dict exists $figures ${prefix}written] || ![dict exists $figures ${prefix}held]} {
         error "the foot bench gave no verdict for $leaf"
     }
+    dict set ::runs $leaf $deck $figures
     return $figures
 }
 
@@ -89,5 +96,32 @@ test foot-strong-keeper {a keeper as strong as the stacks is not written, and it
 test foot-missing-leaf {a missing leaf netlist fails the run} -body {
     foot_run foot_leaf_missing.spice
 } -returnCodes error -match glob -result {ngspice: *}
+
+test foot-four-neighbours {neighbours driven to the old state shrink the write margin but the leaf is still written} -body {
+    set one [foot_run foot_leaf.spice]
+    set four [foot_run foot_leaf.spice foot4.cir]
+    list [figure $four four_written] [figure $four four_held] \
+        [expr {[figure $four four_written_margin_mv] < [figure $one written_margin_mv]}]
+} -result {1 1 1}
+
+test foot-four-strong-keeper {four strong-keeper leaves are not written} -body {
+    set figures [foot_run foot_leaf_strong_keeper.spice foot4.cir]
+    list [figure $figures four_written] [expr {[figure $figures four_written_margin_mv] < 0}]
+} -result {0 1}
+
+test foot-decks-current {the committed decks are what bench/foot_deck.tcl writes} -body {
+    set folder [file join $::scratch decks]
+    file mkdir $folder
+    exec tclsh [file join $::root bench foot_deck.tcl] $folder
+    lmap name {foot.cir foot4.cir} {
+        set file [open [file join $folder $name]]
+        set built [read $file]
+        close $file
+        set file [open [file join $::root bench $name]]
+        set committed [read $file]
+        close $file
+        expr {$built eq $committed}
+    }
+} -result {1 1}
 
 cleanupTests
