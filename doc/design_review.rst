@@ -36,7 +36,10 @@ Where the part is not built yet, the last column names the step of
      - serious
      - The hold row of ctree8_sk probes ``x_`` of every leaf and requires it
        within 10% of its rail. ("OLKA architecture, Blocks")
-     - Step 7: the three trees and the leaf_p_cut fault.
+     - The foot and foot4 benches of olka_skfoot_4 already judge the leaf's
+       holds on ``x_`` within 10% of its rail, and tests/foot.test shows that
+       a leaf without keeper devices fails them. Step 7: the three trees and
+       the leaf_p_cut fault.
    * - R3
      - The 0.26 um foot (foot_short) is told apart from the 1.3 um foot only by
        the pull-up write at tt 0.45 V. At ss no supply separates them, and a
@@ -133,6 +136,14 @@ Where the part is not built yet, the last column names the step of
        foot and the neighbours driven to the old state. Leaves per foot is
        judged at 0.45 V as well.
      - The stand-in runs of study/standin (``tclsh study/standin/run.tcl
-       write write_mc keeper_mc``). Step 2: the foot's bench with four leaves.
-       Step 4: the invariant of olka_c2sk_1 with driven neighbours. Step 5:
-       leaves per foot at 1.2, 0.6 and 0.45 V.
+       write write_mc keeper_mc``). The foot4 bench of olka_skfoot_4 in
+       ``signoff run`` (CI): four extracted leaves on one foot, the
+       neighbours driven to the old state, written and held in DC at every
+       corner. Its worst write margin is 219.6 mV (slow) against 468.0 mV
+       for a leaf alone, and tests/foot.test checks that the neighbours lower
+       it. Not covered yet: the Liberty delays of olka_c2sk_1 are still
+       measured with one leaf on the foot (listed as
+       ``study:leaves_per_foot:neighbours_driven``), and so are signoff's
+       logic and arcs through its fixture. Step 4: the invariant of
+       olka_c2sk_1 with driven neighbours. Step 5: leaves per foot at 1.2,
+       0.6 and 0.45 V.

@@ -530,19 +530,21 @@ test ngspice-foot-corner {a capacitance behind 10 Mohm is above its corner at 1 
 
 # Second opinion on the inout capacitances: a small step in a transient
 
-# Step of 10 mV around the pin's level with a 2 ps edge, then 3 ns to settle
+# Step of 10 mV around the pin's level with a 10 ps edge, then 3 ns to
+# settle. A 2 ps edge over the 2 ps steps lost 1% of the charge on 3 fF.
 set step_height 0.01
-set step_edge 2e-12
+set step_edge 10e-12
 set step_start 0.1e-9
 set step_stop 3.1e-9
+set step_corner [spice::corner [spice::read_config [file join $root signoff olka.limits.toml]] typ]
 
 # Capacitance in pF seen by a source that steps pin around level, with the
 # other elements of the deck in lines. The charge is taken less the final
 # current over the window, and the edge's share of the resistive current is
 # put back, so that a resistor in parallel with a capacitor comes out exact.
 proc step_capacitance {name netlists lines pin level} {
-    global step_height step_edge step_start step_stop
-    set corner [spice::corner [spice::read_config [file join $::root signoff olka.limits.toml]] typ]
+    global step_height step_edge step_start step_stop step_corner
+    set corner $step_corner
     set n spice::number
     set low [$n [expr {$level - $step_height / 2}]]
     set high [$n [expr {$level + $step_height / 2}]]
@@ -575,23 +577,28 @@ proc step_capacitance {name netlists lines pin level} {
     set folder [file join $::scratch step $name]
     spice::prepare $folder $deck
     set results [spice::parse [dict get [spice::run_all [list $folder] 1] $folder] 1 capacitance]
-    return [expr {[dict get $results 0 capacitance] * 1e12}]
+    set capacitance [dict get $results 0 capacitance]
+    if {$capacitance <= 0} {
+        error "$folder: step capacitance of $capacitance F"
+    }
+    return [expr {$capacitance * 1e12}]
 }
 
 # Foot alone, the other pin left to it; P sits at VDD and Q at VSS
 proc foot_step {name netlist pin} {
-    set level [dict get {P 1.2 Q 0} $pin]
+    set level [expr {[dict get {P 1 Q 0} $pin] * [dict get $::step_corner vdd]}]
     return [step_capacitance $name [list $netlist] "X1 P Q VDD VSS olka_skfoot_4\n" $pin $level]
 }
 
 # Leaf with its inputs at levels (A B) and the foot on the other pin only,
 # as in the characteriser's charge run; the step sits at mid-supply
 proc leaf_step {name netlists pin levels} {
+    set vdd [dict get $::step_corner vdd]
     lassign $levels a b
-    set lines "VA A 0 [expr {$a * 1.2}]\nVB B 0 [expr {$b * 1.2}]\n.nodeset v(Z)=[expr {$a * 1.2}]\n"
+    set lines "VA A 0 [expr {$a * $vdd}]\nVB B 0 [expr {$b * $vdd}]\n.nodeset v(Z)=[expr {$a * $vdd}]\n"
     append lines "X1 A B P Q Z VDD VSS olka_c2sk_1\n"
     append lines "XF [string map [list $pin free_$pin] {P Q VDD VSS}] olka_skfoot_4\n"
-    return [step_capacitance $name $netlists $lines $pin 0.6]
+    return [step_capacitance $name $netlists $lines $pin [expr {$vdd / 2}]]
 }
 
 # The characteriser's figures in pF on the stand-ins, each run once
@@ -600,11 +607,10 @@ proc characteriser_figures {} {
     if {[info exists characterised]} {
         return $characterised
     }
-    set corner [spice::corner [spice::read_config [file join $::root signoff olka.limits.toml]] typ]
     set foot [file join $::cases char_foot.spice]
     foreach pin {P Q} {
         set folder [file join $::scratch step ac_$pin]
-        spice::prepare $folder [spice::admittance_deck olka_skfoot_4 $corner [list $foot] $pin]
+        spice::prepare $folder [spice::admittance_deck olka_skfoot_4 $::step_corner [list $foot] $pin]
         dict set characterised foot $pin \
             [characterise::admittance_figures [dict get [spice::run_all [list $folder] 1] $folder] $folder]
     }
@@ -639,9 +645,13 @@ test step-exact {a step on 100 kohm in parallel with 3 fF gives 3 fF} -body {
     format %.4f [expr {[step_capacitance rc [list $netlist] "X1 P VSS step_rc\n" P 0.6] * 1e3}]
 } -result 3.0000
 
-test step-garbled {a step on a pin the deck never connects fails} -body {
+test step-floating {a step on a pin the deck never connects fails} -body {
     step_capacitance floating {} "" P 0.6
-} -returnCodes error -match glob -result {*ngspice*}
+} -returnCodes error -match glob -result {*step capacitance of 0 F}
+
+test step-missing-netlist {a step on a netlist that is not there fails} -body {
+    step_capacitance missing [list [file join $scratch step none.spice]] "X1 P VSS step_rc\n" P 0.6
+} -returnCodes error -match glob -result {*missing: ngspice failed*}
 
 test step-foot {the foot's small-signal figures agree with a step at each pin's level} -body {
     set figures [characteriser_figures]
@@ -655,9 +665,10 @@ test step-foot-doubled {a foot figure twice too large is caught} -body {
     verdict [expr {2 * [dict get $figures foot P]}] [foot_step foot_doubled [file join $cases char_foot.spice] P] 0.15
 } -match glob -result {off: 6* fF against 3* fF}
 
-# The ramp gives the average capacitance over the whole swing and the step
-# the value at one level, so they agree only as far as the capacitance is
-# flat. At mid-supply the junction curvature stays well inside 25%.
+# The ramp's charge over the swing gives the average capacitance from VSS
+# to VDD, and a step the value at one level. Junction capacitance changes
+# steadily over the swing, so the value at mid-supply sits close to the
+# average; on the extracted leaf at typ the two were within 1%.
 test step-leaf {the leaf's ramp figures agree with a step at mid-supply with the keeper off} -body {
     set figures [characteriser_figures]
     set netlists [lmap case {char_sk.spice char_foot.spice} {file join $cases $case}]
@@ -666,6 +677,9 @@ test step-leaf {the leaf's ramp figures agree with a step at mid-supply with the
     }
 } -result {{P ok} {Q ok}}
 
+# On the stand-in the keeper adds 50 fF. On the extracted leaf it adds only
+# about 0.1 fF at mid-supply, 15 to 19% over the ramp figure, so there the
+# 25% would not tell the two states apart.
 test step-leaf-keeper-on {a step with the keeper on sees far more than the ramp figure} -body {
     set figures [characteriser_figures]
     set netlists [lmap case {char_sk.spice char_foot.spice} {file join $cases $case}]
