@@ -634,9 +634,9 @@ test verdict-limits {15% either side of the second opinion passes, just past it 
     lmap figure {1.149 1.151 0.851 0.849} {verdict $figure 1.0 0.15}
 } -result {ok {off: 1151 fF against 1000 fF} ok {off: 849 fF against 1000 fF}}
 
-test verdict-limits-leaf {the leaf's 25% holds the same way} -body {
-    lmap figure {1.249 1.251 0.751 0.749} {verdict $figure 1.0 0.25}
-} -result {ok {off: 1251 fF against 1000 fF} ok {off: 749 fF against 1000 fF}}
+test verdict-limits-leaf {the leaf's 10% holds the same way} -body {
+    lmap figure {1.099 1.101 0.901 0.899} {verdict $figure 1.0 0.10}
+} -result {ok {off: 1101 fF against 1000 fF} ok {off: 899 fF against 1000 fF}}
 
 test step-exact {a step on 100 kohm in parallel with 3 fF gives 3 fF} -body {
     set netlist [file join $scratch step rc.spice]
@@ -668,23 +668,23 @@ test step-foot-doubled {a foot figure twice too large is caught} -body {
 # The ramp's charge over the swing gives the average capacitance from VSS
 # to VDD, and a step the value at one level. Junction capacitance changes
 # steadily over the swing, so the value at mid-supply sits close to the
-# average; on the extracted leaf at typ the two were within 1%.
+# average; on the extracted leaf at typ the two were within 1%. With the
+# keeper on, the extracted leaf's step was 15 to 19% above the ramp figure,
+# so 10% tells the two states apart on the drawn cell too.
 test step-leaf {the leaf's ramp figures agree with a step at mid-supply with the keeper off} -body {
     set figures [characteriser_figures]
     set netlists [lmap case {char_sk.spice char_foot.spice} {file join $cases $case}]
     lmap {pin levels} {P {1 1} Q {0 0}} {
-        list $pin [verdict [dict get $figures leaf $pin] [leaf_step leaf_$pin $netlists $pin $levels] 0.25]
+        list $pin [verdict [dict get $figures leaf $pin] [leaf_step leaf_$pin $netlists $pin $levels] 0.10]
     }
 } -result {{P ok} {Q ok}}
 
-# On the stand-in the keeper adds 50 fF. On the extracted leaf it adds only
-# about 0.1 fF at mid-supply, 15 to 19% over the ramp figure, so there the
-# 25% would not tell the two states apart.
+# On the stand-in the keeper adds 50 fF, on the extracted leaf about 0.1 fF
 test step-leaf-keeper-on {a step with the keeper on sees far more than the ramp figure} -body {
     set figures [characteriser_figures]
     set netlists [lmap case {char_sk.spice char_foot.spice} {file join $cases $case}]
     lmap {pin levels} {P {0 0} Q {1 1}} {
-        list $pin [verdict [dict get $figures leaf $pin] [leaf_step on_$pin $netlists $pin $levels] 0.25]
+        list $pin [verdict [dict get $figures leaf $pin] [leaf_step on_$pin $netlists $pin $levels] 0.10]
     }
 } -match glob -result {{P {off: 2* fF against 5* fF}} {Q {off: 2* fF against 5* fF}}}
 
