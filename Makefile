@@ -17,7 +17,11 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS     := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views signoff test unit clean
+BLOCK     := olka_trees
+BLOCK_DIR := build/blocks/$(BLOCK)
+BLOCK_ODB := $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb
+
+.PHONY: all netlists layouts extract liberty verilog views commit-views block signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -69,7 +73,20 @@ commit-views: views
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-signoff: views
+# The routed block, from a clean work folder: the flow does not redo a floorplan after a config change
+block: $(BLOCK_ODB)
+
+$(BLOCK_ODB): $(wildcard blocks/$(BLOCK)/*) $(GDS) $(CELLS:%=lef/%.lef) $(foreach corner,$(CORNERS),lib/$(LIB_$(corner)).lib) tcl/block.tcl signoff/olka.toml
+	tclsh tcl/block.tcl signoff/olka.toml blocks/$(BLOCK)/$(BLOCK).v
+	rm -rf $(BLOCK_DIR)
+	mkdir -p $(BLOCK_DIR)
+	cd $(BLOCK_DIR) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/blocks/$(BLOCK)/config.mk NUM_CORES=$(JOBS) > flow.out 2>&1 \
+	    || { tail -40 flow.out; exit 1; }
+	@grep -h "preserve:" $(BLOCK_DIR)/logs/ihp-sg13g2/$(BLOCK)/base/2_1_floorplan.log
+	@test -s $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.gds
+
+signoff: views block
 	signoff run signoff/olka.toml
 
 unit:

@@ -357,6 +357,8 @@ proc ::characterise::cell_text {cell area arcs leakage {capacitances {}}} {
     append text "    statetable (\"[join $inputs { }]\", \"IQ\") \{\n"
     append text "      table : \"[join [::cells::statetable $cell] {, }]\";\n    \}\n"
 
+    # Yosys reads cells as white boxes in the flow and must find IQ as a wire
+    append text "    pin (IQ) \{\n      direction : internal;\n    \}\n"
     append text "    pin ($output) \{\n      direction : output;\n      function : \"IQ\";\n"
     append text "      min_capacitance : [$n [lindex $::liberty::loads 0]];\n"
     append text "      max_capacitance : [$n [lindex $::liberty::loads end]];\n"

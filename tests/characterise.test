@@ -276,8 +276,8 @@ proc timing_groups {cell pin} {
     }
 }
 
-# Liberty of one cell from canned figures, read back
-proc canned_cell {cell {capacitances {}}} {
+# Liberty of one cell from canned figures
+proc canned_text {cell {capacitances {}}} {
     set entries {}
     foreach arc [cells::arcs $cell] {
         set edge [dict get $arc edge]
@@ -295,8 +295,32 @@ proc canned_cell {cell {capacitances {}}} {
     }
     set text [liberty::header olka_typ_1p20V_25C $::corner_typ]
     append text [characterise::cell_text $cell 10 $entries $leakage $capacitances] "\}\n"
-    return [liberty::cell [liberty::parse $text] $cell]
+    return $text
 }
+
+proc canned_cell {cell {capacitances {}}} {
+    return [liberty::cell [liberty::parse [canned_text $cell $capacitances]] $cell]
+}
+
+# Yosys reads the Liberty as the flow's synthesis does: black boxes, then white boxes
+proc flow_yosys {text name} {
+    set path [file join $::scratch $name.lib]
+    spice::write $path $text
+    set script "read_liberty -overwrite -setattr liberty_cell -lib $path; "
+    append script "read_liberty -overwrite -setattr liberty_cell -unit_delay -wb -ignore_miss_func -ignore_buses $path"
+    if {[catch {exec yosys -q -p $script 2>@1} output]} {
+        return "fails: [lindex [regexp -inline -line {ERROR.*$} $output] 0]"
+    }
+    return reads
+}
+
+test liberty-flow-yosys {the flow's Yosys reads the state-holding cells as white boxes} -body {
+    list [flow_yosys [canned_text olka_c2_wk_1] flow_wk] [flow_yosys [canned_text olka_c2sk_1 {P 0.0002 Q 0.0003}] flow_sk]
+} -result {reads reads}
+
+test liberty-flow-yosys-no-iq {without the internal IQ pin the flow's Yosys stops} -body {
+    flow_yosys [regsub {pin \(IQ\) \{[^\}]*\}} [canned_text olka_c2_wk_1] ""] flow_no_iq
+} -result {fails: ERROR: Can't resolve wire name IQ in olka_c2_wk_1.}
 
 test liberty-asymmetric {the asymmetric cell's Liberty has exactly the arcs its function needs} -body {
     timing_groups [canned_cell olka_ac2_wk_1] Z

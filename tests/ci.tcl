@@ -34,6 +34,10 @@ proc stage {name ok seconds {detail ""}} {
 lassign [run make -j $jobs views] code output seconds
 stage views [expr {$code == 0}] $seconds
 
+# routed block
+lassign [run make block] code output seconds
+stage block [expr {$code == 0}] $seconds
+
 # unit tests; they read the built GDS, so they come after the views
 lassign [run tclsh tests/all.tcl] code output seconds
 set unit_ok [regexp {tests: (\d+) passed, (\d+) failed, (\d+) listed misses\s*$} $output -> unit_passed unit_failed unit_misses]

@@ -1,0 +1,5 @@
+# Stand-in configuration with an empty library
+include = "signoff/olka.limits.toml"
+
+[library]
+cells = []
