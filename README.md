@@ -74,10 +74,33 @@ Every cell carries its own ties, so a block needs no tap cells. Magic grows pSD 
 
 The numbers are held once in tcl/row.tcl. The cells' shared Magic helpers (rails with ties, contact columns, gate contacts, pins and LEF properties) are in tcl/draw.tcl.
 
+## The routed block
+
+blocks/olka_trees is a small completion structure that uses every row cell of the library beside kit cells. Six request inputs come in through sg13g2_buf_1. olka_c2_wk_1 and olka_c2_maj_1 each join two of them, an olka_c2sk_1 joins their outputs, a second olka_c2sk_1 joins the last two requests, and both leaves share one olka_skfoot_4 on the nets foot_p and foot_q. olka_ac2_wk_1 joins the two leaves, so `done` rises when all six requests are in and falls as soon as the first join falls. The SDC has only a virtual clock, which gives the ports a reference, because the block is asynchronous.
+
+`make block` runs the OpenROAD flow scripts (platform ihp-sg13g2) in build/blocks/olka_trees, with our LEF, GDS and the three Liberty corners added through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. Our cells stay as drawn and instantiated in three ways:
+
+- Yosys reads our cells from Liberty as black boxes and never maps logic onto them, because they are in DONT_USE_CELLS. The resizer cannot swap them for the same reason.
+- blocks/olka_trees/preserve.tcl runs before the floorplan (PRE_FLOORPLAN_TCL). It sets dont_touch on every OLKA instance and on the foot nets. Without it the floorplan's dead-logic pass removed olka_skfoot_4, which has no output. It joins the supplies first, because global_connect skips dont_touch instances and left our VDD and VSS pins open.
+- signoff's `routed` check takes the block's odb and GDS and fails when a library cell has no instance or differs from the cell as now drawn, and tests/block.test fails when the Verilog has no instance of a library cell.
+
+The kit buffers are not protected. The flow replaced out_buffer by its own port buffer (output1).
+
+| figure | value |
+|---|---|
+| die | 220 x 220 um, core 20 um inside (31,215 um2), as the platform's power grid needs |
+| instances | 13: 6 OLKA cells and 7 sg13g2_buf_1, plus fill |
+| standard-cell area | 136.1 um2, a utilisation of 0.44% |
+| wire length | 383 um after detailed routing (466 um in global routing) |
+| flow time | 40 to 46 s on 8 cores |
+
+These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_route.json) of `make block JOBS=8` on this commit. signoff's `routed` check passes DRC and LVS on this block in about 40 s. Timing, antennas and density of the block are not checked by signoff, and we have not checked them either.
+
 ## Building and testing
 
     make            every view: netlists, layouts, LEF, extraction, Liberty at three corners, Verilog
-    make test       what CI runs: the views, the unit tests and signoff, each stage timed
+    make block      the routed block in build/blocks/olka_trees (needs FLOW_HOME)
+    make test       what CI runs: the views, the block, the unit tests and signoff, each stage timed
 
 `make commit-views` copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff compares the two in its `rebuilt` check.
 
@@ -104,5 +127,6 @@ signoff/olka.limits.toml and the locked pending list are copied from the shared 
 | tcl 8.6, tcllib (tcltest) | Debian | bench scripts, characteriser, tests |
 | make, patch, git | Debian | build, planted faults |
 | Magic, Netgen, KLayout (with its Python module), xschem, ngspice, signoff | the machine's tool image | layout, LVS, DRC, schematics, simulation, sign-off |
+| OpenROAD, Yosys, OpenROAD flow scripts ($FLOW_HOME) | the machine's tool image | the routed block |
 
 No package stands in for one that is not served.
