@@ -47,16 +47,18 @@ proc ::verilog::sides {others when} {
     return $result
 }
 
-# Entry of a table at the second slew and second load of the grid, found by value
+# Entry of a table at the second slew and second load of its own grid, found by value
 proc ::verilog::entry {group} {
     set table [::liberty::read_table $group]
-    set slew [lindex $::liberty::slews 1]
-    set load [lindex $::liberty::loads 1]
+    set slews [lsort -real [dict get $table index_1]]
+    set loads [lsort -real [dict get $table index_2]]
+    if {[llength $slews] < 2 || [llength $loads] < 2} {
+        error "Liberty: [dict get $group kind] has fewer than two slews or loads"
+    }
+    set slew [lindex $slews 1]
+    set load [lindex $loads 1]
     set row [lsearch -real [dict get $table index_1] $slew]
     set column [lsearch -real [dict get $table index_2] $load]
-    if {$row < 0 || $column < 0} {
-        error "Liberty: [dict get $group kind] has no entry at slew $slew and load $load"
-    }
     return [lindex [dict get $table values] $row $column]
 }
 

@@ -1,9 +1,10 @@
 # Liberty writing and reading helpers
 namespace eval ::liberty {
-    variable slews {0.0186 0.174 0.6408 1.263 2.5074}
-    variable loads {0.001 0.039 0.108 0.18 0.3}
-    variable delay_template olka_delay_5x5
-    variable energy_template olka_energy_5x5
+    # the kit's drive-1 grid, so that our tables interpolate where the kit's do
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable delay_template olka_delay_7x7
+    variable energy_template olka_energy_7x7
 
     # the same grid in seconds and farads, for the decks
     variable slews_si [lmap value $slews {expr {$value * 1e-9}}]
@@ -82,7 +83,7 @@ proc ::liberty::header {library corner} {
     return $text
 }
 
-# A 5x5 table group; rows follow index_1
+# A table group on the grid; rows follow index_1
 proc ::liberty::table {kind template rows indent} {
     variable slews
     variable loads

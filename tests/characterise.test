@@ -33,10 +33,11 @@ proc run_characterise {args} {
     return [list $code $output]
 }
 
-# Arc deck output for 25 points, with figures that can be overridden
+# Arc deck output for every grid point, with figures that can be overridden
 proc arc_output {overrides {level 1.2}} {
     set text "Circuit: * stand-in\n"
-    for {set point 0} {$point < 25} {incr point} {
+    set points [expr {[llength $liberty::slews] * [llength $liberty::loads]}]
+    for {set point 0} {$point < $points} {incr point} {
         set figures [dict create delay 1e-10 transition 5e-11 supply_charge -1e-14 supply_end -1e-10 \
             input_charge -4e-15 input_end 0 output_end $level window 5e-09]
         if {[dict exists $overrides $point]} {
@@ -135,17 +136,17 @@ test figures-units {delay in ns, internal energy less the load's CV2 in pJ, capa
 } -result {0.1 0.01056 0.003333}
 
 test settle-just-inside {a rising output 0.951 of the way up has settled} -body {
-    set figures [characterise::arc_figures [arc_output {24 {output_end 1.1412}}] $corner_typ $rise_arc stand-in]
+    set figures [characterise::arc_figures [arc_output {48 {output_end 1.1412}}] $corner_typ $rise_arc stand-in]
     dict size $figures
-} -result 25
+} -result 49
 
 test settle-just-past {a rising output 0.949 of the way up has not settled} -body {
-    characterise::arc_figures [arc_output {24 {output_end 1.1388}}] $corner_typ $rise_arc stand-in
-} -returnCodes error -match glob -result {*did not settle at point 24*}
+    characterise::arc_figures [arc_output {48 {output_end 1.1388}}] $corner_typ $rise_arc stand-in
+} -returnCodes error -match glob -result {*did not settle at point 48*}
 
 test settle-fall-just-inside {a falling output 0.049 of the way up has settled} -body {
     dict size [characterise::arc_figures [arc_output {3 {output_end 0.0588}} 0] $corner_typ $fall_arc stand-in]
-} -result 25
+} -result 49
 
 test settle-fall-just-past {a falling output 0.051 of the way up has not settled} -body {
     characterise::arc_figures [arc_output {3 {output_end 0.0612}} 0] $corner_typ $fall_arc stand-in

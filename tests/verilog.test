@@ -82,6 +82,23 @@ test delays-second-grid-point {each delay is its arc's entry at slew 0.174 and l
     write_model $base
 } -result [list 0 $expected]
 
+# The committed Liberty's grid is the kit's 7 x 7: the second slew and load are 0.0966 and 0.0234
+test delays-second-grid-point-7x7 {on the 7 x 7 grid each delay is its arc's entry at slew 0.0966 and load 0.0234} -body {
+    set text [slurp [file join $cases char_vlib7.lib]]
+    set cell [liberty::cell [liberty::parse $text] olka_c2_maj_1]
+    set wanted {}
+    foreach timing [liberty::groups [lindex [liberty::groups $cell pin Z] 0] timing] {
+        set table [liberty::read_table [lindex [dict get $timing groups] 0]]
+        set row [lsearch -real [dict get $table index_1] 0.0966]
+        set column [lsearch -real [dict get $table index_2] 0.0234]
+        set when [liberty::attribute $timing when]
+        lappend wanted [format {if (%s) (%s => Z) = %s;} $when [liberty::attribute $timing related_pin] \
+            [lindex [dict get $table values] $row $column]]
+    }
+    lassign [write_model $text olka_c2_maj_1] code lines
+    list $code [llength $lines] [expr {[lsort $lines] eq [lsort $wanted]}] [expr {$row > 0 && $column > 0}]
+} -result {0 4 1 1}
+
 test slews-swapped {with the first two slews swapped, the delay still comes from slew 0.174} -body {
     write_model [swap_slews $base]
 } -result [list 0 $expected]
@@ -105,9 +122,14 @@ test table-missing {a Liberty with no table for an arc fails and writes no model
     write_model [string replace $base $start $end-1]
 } -match glob -result {1 {*0 cell_fall tables from A when !B*} 0}
 
-test grid-point-missing {a table without slew 0.174 fails} -body {
+test grid-own {a Liberty whose second slew is 0.175 gives its entries at 0.175} -body {
     write_model [string map {0.174 0.175} $base]
-} -match glob -result {1 {*no entry at slew 0.174*} 0}
+} -result [list 0 $expected]
+
+test grid-one-slew {a table with one slew fails} -body {
+    set text [regsub -all {index_1 \("[^"]*"\)} $base {index_1 ("0.0186")}]
+    write_model [regsub -all {values \( \\\s*"([^"]*)"[^;]*\);} $text {values ("\1");}]
+} -match glob -result {1 {*fewer than two slews or loads*} 0}
 
 test entry-garbled {a garbled table entry fails} -body {
     write_model [string map {0.411 0.4x1} $base]

@@ -27,10 +27,10 @@ module olka_c2_maj_1 (A, B, Z);
   olka_c2_maj_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.269743;
-    if (B) (A => Z) = 0.265548;
-    if (!A) (B => Z) = 0.260952;
-    if (A) (B => Z) = 0.258232;
+    if (!B) (A => Z) = 0.206006;
+    if (B) (A => Z) = 0.193358;
+    if (!A) (B => Z) = 0.201892;
+    if (A) (B => Z) = 0.188793;
   endspecify
 endmodule
 `endcelldefine

@@ -27,10 +27,10 @@ module olka_c2_wk_1 (A, B, Z);
   olka_c2_wk_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.252067;
-    if (B) (A => Z) = 0.242666;
-    if (!A) (B => Z) = 0.23994;
-    if (A) (B => Z) = 0.23335;
+    if (!B) (A => Z) = 0.1857;
+    if (B) (A => Z) = 0.172248;
+    if (!A) (B => Z) = 0.178518;
+    if (A) (B => Z) = 0.165875;
   endspecify
 endmodule
 `endcelldefine

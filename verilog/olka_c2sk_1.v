@@ -28,10 +28,10 @@ module olka_c2sk_1 (A, B, P, Q, Z);
   olka_c2sk_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.247749;
-    if (B) (A => Z) = 0.239921;
-    if (!A) (B => Z) = 0.235597;
-    if (A) (B => Z) = 0.230588;
+    if (!B) (A => Z) = 0.181824;
+    if (B) (A => Z) = 0.169577;
+    if (!A) (B => Z) = 0.174606;
+    if (A) (B => Z) = 0.163194;
   endspecify
 endmodule
 `endcelldefine

@@ -114,6 +114,16 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 The Liberty corners are the kit's: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C) and fast (ff, 1.32 V, -40 C).
 
+Every table is on the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so our tables interpolate where the kit's do. signoff's `arcs` check of kind "cells" compares grid points only. We ran signoff once with a temporary configuration of kind "models" on the same extracted netlists and the committed 7 x 7 Liberty, which also compares one point between grid points for every table (90 items). It is not part of CI. The worst errors between points, table against ngspice, were:
+
+| corner | worst delay error | worst slew error |
+|---|---|---|
+| typ | -3.7% (olka_c2sk_1, A to Z falling) | +2.3% (olka_c2_maj_1, B to Z rising) |
+| slow | -2.8% (olka_c2sk_1, B to Z rising) | +2.9% (olka_c2sk_1, B to Z rising) |
+| fast | -7.5% (olka_c2sk_1, B to Z falling) | -5.7% (olka_c2sk_1, B to Z falling) |
+
+The two fast misses lie at a slew of 1.885 ns, between the last two grid slews, and a load of 12.2 fF. There the run allowed 5%, so the kit's grid is still too coarse for this cell's slowest inputs.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, and `signoff run signoff/olka.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the one list of what is not met yet, including the cells, blocks, faults and study figures of the plan that are not built yet. CI prints it.
