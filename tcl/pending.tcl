@@ -1,7 +1,10 @@
 # signoff/pending, the library's cells, and the check of the plan against both
 source [file join [file dirname [info script]] plan.tcl]
 
-namespace eval ::pending {}
+namespace eval ::pending {
+    # signoff reads include paths from the project's root
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
 
 proc ::pending::slurp {path} {
     if {![file isfile $path]} {
@@ -42,9 +45,50 @@ proc ::pending::toml_string {text where} {
     error "$where: not a plain string: $text"
 }
 
-# Cells of the library: the [library] cells list and every [[cell]] name
-proc ::pending::library_cells {path} {
+# Cells of the library: the [library] cells list and every [[cell]] name, in
+# the file and in every file it includes
+proc ::pending::library_cells {path {root ""}} {
+    if {$root eq ""} {
+        set root $::pending::root
+    }
+    set seen {}
+    set found [read_library $path $root {} seen]
+    if {![dict get $found list_seen]} {
+        error "$path: no cells list under \[library\]"
+    }
+    return [lsort -unique [dict get $found cells]]
+}
+
+# Names in an include line: one string or a list of strings on that line
+proc ::pending::include_paths {value where} {
+    if {![regexp {^\[(.*)\]$} $value -> value]} {
+        return [list [toml_string $value $where]]
+    }
+    set paths {}
+    foreach item [split $value ,] {
+        set item [string trim $item]
+        if {$item ne ""} {
+            lappend paths [toml_string $item $where]
+        }
+    }
+    return $paths
+}
+
+# Cells of one file and its includes. A file reached twice is read once, as
+# signoff does, and a file that includes itself on the way is an error.
+proc ::pending::read_library {path root parents seen_name} {
+    upvar 1 $seen_name seen
+    set normal [file normalize $path]
+    if {$normal in $parents} {
+        error "$path includes itself"
+    }
+    if {$normal in $seen} {
+        return [dict create cells {} list_seen 0]
+    }
+    lappend seen $normal
+
     set cells {}
+    set includes {}
     set table ""
     set in_list 0
     set list_seen 0
@@ -71,6 +115,11 @@ proc ::pending::library_cells {path} {
         }
 
         if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        if {$table eq "" && [regexp {^include\s*=\s*(.*?)\s*(#.*)?$} $line -> value]} {
+            lappend includes {*}[include_paths $value $where]
             continue
         }
 
@@ -122,10 +171,15 @@ proc ::pending::library_cells {path} {
     if {!$cell_named} {
         error "$path: a \[\[cell\]\] table has no name"
     }
-    if {!$list_seen} {
-        error "$path: no cells list under \[library\]"
+
+    # included files
+    lappend parents $normal
+    foreach include $includes {
+        set found [read_library [file join $root $include] $root $parents seen]
+        lappend cells {*}[dict get $found cells]
+        set list_seen [expr {$list_seen || [dict get $found list_seen]}]
     }
-    return [lsort -unique $cells]
+    return [dict create cells $cells list_seen $list_seen]
 }
 
 # Problems with the plan's cells against the pending rows and the library; empty when all is well
@@ -139,6 +193,9 @@ proc ::pending::check {pending_path toml_path {plan ""}} {
     set problems {}
     foreach key [lsort [dict keys $rows cell:*]] {
         set cell [string range $key 5 end]
+        if {$cell ni $plan} {
+            lappend problems "$key is pending, but $cell is not in the plan"
+        }
         if {$cell in $library} {
             lappend problems "$key is pending, but the library holds $cell"
         }

@@ -42,6 +42,24 @@ test pending-library-missing {a missing library file is an error} -body {
     pending::library_cells [case pending_none.toml]
 } -returnCodes error -match glob -result {*pending_none.toml: no such file}
 
+# Included files
+
+test pending-include {an included file's cells list and our own cell tables add up} -body {
+    pending::library_cells [case pending_include.toml]
+} -result {olka_c2_maj_1 olka_c2_wk_1 olka_c2sk_1}
+
+test pending-include-root {an include is read from the project's root, not from the including file's folder} -body {
+    pending::library_cells [case pending_include_local.toml]
+} -returnCodes error -result "[file join $root pending_include_part.toml]: no such file"
+
+test pending-include-loop {a file that includes itself is an error} -body {
+    pending::library_cells [case pending_include_loop.toml]
+} -returnCodes error -match glob -result {*pending_include_loop.toml includes itself}
+
+test pending-include-unquoted {an include without quotes is an error} -body {
+    pending::library_cells [case pending_include_unquoted.toml]
+} -returnCodes error -match glob -result {*pending_include_unquoted.toml line 2: not a plain string: signoff/olka.limits.toml}
+
 # Reading the pending rows
 
 test pending-rows {comments and blank lines are skipped} -body {
@@ -81,6 +99,14 @@ test pending-built-table {a pending row for a cell in a cell table fails} -body 
 test pending-forgotten {a plan cell neither built nor pending fails} -body {
     pending::check [case pending_forgotten] [case pending_library.toml]
 } -result {{olka_c3_maj_1 is in the plan, but neither in the library nor pending}}
+
+test pending-built-included {a pending row for a cell that an included file lists fails} -body {
+    pending::check [case pending_built] [case pending_include.toml]
+} -result {{cell:olka_c2_maj_1 is pending, but the library holds olka_c2_maj_1}}
+
+test pending-outside-plan {a pending row for a cell outside the plan fails} -body {
+    pending::check [case pending_outside] [case pending_library.toml]
+} -result {{cell:olka_c4_maj_1 is pending, but olka_c4_maj_1 is not in the plan}}
 
 test pending-check-garbled {a garbled pending file stops the check} -body {
     pending::check [case pending_no_reason] [case pending_library.toml]

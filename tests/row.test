@@ -54,7 +54,7 @@ if {"build/gds/olka_c2_wk_1.gds" in $built} {
 set breakages {
     wide=0.24 psd_cut=0.10 psd_cut=0.005 nwell_short=0.01
     label_off=0.006 label_off=0.005 pin_high=0.005 pin_high=0
-    contact_off=0.005 contact_gone=3 no_boundary second_top
+    contact_off=0.005 contact_gone=3 no_boundary second_top label_gone
 }
 if {$source ne ""} {
     if {[catch {exec $python tests/cases/row_break.py --row $row $source $scratch {*}$breakages 2>@1} broken]} {
@@ -89,6 +89,18 @@ test row-label-over {a pin label 0.006 um off the grid fails} -body {
 test row-label-limit {a pin label 0.005 um off the grid passes} -body {
     row_check $row [broken label_off=0.005]
 } -result {0 {}}
+
+# The shape's place is compared as well as the message, because a check of
+# the neighbouring shape's labels fails this copy too, at another place
+test row-label-gone {a signal pin shape without its label fails at that shape} -body {
+    lassign [checker $row [broken label_gone]] code output
+    set file [open [file join $scratch label_gone unlabelled.txt]]
+    set where [string trim [read $file]]
+    close $file
+    set failed [regexp -all -inline -line {^FAIL .*$} $output]
+    set problems [split [lindex [regexp -inline -line {^FAIL \S+ pins: (.*)$} $output] 1] \;]
+    list $code [llength $failed] [lmap problem $problems {string map [list $where WHERE] [string trim $problem]}]
+} -result {1 1 {{pin shape at WHERE has no label}}}
 
 test row-pin-over {a pin 0.005 um into the rail clearance fails} -body {
     row_check $row [broken pin_high=0.005]

@@ -16,11 +16,15 @@ class Copy:
         self.top = self.layout.top_cells()[0]
         self.top.flatten(True)
         self.row = row
+        self.note = None
         boundary = db.Region(self.top.shapes(self.index("boundary"))).bbox()
         self.width = boundary.right
 
     def dbu(self, value):
         return int(round(value / self.layout.dbu))
+
+    def um(self, value):
+        return "%.3f" % (value * self.layout.dbu)
 
     def index(self, key):
         return self.layout.layer(*LAYERS[key])
@@ -88,6 +92,20 @@ class Copy:
         label = self.signal_label()
         label.text = label.text.moved(self.dbu(amount), 0)
 
+    def label_gone(self, amount):
+        label = self.signal_label()
+        point = db.Point(label.text.x, label.text.y)
+        pins = db.Region(self.top.shapes(self.index("metal1_pin"))).merged()
+        for polygon in pins.each():
+            if polygon.inside(point):
+                outline = polygon.bbox()
+                self.note = "x %s..%s y %s..%s\n" % (self.um(outline.left), self.um(outline.right),
+                                                     self.um(outline.bottom), self.um(outline.top))
+                break
+        else:
+            raise SystemExit("no pin shape under label %s" % label.text_string)
+        label.delete()
+
     def pin_high(self, amount):
         label = self.signal_label().text
         point = db.Point(label.x, label.y)
@@ -116,6 +134,11 @@ class Copy:
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
+
+        # where the checker must place its failure, for the test to compare
+        if self.note is not None:
+            with open(os.path.join(os.path.dirname(path), "unlabelled.txt"), "w") as handle:
+                handle.write(self.note)
 
 
 def main():
