@@ -21,7 +21,11 @@ BLOCK     := olka_trees
 BLOCK_DIR := build/blocks/$(BLOCK)
 BLOCK_ODB := $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views block signoff test unit clean
+STUDY_CELLS := olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1
+STUDY_DIR   := build/study/invariant
+STUDY_DEPS  := $(EXTRACTED) study/invariant.tcl bench/characterise.tcl tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl signoff/olka.limits.toml
+
+.PHONY: all netlists layouts extract liberty verilog views commit-views block study report mc1000 signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -85,6 +89,28 @@ $(BLOCK_ODB): $(wildcard blocks/$(BLOCK)/*) $(GDS) $(CELLS:%=lef/%.lef) $(foreac
 	    || { tail -40 flow.out; exit 1; }
 	@grep -h "preserve:" $(BLOCK_DIR)/logs/ihp-sg13g2/$(BLOCK)/base/2_1_floorplan.log
 	@test -s $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.gds
+
+# Keeper invariant: 200 samples of the mismatch section, and 200 of the global one beside them
+$(STUDY_DIR)/results.txt: $(STUDY_DEPS)
+	tclsh study/invariant.tcl -samples 200 -jobs $(JOBS) -work $(STUDY_DIR)/work -out $@ $(STUDY_CELLS)
+
+$(STUDY_DIR)/stat.txt: $(STUDY_DEPS)
+	tclsh study/invariant.tcl -samples 200 -section mos_tt_stat -jobs $(JOBS) -work $(STUDY_DIR)/work_stat -out $@ $(STUDY_CELLS)
+
+study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt
+	tclsh study/judge.tcl -results $(STUDY_DIR)/results.txt
+	tclsh study/second_opinion.tcl -work $(STUDY_DIR)/second -results $(STUDY_DIR)/results.txt
+
+# The report is committed; it is written from the runs above
+report: study
+	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt -out doc/keeper_report.md
+
+# 1000 samples at the typical and slow corners, outside CI
+mc1000: $(STUDY_DEPS)
+	tclsh study/invariant.tcl -samples 1000 -jobs $(JOBS) -work build/study/mc1000/tt -out build/study/mc1000/tt.txt $(STUDY_CELLS)
+	tclsh study/invariant.tcl -samples 1000 -section mos_ss_mismatch -jobs $(JOBS) -work build/study/mc1000/ss -out build/study/mc1000/ss.txt $(STUDY_CELLS)
+	tclsh study/judge.tcl -results build/study/mc1000/tt.txt
+	tclsh study/judge.tcl -results build/study/mc1000/ss.txt
 
 signoff: views block
 	signoff run signoff/olka.toml

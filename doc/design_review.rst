@@ -49,8 +49,10 @@ Where the part is not built yet, the last column names the step of
        and no cell is resized to expose a fault. If foot_short survives, it
        stays a listed miss with its margins.
        ("OLKA architecture, The keeper invariant")
-     - Step 4: the keeper invariant with its Monte Carlo, and the foot_short
-       fault at tt with 200 samples.
+     - The foot_short fault in ``signoff run`` (CI): with 0.26 um feet the
+       judge finds three unlisted misses of olka_c2_wk_1 at tt 0.45 V
+       (pull-up write linear 0.886, pull-up hold linear, pull-down write
+       linear 0.936) and fails, so the fault is caught. No cell was resized.
    * - R4
      - The locked pending list had no row for a study miss, and a per-cell
        row would also hide a second miss on the same cell.
@@ -58,8 +60,9 @@ Where the part is not built yet, the last column names the step of
      - Misses are narrowed rows of the locked row ``study:invariant``, keyed by
        cell, corner, supply, side and form. Any key that is not listed fails.
        ("OLKA architecture, The keeper invariant")
-     - Step 4: a unit case with one listed and one unlisted miss arriving
-       together, and ``signoff lock``.
+     - tests/judge.test (a listed and an unlisted miss together fail, a stale
+       row fails), the eight narrowed rows in signoff/pending, and
+       ``signoff lock``.
    * - R5
      - Near threshold the currents are log-normal. At 0.45 V the keeper Ion
        minus 3 sigma goes negative, so hold "fails" while the weakest sample
@@ -68,7 +71,10 @@ Where the part is not built yet, the last column names the step of
      - Each condition is judged as written and on ln I, and is met only when
        both forms are met. The report prints both with the extreme samples.
        ("OLKA architecture, The keeper invariant")
-     - Step 4: a unit case with log-normal data, and the 0.45 V run.
+     - tests/judge.test (linear passes and ln fails, and the other way
+       round), and the 200-sample run of ``make study`` in CI: at 0.45 V the
+       hold of olka_ac2_wk_1 and olka_c2sk_1 misses only in the linear form
+       (ln margins 982 and 986), as this row predicted.
    * - R6
      - The hold search passed at its 0.30 V floor and returned the floor. A
        write judged by delay failed even the majority gate at 0.45 V, which
@@ -103,9 +109,10 @@ Where the part is not built yet, the last column names the step of
      - major
      - All four mismatch terms of the kit go in quadrature (3.1% against
        3.0%). ("OLKA architecture, Second opinions")
-     - Step 4: the keeper invariant with its Monte Carlo, with the
-       second-opinion test on the foot at 1.2 V and on a minimum device at
-       0.45 V.
+     - study/second_opinion.tcl in ``make study`` (CI) and
+       tests/second_opinion.test: Monte Carlo over Pelgrom 0.956 (foot NMOS,
+       1.2 V), 1.031 (foot PMOS, 1.2 V) and 1.004 (minimum keeper NMOS,
+       0.45 V), each within the 30% bound. A doubled term is caught.
    * - R10
      - Three leaves on one foot switch into a large load while a fourth holds.
        Their keepers stay on until their loaded ``Z`` falls and pull ``Q`` (or

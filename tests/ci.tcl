@@ -38,6 +38,10 @@ stage views [expr {$code == 0}] $seconds
 lassign [run make block] code output seconds
 stage block [expr {$code == 0}] $seconds
 
+# keeper invariant: Monte Carlo, judge and second opinions
+lassign [run make study] code output seconds
+stage study [expr {$code == 0}] $seconds
+
 # unit tests; they read the built GDS, so they come after the views
 lassign [run tclsh tests/all.tcl] code output seconds
 set unit_ok [regexp {tests: (\d+) passed, (\d+) failed, (\d+) listed misses\s*$} $output -> unit_passed unit_failed unit_misses]

@@ -1,0 +1,797 @@
+#!/usr/bin/env tclsh
+# Monte Carlo keeper-invariant currents of the OLKA keeper cells
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl cells.tcl]
+source [file join $root tcl spice.tcl]
+source [file join $root bench characterise.tcl]
+
+namespace eval ::invariant {
+    variable usage "usage: tclsh study/invariant.tcl \[-netlists DIR\] \[-samples N\] \[-section NAME\] \[-supplies LIST\] \[-jobs N\] \[-work DIR\] \[-out FILE\] \[-config FILE\] CELL..."
+    variable temp 25
+    variable sides {pullup pulldown}
+
+    # ngspice is restarted after this many samples
+    variable chunk 200
+
+    # leaves on one foot besides the one under test
+    variable neighbours 3
+
+    # keeper bias of the hold ops, as a fraction of VDD from the held rail
+    variable hold_offset 0.1
+
+    # figures file in each run folder
+    variable figures_file figures.txt
+}
+
+proc ::invariant::options {arguments} {
+    variable usage
+    set options [dict create netlists build/extracted samples 200 section mos_tt_mismatch \
+        supplies {1.2 0.9 0.6 0.45} jobs 1 work build/study/invariant/work \
+        out build/study/invariant/results.txt config [file join $::root signoff olka.limits.toml] cells {}]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {![string match -* $word]} {
+            dict lappend options cells $word
+            continue
+        }
+        set key [string range $word 1 end]
+        if {$key ni {netlists samples section supplies jobs work out config} || [llength $arguments] == 0} {
+            error "bad option $word\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $key $value
+    }
+    if {[llength [dict get $options cells]] == 0} {
+        error "no cell named\n$usage"
+    }
+    foreach key {samples jobs} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "-$key must be a positive integer"
+        }
+    }
+    set supplies [dict get $options supplies]
+    if {[catch {llength $supplies}] || [llength $supplies] == 0} {
+        error "-supplies must be a list of supply voltages"
+    }
+    foreach vdd $supplies {
+        if {![string is double -strict $vdd] || $vdd <= 0} {
+            error "-supplies: \"$vdd\" is not a positive voltage"
+        }
+    }
+    if {[llength [lsort -unique -real $supplies]] != [llength $supplies]} {
+        error "-supplies names a voltage twice"
+    }
+    process [dict get $options section]
+    return $options
+}
+
+# Process corner of a statistical section, e.g. tt from mos_tt_mismatch
+proc ::invariant::process {section} {
+    if {![regexp {^mos_([a-z]{2})_(mismatch|stat)$} $section -> process]} {
+        error "section $section draws no mismatch; expected a section such as mos_tt_mismatch, mos_ss_mismatch or mos_tt_stat"
+    }
+    return $process
+}
+
+# The kit's model library, which must hold the section
+proc ::invariant::library {section} {
+    set library [dict get [::spice::models] library]
+    set file [open $library]
+    set text [read $file]
+    close $file
+    if {![regexp -nocase -line "^\\s*\\.lib\\s+[string map {. \\.} $section]\\s*$" $text]} {
+        error "$library has no section $section"
+    }
+    return $library
+}
+
+proc ::invariant::check_kit {config} {
+    set kit [dict get $config kit]
+    if {$kit ne $::spice::kit} {
+        error "kit \"$kit\" is not supported; the study knows only $::spice::kit"
+    }
+}
+
+# Split netlist
+
+# Lines with their + continuations joined
+proc ::invariant::logical_lines {text} {
+    set lines {}
+    foreach line [split [string map {\r ""} $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> more] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $more"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# A copy of the cell's subcircuit as CELL_split with the ports x xk xs zk
+# added. Devices with a channel terminal on x are moved off it: keepers (gate
+# on the output) to xk with their gate on zk, stacks (gate on an input) to xs.
+# Devices with only their gate on x, such as the output inverter, stay.
+# Returns a dict of text, keepers and stacks (instance names).
+proc ::invariant::split_cell {text cell} {
+    set function [::cells::logic $cell]
+    set inputs [string tolower [dict get $function inputs]]
+    set output [string tolower [dict get $function output]]
+    set lines [logical_lines $text]
+    set pattern "(?i)^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s"
+    set start [lsearch -regexp $lines $pattern]
+    if {$start < 0} {
+        error "netlist has no .subckt $cell"
+    }
+    set end [lsearch -regexp -start $start $lines {(?i)^\s*\.ends\M}]
+    if {$end < 0} {
+        error "the .subckt $cell has no .ends"
+    }
+
+    set ports [lsearch -all -inline -not -glob [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end] *=*]
+    set nodes [string tolower $ports]
+    if {"x" in $nodes} {
+        error "$cell has x as a port"
+    }
+    set keepers {}
+    set stacks {}
+    set body {}
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] {
+        if {![regexp -nocase {^\s*x} $line]} {
+            lappend body $line
+            if {![regexp {^\s*\*} $line]} {
+                lappend nodes {*}[string tolower [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $line] *=*]]
+            }
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set positional [lsearch -all -inline -not -glob $words *=*]
+        set name [lindex $positional 0]
+        set model [lindex $positional end]
+        set terminals [lrange $positional 1 end-1]
+        lappend nodes {*}[string tolower $terminals]
+        set lower [string tolower $terminals]
+        if {![regexp -nocase {^sg13_lv_(nmos|pmos)$} $model]} {
+            if {"x" in $lower} {
+                error "$cell: $name on x is a $model, not a sg13_lv device"
+            }
+            lappend body $line
+            continue
+        }
+        if {[llength $terminals] != 4} {
+            error "$cell: $name has [llength $terminals] terminals; a $model has four"
+        }
+        lassign $lower drain gate source bulk
+        if {$drain ne "x" && $source ne "x"} {
+            if {$bulk eq "x"} {
+                error "$cell: $name has its bulk on x"
+            }
+            lappend body $line
+            continue
+        }
+        if {$gate eq $output} {
+            set node xk
+            lappend keepers $name
+        } elseif {$gate in $inputs} {
+            set node xs
+            lappend stacks $name
+        } else {
+            error "$cell: $name has x on its channel and its gate on [lindex $terminals 1], which is neither $output nor an input, so it is neither keeper nor stack"
+        }
+        if {$bulk eq "x"} {
+            error "$cell: $name has its bulk on x"
+        }
+        set moved [lmap terminal $terminals {expr {[string tolower $terminal] eq "x" ? $node : $terminal}}]
+        if {$node eq "xk"} {
+            lset moved 1 zk
+        }
+        set index [lsearch -exact $words $model]
+        lappend body [join [list $name {*}$moved {*}[lrange $words $index end]] " "]
+    }
+    if {"x" ni $nodes} {
+        error "$cell has no node x"
+    }
+    foreach node {xk xs zk} {
+        if {$node in $nodes} {
+            error "$cell already has a node $node"
+        }
+    }
+    if {[llength $keepers] == 0} {
+        error "$cell has no keeper device: no device on x has its gate on [dict get $function output]"
+    }
+    if {[llength $stacks] == 0} {
+        error "$cell has no stack device: no device on x has its gate on an input"
+    }
+
+    set text "* $cell with its keeper and stack moved off x (written by study/invariant.tcl)\n"
+    append text ".subckt ${cell}_split [join $ports { }] x xk xs zk\n"
+    foreach line $body {
+        append text $line\n
+    }
+    append text ".ends ${cell}_split\n"
+    return [dict create text $text keepers $keepers stacks $stacks]
+}
+
+# Operating points
+
+# Held output level of a side: the pull-up stack writes against a keeper
+# that holds x low, so Z high
+proc ::invariant::held {side} {
+    return [expr {$side eq "pullup" ? 1 : 0}]
+}
+
+# Inputs that write the side. Where several do, the one with the opposite
+# stack turned on furthest is taken, since its leakage works against the write.
+proc ::invariant::write_vector {cell side} {
+    set new [expr {1 - [held $side]}]
+    set best ""
+    foreach vector [::cells::vectors [dict get [::cells::logic $cell] inputs]] {
+        if {[::cells::standing $cell $vector] ne $new} continue
+        set ones [llength [lsearch -all [dict values $vector] 1]]
+        set opposing [expr {$side eq "pullup" ? $ones : [dict size $vector] - $ones}]
+        if {$best eq "" || $opposing > $most} {
+            set best $vector
+            set most $opposing
+        }
+    }
+    if {$best eq ""} {
+        error "no input vector of $cell writes side $side"
+    }
+    return $best
+}
+
+proc ::invariant::hold_vectors {cell} {
+    set vectors {}
+    foreach vector [::cells::vectors [dict get [::cells::logic $cell] inputs]] {
+        if {[llength [::cells::standing $cell $vector]] == 2} {
+            lappend vectors $vector
+        }
+    }
+    if {[llength $vectors] == 0} {
+        error "cell $cell has no input vector in which it holds"
+    }
+    return $vectors
+}
+
+proc ::invariant::label {vector} {
+    return [join [lmap {name value} $vector {string cat $name $value}] ""]
+}
+
+# Neighbours on a shared foot sit at the old state of the write, every input alike
+proc ::invariant::neighbour_level {cell side} {
+    set level [held $side]
+    set vector {}
+    foreach name [dict get [::cells::logic $cell] inputs] {
+        dict set vector $name $level
+    }
+    if {[::cells::standing $cell $vector] ne $level} {
+        error "cell $cell does not force its output to $level with every input at $level"
+    }
+    return $level
+}
+
+# Ops of one sample, in deck order: per supply and side, the write and then
+# one hold per pattern. Each op gives every source in volts.
+proc ::invariant::operations {cell supplies} {
+    variable sides
+    variable hold_offset
+    set inputs [dict get [::cells::logic $cell] inputs]
+    set fixture [::cells::fixture $cell]
+    set ops {}
+    foreach vdd $supplies {
+        foreach side $sides {
+            set held [held $side]
+            set common [dict create vdd $vdd vss 0 vx [expr {(1 - $held) * $vdd}] vzk [expr {$held * $vdd}]]
+            if {$fixture ne ""} {
+                dict set common vn [expr {[neighbour_level $cell $side] * $vdd}]
+            }
+            set write [write_vector $cell $side]
+            set sources $common
+            foreach name $inputs {
+                dict set sources v[string tolower $name] [expr {[dict get $write $name] * $vdd}]
+            }
+            dict set sources vxk [expr {$vdd / 2.0}]
+            dict set sources vxs [expr {$vdd / 2.0}]
+            lappend ops [dict create vdd $vdd side $side kind write pattern [label $write] sources $sources]
+
+            set keeper [expr {$held ? $hold_offset : 1 - $hold_offset}]
+            foreach vector [hold_vectors $cell] {
+                set sources $common
+                foreach name $inputs {
+                    dict set sources v[string tolower $name] [expr {[dict get $vector $name] * $vdd}]
+                }
+                dict set sources vxk [expr {$keeper * $vdd}]
+                dict set sources vxs [expr {(1 - $held) * $vdd}]
+                lappend ops [dict create vdd $vdd side $side kind hold pattern [label $vector] sources $sources]
+            }
+        }
+    }
+    return $ops
+}
+
+# Deck
+
+# The split cell as X1, every node and bias on its own source. A cell with a
+# fixture gets its neighbours, unsplit, with their inputs on vn.
+proc ::invariant::deck {cell section library netlists split_path supplies first count} {
+    variable temp
+    variable neighbours
+    variable figures_file
+    set function [::cells::logic $cell]
+    set inputs [dict get $function inputs]
+    set fixture [::cells::fixture $cell]
+    set ops [operations $cell $supplies]
+    set last [expr {$first + $count - 1}]
+
+    set text "* $cell keeper invariant, $section, seeds $first to $last\n"
+    append text ".lib \"$library\" $section\n"
+    append text ".include \"[file normalize $split_path]\"\n"
+    if {$fixture ne ""} {
+        foreach netlist $netlists {
+            append text ".include \"[file normalize $netlist]\"\n"
+        }
+    }
+    append text ".temp $temp\n"
+    append text "VDD VDD 0 [::spice::number [lindex $supplies 0]]\nVSS VSS 0 0\n"
+    foreach name $inputs {
+        append text "V$name $name 0 0\n"
+    }
+    append text "VX x 0 0\nVXK xk 0 0\nVXS xs 0 0\nVZK zk 0 0\n"
+    set ports [dict get $function ports]
+    append text "X1 [join $ports { }] x xk xs zk ${cell}_split\n"
+    if {$fixture ne ""} {
+        append text "VN N 0 0\n"
+        for {set i 1} {$i <= $neighbours} {incr i} {
+            set nodes [lmap port $ports {
+                if {$port in $inputs} {
+                    string cat N
+                } elseif {$port eq [dict get $function output]} {
+                    string cat Z_$i
+                } else {
+                    set port
+                }
+            }]
+            append text "XN$i [join $nodes { }] $cell\n"
+        }
+        append text "XF [join [dict get $fixture nodes] { }] [dict get $fixture cell]\n"
+    }
+
+    # Every source is set again before each op, because reset restores the
+    # deck's values. Reset also draws the mismatch, so it runs once per sample.
+    # Figures go to their own file: on a pipe, ngspice's notes on stderr can
+    # land in the middle of a line of stdout.
+    append text ".control\nset num_threads=1\n"
+    set points {}
+    for {set point 0} {$point < $count} {incr point} {
+        lappend points $point
+    }
+    append text "foreach point [join $points { }]\n"
+    append text "  let seed = \$point + $first\n  setseed \$&seed\n  reset\n"
+    append text "  echo $::spice::tag \$point seed \$&seed >> $figures_file\n"
+    append text "  destroy all\n"
+    set index 0
+    foreach op $ops {
+        dict for {source value} [dict get $op sources] {
+            append text "  alter $source dc = [::spice::number $value]\n"
+        }
+        append text "  op\n"
+        append text "  let keeper = vxk#branch\n  let stack = vxs#branch\n"
+        append text "  echo $::spice::tag \$point keeper_$index \$&keeper >> $figures_file\n"
+        append text "  echo $::spice::tag \$point stack_$index \$&stack >> $figures_file\n"
+        append text "  destroy all\n"
+        incr index
+    }
+    append text "end\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# Figures
+
+# Currents of one run as a list of {seed op keeper stack}, oriented so that
+# each is positive when it flows the way its role drives x: the pull-up stack
+# into x and its keeper out of x, the mirror for pulldown.
+proc ::invariant::figures {text cell supplies first count folder} {
+    set ops [operations $cell $supplies]
+    set names seed
+    for {set index 0} {$index < [llength $ops]} {incr index} {
+        lappend names keeper_$index stack_$index
+    }
+    set results [::spice::parse $text $count $names]
+    set figures {}
+    for {set point 0} {$point < $count} {incr point} {
+        set seed [expr {$first + $point}]
+        if {[dict get $results $point seed] != $seed} {
+            error "$folder: sample $point ran with seed [dict get $results $point seed], not $seed"
+        }
+        set index 0
+        foreach op $ops {
+            set sign [expr {[dict get $op side] eq "pullup" ? 1 : -1}]
+            set keeper [expr {-$sign * [dict get $results $point keeper_$index]}]
+            set stack [expr {$sign * [dict get $results $point stack_$index]}]
+            foreach role {keeper stack} {
+                if {[set $role] <= 0} {
+                    error "$folder: seed $seed gives a $role current of [set $role] A at [dict get $op vdd] V, side [dict get $op side], [dict get $op kind] [dict get $op pattern]; it must flow the way its role drives x"
+                }
+            }
+            lappend figures [list $seed $op $keeper $stack]
+            incr index
+        }
+    }
+    return $figures
+}
+
+# Samples of each current, keyed by {cell vdd side name pattern}, as {seed value} lists
+proc ::invariant::collect {samples cell figures} {
+    set hold_keeper {}
+    foreach figure $figures {
+        lassign $figure seed op keeper stack
+        set key [list $cell [dict get $op vdd] [dict get $op side]]
+        if {[dict get $op kind] eq "write"} {
+            dict lappend samples [list {*}$key keeper_ioff -] [list $seed $keeper]
+            dict lappend samples [list {*}$key stack_ion -] [list $seed $stack]
+        } else {
+            dict lappend samples [list {*}$key stack_ioff [dict get $op pattern]] [list $seed $stack]
+
+            # the keeper sees no input, so every pattern gives it the same bias; the least is kept
+            set slot [list {*}$key $seed]
+            if {![dict exists $hold_keeper $slot] || $keeper < [dict get $hold_keeper $slot]} {
+                dict set hold_keeper $slot $keeper
+            }
+        }
+    }
+    dict for {slot keeper} $hold_keeper {
+        dict lappend samples [list {*}[lrange $slot 0 2] keeper_ion -] [list [lindex $slot 3] $keeper]
+    }
+    return $samples
+}
+
+# Mean, sample sigma, extremes with their seeds, and the same on ln I
+proc ::invariant::statistics {values} {
+    set count [llength $values]
+    set sum 0.0
+    set log_sum 0.0
+    lassign [lindex $values 0] min_seed min
+    lassign [lindex $values 0] max_seed max
+    foreach pair $values {
+        lassign $pair seed value
+        set sum [expr {$sum + $value}]
+        set log_sum [expr {$log_sum + log($value)}]
+        if {$value < $min} {
+            set min $value
+            set min_seed $seed
+        }
+        if {$value > $max} {
+            set max $value
+            set max_seed $seed
+        }
+    }
+    set mean [expr {$sum / $count}]
+    set log_mean [expr {$log_sum / $count}]
+    set square 0.0
+    set log_square 0.0
+    foreach pair $values {
+        set value [lindex $pair 1]
+        set square [expr {$square + ($value - $mean) ** 2}]
+        set log_square [expr {$log_square + (log($value) - $log_mean) ** 2}]
+    }
+    set divisor [expr {max(1, $count - 1)}]
+    return [dict create samples $count mean $mean sigma [expr {sqrt($square / $divisor)}] \
+        min $min min_seed $min_seed max $max max_seed $max_seed \
+        ln_mean $log_mean ln_sigma [expr {sqrt($log_square / $divisor)}]]
+}
+
+# With mismatch every sample is different silicon. Printed to six digits,
+# two samples can still agree by chance, so at least half must differ.
+proc ::invariant::check_spread {key values section} {
+    set count [llength $values]
+    if {$count < 2} return
+    set distinct [llength [lsort -unique -real [lmap pair $values {lindex $pair 1}]]]
+    if {$distinct <= $count / 2} {
+        lassign $key cell vdd side name pattern
+        error "$cell $name ($side, $vdd V[expr {$pattern eq "-" ? "" : ", $pattern"}]) has $distinct different values in $count samples; section $section does not seem to draw new devices per seed"
+    }
+}
+
+# Results file
+
+proc ::invariant::format_current {current} {
+    set text {}
+    foreach key {cell vdd side name pattern samples} {
+        lappend text $key [dict get $current $key]
+    }
+    foreach key {mean sigma min} {
+        lappend text $key [format %.6g [dict get $current $key]]
+    }
+    lappend text min_seed [dict get $current min_seed]
+    lappend text max [format %.6g [dict get $current max]]
+    lappend text max_seed [dict get $current max_seed]
+    foreach key {ln_mean ln_sigma} {
+        lappend text $key [format %.6g [dict get $current $key]]
+    }
+    return $text
+}
+
+proc ::invariant::results_text {command run currents} {
+    set text "# Generated by $command\n"
+    append text "# date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\n"
+    append text "# Keeper and stack currents in A, as magnitudes; sigma is the sample standard deviation\n"
+    append text "run [list $run]\n"
+    foreach current $currents {
+        append text "current [list [format_current $current]]\n"
+    }
+    return $text
+}
+
+# The results as a dict of run and currents. Every current of every cell,
+# supply and side must be there, each with the run's number of samples.
+proc ::invariant::read_results {path} {
+    variable sides
+    if {![file readable $path]} {
+        error "cannot read results $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set lines [split $text \n]
+    if {![string match "# Generated by tclsh study/invariant.tcl*" [lindex $lines 0]]} {
+        error "$path: line 1 does not say it was generated by study/invariant.tcl"
+    }
+    set run ""
+    set currents {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} words] || $words != 2
+                || [lindex $line 0] ni {run current}
+                || [catch {dict size [lindex $line 1]}]} {
+            error "$path:$number: cannot read \"$line\""
+        }
+        lassign $line word value
+        if {$word eq "run"} {
+            if {$run ne ""} {
+                error "$path:$number: a second run line"
+            }
+            foreach key {section process temp samples first_seed cells supplies} {
+                if {![dict exists $value $key]} {
+                    error "$path:$number: the run has no $key"
+                }
+            }
+            set run $value
+            continue
+        }
+        foreach key {cell vdd side name pattern samples mean sigma min min_seed max max_seed ln_mean ln_sigma} {
+            if {![dict exists $value $key]} {
+                error "$path:$number: the current has no $key"
+            }
+        }
+        foreach key {mean sigma min max ln_mean ln_sigma} {
+            if {![string is double -strict [dict get $value $key]]} {
+                error "$path:$number: $key is not a number"
+            }
+        }
+        foreach key {mean min max} {
+            if {[dict get $value $key] <= 0} {
+                error "$path:$number: $key must be positive"
+            }
+        }
+        lappend currents $value
+    }
+    if {$run eq ""} {
+        error "$path has no run line"
+    }
+
+    set found {}
+    foreach current $currents {
+        dict with current {}
+        if {$samples != [dict get $run samples]} {
+            error "$path: $cell $vdd $side $name $pattern has $samples samples, the run [dict get $run samples]"
+        }
+        set key [list $cell $vdd $side $name $pattern]
+        if {[dict exists $found $key]} {
+            error "$path: $cell $vdd $side $name $pattern twice"
+        }
+        dict set found $key 1
+        dict set found [list $cell $vdd $side $name] 1
+    }
+    foreach cell [dict get $run cells] {
+        foreach vdd [dict get $run supplies] {
+            foreach side $sides {
+                foreach name {keeper_ioff stack_ion keeper_ion stack_ioff} {
+                    if {![dict exists $found [list $cell $vdd $side $name]]} {
+                        error "$path has no $name of $cell at $vdd V, side $side"
+                    }
+                }
+            }
+        }
+    }
+    return [dict create run $run currents $currents]
+}
+
+# Margins
+
+proc ::invariant::linear_lower {current} {
+    return [expr {[dict get $current mean] - 3 * [dict get $current sigma]}]
+}
+
+proc ::invariant::linear_upper {current} {
+    return [expr {[dict get $current mean] + 3 * [dict get $current sigma]}]
+}
+
+proc ::invariant::ln_lower {current} {
+    return [expr {[dict get $current ln_mean] - 3 * [dict get $current ln_sigma]}]
+}
+
+proc ::invariant::ln_upper {current} {
+    return [expr {[dict get $current ln_mean] + 3 * [dict get $current ln_sigma]}]
+}
+
+# Write and hold margins of every cell, supply and side in both forms, as
+# dicts of cell vdd side condition form margin pattern met. Hold takes the
+# worst pattern in each form on its own.
+proc ::invariant::margins {results} {
+    variable sides
+    set run [dict get $results run]
+    set table {}
+    foreach current [dict get $results currents] {
+        dict with current {}
+        dict lappend table [list $cell $vdd $side $name] $current
+    }
+    set margins {}
+    foreach cell [dict get $run cells] {
+        foreach vdd [dict get $run supplies] {
+            foreach side $sides {
+                set key [list $cell $vdd $side]
+                set keeper_off [lindex [dict get $table [list {*}$key keeper_ioff]] 0]
+                set stack_on [lindex [dict get $table [list {*}$key stack_ion]] 0]
+                set keeper_on [lindex [dict get $table [list {*}$key keeper_ion]] 0]
+                set patterns [dict get $table [list {*}$key stack_ioff]]
+
+                set linear [expr {[linear_lower $stack_on] / [linear_upper $keeper_off]}]
+                set ln [expr {exp([ln_lower $stack_on] - [ln_upper $keeper_off])}]
+                lappend margins [dict create cell $cell vdd $vdd side $side condition write form linear \
+                    margin $linear pattern - met [expr {$linear > 1}]]
+                lappend margins [dict create cell $cell vdd $vdd side $side condition write form ln \
+                    margin $ln pattern - met [expr {$ln > 1}]]
+
+                # The pattern with the highest upper bound gives the smallest margin,
+                # and is still the worst when the keeper's linear lower bound is below zero.
+                foreach form {linear ln} {
+                    set worst ""
+                    foreach leak $patterns {
+                        if {$worst eq "" || [${form}_upper $leak] > [${form}_upper $worst]} {
+                            set worst $leak
+                        }
+                    }
+                    if {$form eq "linear"} {
+                        set margin [expr {[linear_lower $keeper_on] / [linear_upper $worst]}]
+                    } else {
+                        set margin [expr {exp([ln_lower $keeper_on] - [ln_upper $worst])}]
+                    }
+                    lappend margins [dict create cell $cell vdd $vdd side $side condition hold form $form \
+                        margin $margin pattern [dict get $worst pattern] met [expr {$margin > 1}]]
+                }
+            }
+        }
+    }
+    return $margins
+}
+
+# Run
+
+# Seed ranges of one cell: at least one per job, none longer than a chunk
+proc ::invariant::seed_ranges {samples jobs} {
+    variable chunk
+    set parts [expr {max(min($jobs, $samples), ($samples + $chunk - 1) / $chunk)}]
+    set ranges {}
+    set first 1
+    for {set part 0} {$part < $parts} {incr part} {
+        set count [expr {$samples / $parts + ($part < $samples % $parts)}]
+        lappend ranges [list $first $count]
+        incr first $count
+    }
+    return $ranges
+}
+
+proc ::invariant::main {arguments} {
+    variable temp
+    set options [options $arguments]
+    set out [dict get $options out]
+    file delete $out
+    check_kit [::spice::read_config [dict get $options config]]
+    set section [dict get $options section]
+    set process [process $section]
+    set library [library $section]
+    set supplies [dict get $options supplies]
+    set samples [dict get $options samples]
+    set cells [dict get $options cells]
+    set work [file join [dict get $options work] $section]
+
+    set runs {}
+    foreach cell $cells {
+        set netlists [::characterise::netlists $options $cell]
+        set file [open [lindex $netlists 0]]
+        set text [read $file]
+        close $file
+        if {[catch {split_cell $text $cell} split]} {
+            error "[lindex $netlists 0]: $split"
+        }
+        set base [file join $work $cell]
+        file mkdir $base
+        set split_path [file join $base ${cell}_split.spice]
+        ::spice::write $split_path [dict get $split text]
+        puts "invariant: $cell keepers [join [dict get $split keepers] { }], stacks [join [dict get $split stacks] { }]"
+        foreach range [seed_ranges $samples [dict get $options jobs]] {
+            lassign $range first count
+            set folder [file join $base [format seeds_%04d_%04d $first [expr {$first + $count - 1}]]]
+            set deck [deck $cell $section $library $netlists $split_path $supplies $first $count]
+            ::spice::prepare $folder $deck
+            file delete [file join $folder $::invariant::figures_file]
+            lappend runs [dict create folder $folder cell $cell first $first count $count]
+        }
+    }
+
+    set started [clock milliseconds]
+    set outputs [::spice::run_all [lmap run $runs {dict get $run folder}] [dict get $options jobs]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    set collected {}
+    foreach run $runs {
+        dict with run {}
+        if {[catch {::spice::parse [dict get $outputs $folder] 0 {}} message]} {
+            error "$folder: $message"
+        }
+        set path [file join $folder $::invariant::figures_file]
+        if {![file readable $path]} {
+            error "$folder: ngspice wrote no $::invariant::figures_file"
+        }
+        set file [open $path]
+        set text [read $file]
+        close $file
+        set figures [figures $text $cell $supplies $first $count $folder]
+        set collected [collect $collected $cell $figures]
+    }
+
+    # currents in the order of cells, supplies, sides and names
+    set currents {}
+    foreach cell $cells {
+        foreach vdd $supplies {
+            foreach side $::invariant::sides {
+                foreach name {keeper_ioff stack_ion keeper_ion stack_ioff} {
+                    foreach key [dict keys $collected [list $cell $vdd $side $name *]] {
+                        set values [lsort -integer -index 0 [dict get $collected $key]]
+                        if {[llength $values] != $samples} {
+                            error "$cell $name at $vdd V, side $side: [llength $values] samples of $samples"
+                        }
+                        check_spread $key $values $section
+                        set current [dict create cell $cell vdd $vdd side $side name $name pattern [lindex $key 4]]
+                        lappend currents [dict merge $current [statistics $values]]
+                    }
+                }
+            }
+        }
+    }
+
+    set run [dict create section $section process $process temp $temp samples $samples first_seed 1 \
+        cells $cells supplies $supplies]
+    set command "tclsh study/invariant.tcl -netlists [dict get $options netlists] -samples $samples -section $section -supplies [list $supplies] -out $out [join $cells { }]"
+    file mkdir [file dirname $out]
+    ::spice::write $out.part [results_text $command $run $currents]
+    file rename -force $out.part $out
+
+    foreach entry [margins [read_results $out]] {
+        set pattern [dict get $entry pattern]
+        puts [format "invariant: %-14s %4s V %-8s %-5s %-6s margin %8.3f%s%s" {*}[lmap key {cell vdd side condition form margin} {dict get $entry $key}] \
+            [expr {$pattern eq "-" ? "" : " ($pattern)"}] [expr {[dict get $entry met] ? "" : "  missed"}]]
+    }
+    puts "invariant: [llength $runs] ngspice runs, $samples samples of [llength $cells] cells in [format %.1f $seconds] s, wrote $out"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::invariant::main $argv} message]} {
+        puts stderr "invariant: $message"
+        exit 1
+    }
+}

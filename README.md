@@ -96,11 +96,19 @@ The kit buffers are not protected. The flow replaced out_buffer by its own port 
 
 These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_route.json) of `make block JOBS=8` on this commit. signoff's `routed` check passes DRC and LVS on this block in about 40 s. Timing, antennas and density of the block are not checked by signoff, and we have not checked them either.
 
+## The keeper invariant
+
+`make study` measures the keeper invariant of every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it. study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin.
+
+In the run of `make report` on 2026-12-22, 88 of 96 conditions were met. The eight misses are all at 0.6 or 0.45 V and are listed in signoff/pending. olka_c2_wk_1 misses only its pull-up write in the ln form (0.897). olka_c2sk_1 misses most at 0.45 V, because its neighbours bypass the shared foot. The foot_short fault (feet of 0.26 um) adds three unlisted misses and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI, and has not been run yet.
+
 ## Building and testing
 
     make            every view: netlists, layouts, LEF, extraction, Liberty at three corners, Verilog
     make block      the routed block in build/blocks/olka_trees (needs FLOW_HOME)
-    make test       what CI runs: the views, the block, the unit tests and signoff, each stage timed
+    make study      the keeper invariant: Monte Carlo, judge and second opinions
+    make report     doc/keeper_report.md from the study's runs
+    make test       what CI runs: the views, the block, the study, the unit tests and signoff, each stage timed
 
 `make commit-views` copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff compares the two in its `rebuilt` check.
 
