@@ -109,8 +109,10 @@ report: study
 mc1000: $(STUDY_DEPS)
 	tclsh study/invariant.tcl -samples 1000 -jobs $(JOBS) -work build/study/mc1000/tt -out build/study/mc1000/tt.txt $(STUDY_CELLS)
 	tclsh study/invariant.tcl -samples 1000 -section mos_ss_mismatch -jobs $(JOBS) -work build/study/mc1000/ss -out build/study/mc1000/ss.txt $(STUDY_CELLS)
-	tclsh study/judge.tcl -results build/study/mc1000/tt.txt
-	tclsh study/judge.tcl -results build/study/mc1000/ss.txt
+	status=0; \
+	tclsh study/judge.tcl -results build/study/mc1000/tt.txt || status=1; \
+	tclsh study/judge.tcl -results build/study/mc1000/ss.txt || status=1; \
+	exit $$status
 
 signoff: views block
 	signoff run signoff/olka.toml

@@ -100,7 +100,7 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 `make study` measures the keeper invariant of every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it. study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin.
 
-In the run of `make report` on 2026-12-22, 88 of 96 conditions were met. The eight misses are all at 0.6 or 0.45 V and are listed in signoff/pending. olka_c2_wk_1 misses only its pull-up write in the ln form (0.897). olka_c2sk_1 misses most at 0.45 V, because its neighbours bypass the shared foot. The foot_short fault (feet of 0.26 um) adds three unlisted misses and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI, and has not been run yet.
+In the run of `make report` on 2026-12-22, 88 of 96 conditions were met. The eight misses are all at 0.6 or 0.45 V and are listed in signoff/pending. olka_c2_wk_1 misses only its pull-up write in the ln form (0.897). olka_c2sk_1 misses most at 0.45 V, because its neighbours bypass the shared foot. The foot_short fault (feet of 0.26 um) adds three unlisted misses and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI. Its one run on 2026-12-22 found one more miss at tt than the 200-sample run (olka_c2_wk_1, 0.45 V, pull-up hold, linear form, margin -235) and 14 misses at ss, all at 0.45 or 0.6 V. The pending keys carry no sample count, so the extra tt miss cannot be listed while the 200-sample run meets it, and study:mc1000 stays open.
 
 ## Building and testing
 
