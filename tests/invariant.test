@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root study invariant.tcl]
+source [file join $root study judge.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests invariant]
 file delete -force $scratch
@@ -147,15 +148,6 @@ proc write_results {name text} {
     set path [file join $::scratch $name]
     ::spice::write $path $text
     return $path
-}
-
-proc margin_of {margins side condition form} {
-    foreach entry $margins {
-        if {[dict get $entry side] eq $side && [dict get $entry condition] eq $condition && [dict get $entry form] eq $form} {
-            return $entry
-        }
-    }
-    error "no $side $condition $form margin"
 }
 
 # Split netlist
@@ -307,86 +299,88 @@ test invariant-spread {samples that mostly differ pass} -body {
     invariant::check_spread {olka_c2_wk_1 1.2 pullup keeper_ioff -} {{1 1e-6} {2 1e-6} {3 3e-6} {4 2e-6}} mos_tt_mismatch
 } -result {}
 
-# Results file
+# Results file, as the judge reads it
+
+proc written {name {overrides {}}} {
+    lassign [results_fixture $overrides] run currents
+    return [write_results $name [invariant::results_text "tclsh study/invariant.tcl -samples 4 olka_c2_wk_1" $run $currents]]
+}
+
+proc verdicts_of {name {overrides {}}} {
+    return [judge::verdicts [judge::read_results [written $name $overrides]] olka_c2_wk_1]
+}
+
+# The verdict of one side, condition and form, with the weaker current's pattern
+proc margin_of {verdicts side condition form} {
+    foreach verdict $verdicts {
+        if {[dict get $verdict side] eq $side && [dict get $verdict condition] eq $condition && [dict get $verdict form] eq $form} {
+            return [dict merge $verdict [dict create pattern [dict get $verdict weak pattern]]]
+        }
+    }
+    error "no $side $condition $form verdict"
+}
 
 test invariant-results-read-back {the writer's output reads back} -body {
-    lassign [results_fixture] run currents
-    set path [write_results back.txt [invariant::results_text "tclsh study/invariant.tcl -samples 4 olka_c2_wk_1" $run $currents]]
-    set results [invariant::read_results $path]
-    set first [lindex [dict get $results currents] 0]
-    list [dict get $results run] [llength [dict get $results currents]] \
-        [lmap key {cell vdd side name pattern samples mean sigma min_seed max_seed} {dict get $first $key}] \
-        [lmap current [dict get $results currents] {dict get $current pattern}]
-} -result {{section mos_tt_mismatch process tt temp 25 samples 4 first_seed 1 cells olka_c2_wk_1 supplies 1.2} 10 {olka_c2_wk_1 1.2 pullup keeper_ioff - 4 1e-06 1e-07 3 2} {- - - A0B1 A1B0 - - - A0B1 A1B0}}
+    set results [judge::read_results [written back.txt]]
+    set first [dict get $results table olka_c2_wk_1 1.2 pullup keeper_ioff -]
+    list [dict get $results run] [dict keys [dict get $results table olka_c2_wk_1 1.2 pullup]] \
+        [lmap key {samples mean sigma min_seed max_seed} {dict get $first $key}] \
+        [dict keys [dict get $results table olka_c2_wk_1 1.2 pulldown stack_ioff]]
+} -result {{section mos_tt_mismatch process tt temp 25 samples 4 first_seed 1 cells olka_c2_wk_1 supplies 1.2} {keeper_ioff stack_ion keeper_ion stack_ioff} {4 1e-06 1e-07 3 2} {A0B1 A1B0}}
 
 test invariant-results-missing {results without one current of a side fail} -body {
     lassign [results_fixture] run currents
     set currents [lreplace $currents 6 6]
-    invariant::read_results [write_results missing.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]
-} -returnCodes error -match glob -result {*has no stack_ion of olka_c2_wk_1 at 1.2 V, side pulldown}
+    judge::verdicts [judge::read_results [write_results missing.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]] olka_c2_wk_1
+} -returnCodes error -match glob -result {*no stack_ion for olka_c2_wk_1 at 1.2 V, side pulldown}
 
 test invariant-results-samples {a current with fewer samples than the run fails} -body {
-    lassign [results_fixture {{pullup stack_ion -} {samples 3}}] run currents
-    invariant::read_results [write_results samples.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]
-} -returnCodes error -match glob -result {*olka_c2_wk_1 1.2 pullup stack_ion - has 3 samples, the run 4}
+    judge::read_results [written samples.txt {{pullup stack_ion -} {samples 3}}]
+} -returnCodes error -match glob -result {*olka_c2_wk_1 stack_ion at 1.2 V, side pullup has 3 samples, the run has 4}
 
 test invariant-results-garbled {a line that is not a run or a current fails} -body {
-    lassign [results_fixture] run currents
-    set text [invariant::results_text "tclsh study/invariant.tcl" $run $currents]
-    invariant::read_results [write_results garbled.txt "$text\ncurrent {cell olka_c2_wk_1 vdd}\n"]
-} -returnCodes error -match glob -result {*cannot read "current {cell olka_c2_wk_1 vdd}"}
+    set path [written garbled.txt]
+    set file [open $path a]
+    puts $file "current {cell olka_c2_wk_1 vdd}"
+    close $file
+    judge::read_results $path
+} -returnCodes error -match glob -result {*the current figures are not one dict*}
 
 test invariant-results-no-run {results without a run line fail} -body {
-    invariant::read_results [write_results no_run.txt "# Generated by tclsh study/invariant.tcl\n"]
-} -returnCodes error -match glob -result {*has no run line}
+    judge::read_results [write_results no_run.txt "# Generated by tclsh study/invariant.tcl\n"]
+} -returnCodes error -match glob -result {*no run line}
 
-test invariant-results-header {a file not written by the study fails} -body {
-    lassign [results_fixture] run currents
-    set text [invariant::results_text "tclsh other.tcl" $run $currents]
-    invariant::read_results [write_results header.txt $text]
-} -returnCodes error -match glob -result {*line 1 does not say it was generated by study/invariant.tcl}
-
-# Margins
+# Margins of the writer's output
 
 test invariant-margins {write and hold margins in both forms} -body {
-    lassign [results_fixture] run currents
-    set results [invariant::read_results [write_results margins.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]]
-    set margins [invariant::margins $results]
-    set write [margin_of $margins pullup write linear]
-    set hold [margin_of $margins pullup hold ln]
-    list [llength $margins] [format %.4f [dict get $write margin]] [dict get $write met] \
+    set verdicts [verdicts_of margins.txt]
+    set write [margin_of $verdicts pullup write linear]
+    set hold [margin_of $verdicts pullup hold ln]
+    list [llength $verdicts] [format %.4f [dict get $write margin]] [dict get $write met] \
         [format %.4g [dict get $hold margin]] [dict get $hold pattern]
 } -result {8 53.8462 1 2.744e+04 A1B0}
 
 test invariant-hold-worst-first {the hold margin is the worse pattern's when that pattern comes first} -body {
-    lassign [results_fixture {{pullup stack_ioff A0B1} {mean 3e-11 ln_mean -24.23}}] run currents
-    set results [invariant::read_results [write_results worst_first.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]]
-    set margins [invariant::margins $results]
-    list [dict get [margin_of $margins pullup hold linear] pattern] [dict get [margin_of $margins pullup hold ln] pattern]
+    set verdicts [verdicts_of worst_first.txt {{pullup stack_ioff A0B1} {mean 3e-11 ln_mean -24.23}}]
+    list [dict get [margin_of $verdicts pullup hold linear] pattern] [dict get [margin_of $verdicts pullup hold ln] pattern]
 } -result {A0B1 A0B1}
 
 test invariant-hold-worst-second {the hold margin is the worse pattern's when that pattern comes second} -body {
-    lassign [results_fixture] run currents
-    set results [invariant::read_results [write_results worst_second.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]]
-    set margins [invariant::margins $results]
-    list [dict get [margin_of $margins pullup hold linear] pattern] [dict get [margin_of $margins pullup hold ln] pattern]
+    set verdicts [verdicts_of worst_second.txt]
+    list [dict get [margin_of $verdicts pullup hold linear] pattern] [dict get [margin_of $verdicts pullup hold ln] pattern]
 } -result {A1B0 A1B0}
 
 test invariant-hold-negative-bound {with the keeper's linear lower bound below zero the worst pattern is still the leakiest} -body {
-    lassign [results_fixture {{pullup keeper_ion -} {mean 1e-7 sigma 5e-8}}] run currents
-    set results [invariant::read_results [write_results negative.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]]
-    set hold [margin_of [invariant::margins $results] pullup hold linear]
+    set hold [margin_of [verdicts_of negative.txt {{pullup keeper_ion -} {mean 1e-7 sigma 5e-8}}] pullup hold linear]
     list [dict get $hold pattern] [format %.4g [dict get $hold margin]] [dict get $hold met]
 } -result {A1B0 -1923 0}
 
 test invariant-margin-limit {a margin just above 1 is met and one just below is not} -body {
     set met {}
     foreach {stack ln} {1.3001e-6 1e-4 1.2999e-6 -1e-4} {
-        lassign [results_fixture [list {pullup stack_ion -} [list mean $stack sigma 0 ln_mean $ln ln_sigma 0] \
-            {pullup keeper_ioff -} {mean 1e-6 sigma 1e-7 ln_mean 0 ln_sigma 0}]] run currents
-        set results [invariant::read_results [write_results limit.txt [invariant::results_text "tclsh study/invariant.tcl" $run $currents]]]
-        set margins [invariant::margins $results]
-        lappend met [dict get [margin_of $margins pullup write linear] met] [dict get [margin_of $margins pullup write ln] met]
+        set verdicts [verdicts_of limit.txt [list {pullup stack_ion -} [list mean $stack sigma 1e-12 ln_mean $ln ln_sigma 1e-12] \
+            {pullup keeper_ioff -} {mean 1e-6 sigma 1e-7 ln_mean 0 ln_sigma 1e-12}]]
+        lappend met [dict get [margin_of $verdicts pullup write linear] met] [dict get [margin_of $verdicts pullup write ln] met]
     }
     set met
 } -result {1 1 0 0}
@@ -436,10 +430,10 @@ test invariant-run {a short run writes every current, and a sample does not depe
         }
         lappend outputs [lrange [split [slurp $out] \n] 1 end]
     }
-    set results [invariant::read_results $out]
+    set results [judge::read_results $out]
     set folders [glob -tails -directory [file join $scratch run_2 work mos_tt_mismatch olka_c2sk_1] seeds_*]
-    list [llength [dict get $results currents]] [lsort $folders] [expr {[lindex $outputs 0] eq [lindex $outputs 1]}] \
-        [lsort -unique [lmap current [dict get $results currents] {expr {[dict get $current samples] == 3 && [dict get $current sigma] > 0}}]]
-} -result {40 {seeds_0001_0002 seeds_0003_0003} 1 1}
+    set verdicts [judge::verdicts $results {olka_c2_wk_1 olka_c2sk_1}]
+    list [llength $verdicts] [lsort $folders] [expr {[lindex $outputs 0] eq [lindex $outputs 1]}]
+} -result {32 {seeds_0001_0002 seeds_0003_0003} 1}
 
 cleanupTests

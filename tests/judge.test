@@ -1,4 +1,4 @@
-# The keeper invariant's judge on hand-made results files
+# The keeper invariant's judge on stand-in results files
 package require tcltest
 namespace import ::tcltest::*
 

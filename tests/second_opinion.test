@@ -191,15 +191,15 @@ test second-invariant-limit {a keeper mean just past 15% either way fails, just 
 
 test second-invariant-garbled {a results line cut short fails} -body {
     invariant second_results_garbled.txt
-} -returnCodes error -match glob -result {*second_results_garbled.txt:3: cannot read *}
+} -returnCodes error -match glob -result {*second_results_garbled.txt line 3: the current figures are not one dict*}
 
 test second-invariant-no-stack {a results file without the stack current fails} -body {
     invariant second_results_no_stack.txt
-} -returnCodes error -result {0 lines for stack_ion of olka_c2_wk_1 at 1.2 V, side pullup}
+} -returnCodes error -match glob -result {*second_results_no_stack.txt: no stack_ion of olka_c2_wk_1 at 1.2 V, side pullup}
 
 test second-invariant-missing {a results file that is not there fails} -body {
     invariant second_results_none.txt
-} -returnCodes error -match glob -result {cannot read *second_results_none.txt}
+} -returnCodes error -match glob -result {*second_results_none.txt: no such file}
 
 test second-main-invariant {the main run passes the stand-in and fails the doubled keeper} -body {
     set result {}
