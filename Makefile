@@ -23,9 +23,10 @@ BLOCK_ODB := $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb
 
 STUDY_CELLS := olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1
 STUDY_DIR   := build/study/invariant
+FEET_DIR    := build/study/feet
 STUDY_DEPS  := $(EXTRACTED) study/invariant.tcl bench/characterise.tcl tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl signoff/olka.limits.toml
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views block study report mc1000 signoff test unit clean
+.PHONY: all netlists layouts extract liberty verilog views commit-views block study feet report mc1000 signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -100,10 +101,20 @@ $(STUDY_DIR)/stat.txt: $(STUDY_DEPS)
 study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt
 	tclsh study/judge.tcl -results $(STUDY_DIR)/results.txt
 	tclsh study/second_opinion.tcl -work $(STUDY_DIR)/second -results $(STUDY_DIR)/results.txt
+	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out build/study/foot_gate/results.txt $(STUDY_CELLS)
+
+# Foot length: the invariant at K = 1 to 20 on copies of the extracted netlists, then the
+# choice of K against the drawn feet
+$(FEET_DIR)/sweep.txt: $(STUDY_DEPS) study/feet.tcl study/judge.tcl
+	tclsh study/feet.tcl sweep -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_DIR) -out $@ $(STUDY_CELLS)
+
+feet: $(FEET_DIR)/sweep.txt
+	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
 
 # The report is committed; it is written from the runs above
-report: study
-	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt -out doc/keeper_report.md
+report: study feet
+	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
+	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -out doc/keeper_report.md
 
 # 1000 samples at the typical and slow corners, outside CI
 mc1000: $(STUDY_DEPS)

@@ -49,10 +49,13 @@ Where the part is not built yet, the last column names the step of
        and no cell is resized to expose a fault. If foot_short survives, it
        stays a listed miss with its margins.
        ("OLKA architecture, The keeper invariant")
-     - The foot_short fault in ``signoff run`` (CI): with 0.26 um feet the
-       judge finds three unlisted misses of olka_c2_wk_1 at tt 0.45 V
-       (pull-up write linear 0.886, pull-up hold linear, pull-down write
-       linear 0.936) and fails, so the fault is caught. No cell was resized.
+     - The foot_short fault in ``signoff run`` (CI). The foot sweep of
+       ``make feet`` (CI) chose K = 13 (1.69 um) for olka_c2_wk_1, where every
+       condition is met, so every miss at K = 2 is unlisted. In the fault's run
+       in ``signoff run`` the drawn 0.26 um feet give four unlisted misses at
+       tt 0.45 V (pull-up write 0.886 linear and 0.567 ln, pull-up hold
+       linear, pull-down write linear 0.936), and the judge fails on them.
+       The main stacks were not resized.
    * - R4
      - The locked pending list had no row for a study miss, and a per-cell
        row would also hide a second miss on the same cell.
@@ -146,9 +149,11 @@ Where the part is not built yet, the last column names the step of
        write write_mc keeper_mc``). The foot4 bench of olka_skfoot_4 in
        ``signoff run`` (CI): four extracted leaves on one foot, the
        neighbours driven to the old state, written and held in DC at every
-       corner. Its worst write margin is 219.6 mV (slow) against 468.0 mV
-       for a leaf alone, and tests/foot.test checks that the neighbours lower
-       it. Not covered yet: the Liberty delays of olka_c2sk_1 are still
+       corner. With the feet at K = 6 its worst write margin is 218.1 mV
+       (slow) against 431.6 mV for a leaf alone, and tests/foot.test checks
+       that the neighbours lower it. The foot sweep shows that no foot length
+       from K = 1 to 20 brings the shared leaf's writes at 0.45 V above a
+       margin of 0.93, so the six misses stay listed. Not covered yet: the Liberty delays of olka_c2sk_1 are still
        measured with one leaf on the foot (listed as
        ``study:leaves_per_foot:neighbours_driven``), and so are signoff's
        logic and arcs through its fixture. Step 4: the invariant of

@@ -537,22 +537,16 @@ proc ::invariant::seed_ranges {samples jobs} {
     return $ranges
 }
 
-proc ::invariant::main {arguments} {
-    variable temp
-    set options [options $arguments]
-    set out [dict get $options out]
-    file delete $out
+# Split netlists and decks of every cell, one run folder per seed range
+proc ::invariant::plan {options} {
     check_kit [::spice::read_config [dict get $options config]]
     set section [dict get $options section]
-    set process [process $section]
     set library [library $section]
     set supplies [dict get $options supplies]
-    set samples [dict get $options samples]
-    set cells [dict get $options cells]
     set work [file join [dict get $options work] $section]
 
     set runs {}
-    foreach cell $cells {
+    foreach cell [dict get $options cells] {
         set netlists [::characterise::netlists $options $cell]
         set file [open [lindex $netlists 0]]
         set text [read $file]
@@ -565,7 +559,7 @@ proc ::invariant::main {arguments} {
         set split_path [file join $base ${cell}_split.spice]
         ::spice::write $split_path [dict get $split text]
         puts "invariant: $cell keepers [join [dict get $split keepers] { }], stacks [join [dict get $split stacks] { }]"
-        foreach range [seed_ranges $samples [dict get $options jobs]] {
+        foreach range [seed_ranges [dict get $options samples] [dict get $options jobs]] {
             lassign $range first count
             set folder [file join $base [format seeds_%04d_%04d $first [expr {$first + $count - 1}]]]
             set deck [deck $cell $section $library $netlists $split_path $supplies $first $count]
@@ -574,10 +568,17 @@ proc ::invariant::main {arguments} {
             lappend runs [dict create folder $folder cell $cell first $first count $count]
         }
     }
+    return $runs
+}
 
-    set started [clock milliseconds]
-    set outputs [::spice::run_all [lmap run $runs {dict get $run folder}] [dict get $options jobs]]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+# Statistics of every current from the finished runs, written to the results file
+proc ::invariant::gather {options runs outputs} {
+    variable temp
+    set out [dict get $options out]
+    set section [dict get $options section]
+    set supplies [dict get $options supplies]
+    set samples [dict get $options samples]
+    set cells [dict get $options cells]
 
     set collected {}
     foreach run $runs {
@@ -616,14 +617,26 @@ proc ::invariant::main {arguments} {
         }
     }
 
-    set run [dict create section $section process $process temp $temp samples $samples first_seed 1 \
+    set run [dict create section $section process [process $section] temp $temp samples $samples first_seed 1 \
         cells $cells supplies $supplies]
     set command "tclsh study/invariant.tcl -netlists [dict get $options netlists] -samples $samples -section $section -supplies [list $supplies] -out $out [join $cells { }]"
     file mkdir [file dirname $out]
     ::spice::write $out.part [results_text $command $run $currents]
     file rename -force $out.part $out
+}
 
-    puts "invariant: [llength $runs] ngspice runs, $samples samples of [llength $cells] cells in [format %.1f $seconds] s, wrote $out; study/judge.tcl judges it"
+proc ::invariant::main {arguments} {
+    set options [options $arguments]
+    set out [dict get $options out]
+    file delete $out
+    set runs [plan $options]
+
+    set started [clock milliseconds]
+    set outputs [::spice::run_all [lmap run $runs {dict get $run folder}] [dict get $options jobs]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    gather $options $runs $outputs
+    puts "invariant: [llength $runs] ngspice runs, [dict get $options samples] samples of [llength [dict get $options cells]] cells in [format %.1f $seconds] s, wrote $out; study/judge.tcl judges it"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

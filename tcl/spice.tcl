@@ -263,11 +263,38 @@ proc ::spice::arc_deck {cell corner netlists arc side slews loads} {
     return $text
 }
 
+# The cell's state node in its netlist: x_ as drawn, x as Magic extracts it,
+# or empty for a cell without one
+proc ::spice::state_node {cell netlists} {
+    set file [open [lindex $netlists 0]]
+    set text [read $file]
+    close $file
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match {[xm]*} $first]} {
+            foreach name {x_ x} {
+                if {$name in [lrange $words 1 4]} {
+                    return $name
+                }
+            }
+        }
+    }
+    return ""
+}
+
 # Leakage deck: each stable state as a DC operating point, held by a nodeset
-# on the output. A cell with no logic has one state, its inouts left to the
+# on the output and on the state node. With the output alone, Newton found
+# the other state of olka_ac2_wk_1 (K = 14) at fast in state A = 1, B = 0. A cell with no logic has one state, its inouts left to the
 # levels it holds them at. With a fixture, the cell's own currents are read
-# through probes as well.
-proc ::spice::leakage_deck {cell corner netlists} {
+# through probes as well. Extra may give more source lines (sources) and
+# more figures to echo at every state (probes, as name expression pairs).
+proc ::spice::leakage_deck {cell corner netlists {extra {}}} {
     variable tag
     set vdd [dict get $corner vdd]
     set function [::cells::function $cell]
@@ -281,11 +308,19 @@ proc ::spice::leakage_deck {cell corner netlists} {
     set params [lmap name $inputs {string cat level_$name=0}]
     append text ".param [join $params { }] held=0\n"
     append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
+    if {[dict exists $extra sources]} {
+        append text [dict get $extra sources]
+    }
     foreach name $inputs {
         append text "V$name $name 0 {level_$name}\n"
     }
     if {$output ne ""} {
-        append text ".nodeset v($output)={held}\n"
+        set node [state_node $cell $netlists]
+        if {$node eq ""} {
+            append text ".nodeset v($output)={held}\n"
+        } else {
+            append text ".nodeset v($output)={held} v(x1.$node)={[number $vdd]-held}\n"
+        }
     }
     append text [instance $cell {} 1]
     append text ".control\nset num_threads=1\nset numdgt=9\n"
@@ -313,6 +348,11 @@ proc ::spice::leakage_deck {cell corner netlists} {
             set lower [string tolower $node]
             append text "let leaf_$lower = vleaf_$lower#branch\necho $tag $point leaf_current_$node \$&leaf_$lower\n"
             append text "let node_$lower = v($lower)\necho $tag $point node_level_$node \$&node_$lower\n"
+        }
+        if {[dict exists $extra probes]} {
+            foreach {name expression} [dict get $extra probes] {
+                append text "let $name = $expression\necho $tag $point $name \$&$name\n"
+            }
         }
         incr point
     }

@@ -42,6 +42,10 @@ stage block [expr {$code == 0}] $seconds
 lassign [run make study] code output seconds
 stage study [expr {$code == 0}] $seconds
 
+# foot length: the sweep over K and the drawn K against its choice
+lassign [run make feet] code output seconds
+stage feet [expr {$code == 0}] $seconds
+
 # unit tests; they read the built GDS, so they come after the views
 lassign [run tclsh tests/all.tcl] code output seconds
 set unit_ok [regexp {tests: (\d+) passed, (\d+) failed, (\d+) listed misses\s*$} $output -> unit_passed unit_failed unit_misses]

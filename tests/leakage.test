@@ -83,6 +83,15 @@ proc leakage_output {} {
 
 # The deck
 
+test leakage-deck-state-node {the state node is nodeset opposite the output, as drawn and as extracted} -body {
+    set drawn [lindex [regexp -inline -line {^\.nodeset .*$} [leakage_deck]] 0]
+    set extracted [lindex [regexp -inline -line {^\.nodeset .*$} \
+        [spice::leakage_deck olka_c2_wk_1 $corner [list [file join $cases invariant_c2_wk_1.spice]]]] 0]
+    set none [lindex [regexp -inline -line {^\.nodeset .*$} \
+        [spice::leakage_deck olka_c2_wk_1 $corner [list [file join $cases invariant_no_state.spice]]]] 0]
+    list $drawn $extracted $none
+} -result {{.nodeset v(Z)={held} v(x1.x_)={1.2-held}} {.nodeset v(Z)={held} v(x1.x)={1.2-held}} {.nodeset v(Z)={held}}}
+
 test leakage-deck-states {the deck holds every stable state exactly once} -body {
     set labels [lmap point [deck_points [leakage_deck]] {lindex $point 0}]
     set counts {}

@@ -27,10 +27,10 @@ module olka_c2_wk_1 (A, B, Z);
   olka_c2_wk_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.1857;
-    if (B) (A => Z) = 0.172248;
-    if (!A) (B => Z) = 0.178518;
-    if (A) (B => Z) = 0.165875;
+    if (!B) (A => Z) = 0.187538;
+    if (B) (A => Z) = 0.174996;
+    if (!A) (B => Z) = 0.18;
+    if (A) (B => Z) = 0.168732;
   endspecify
 endmodule
 `endcelldefine

@@ -28,10 +28,10 @@ module olka_c2sk_1 (A, B, P, Q, Z);
   olka_c2sk_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.181824;
-    if (B) (A => Z) = 0.169577;
-    if (!A) (B => Z) = 0.174606;
-    if (A) (B => Z) = 0.163194;
+    if (!B) (A => Z) = 0.184843;
+    if (B) (A => Z) = 0.168974;
+    if (!A) (B => Z) = 0.178293;
+    if (A) (B => Z) = 0.162706;
   endspecify
 endmodule
 `endcelldefine

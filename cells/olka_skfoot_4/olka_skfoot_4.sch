@@ -9,7 +9,7 @@ N -200 260 200 260 {lab=VSS}
 C {iopin.sym} -200 -260 0 1 {name=p3 lab=VDD}
 C {iopin.sym} -200 260 0 1 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MPF
-l=1.30u
+l=0.78u
 w=0.15u
 ng=1
 m=1
@@ -24,7 +24,7 @@ N 20 -260 20 -170 {lab=VDD}
 N 20 -110 20 -60 {lab=P}
 C {iopin.sym} 20 -60 0 0 {name=p1 lab=P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MNF
-l=1.30u
+l=0.78u
 w=0.15u
 ng=1
 m=1

@@ -6,21 +6,21 @@ OLKA is a small library of state-holding cells for the IHP SG13G2 PDK, built to 
 
 | cell | topology | ports | width | Z rises when | Z falls when |
 |---|---|---|---|---|---|
-| olka_c2_wk_1 | weak feedback, split keeper, private feet (K = 10) | A B Z VDD VSS | 9 sites, 4.32 um | A and B | not A and not B |
+| olka_c2_wk_1 | weak feedback, split keeper, private feet (K = 13) | A B Z VDD VSS | 10 sites, 4.80 um | A and B | not A and not B |
 | olka_c2_maj_1 | Martin's keeperless majority gate | A B Z VDD VSS | 10 sites, 4.80 um | A and B | not A and not B |
 | olka_c2sk_1 | weak feedback leaf, keeper feet shared through P and Q | A B P Q Z VDD VSS | 7 sites, 3.36 um | A and B | not A and not B |
-| olka_skfoot_4 | the shared feet (0.15 x 1.30 um PMOS from VDD to P, NMOS from Q to VSS), rated for four leaves | P Q VDD VSS | 5 sites, 2.40 um | no logic | no logic |
-| olka_ac2_wk_1 | asymmetric C-element, weak feedback, split keeper, private feet (K = 10) | A B Z VDD VSS | 9 sites, 4.32 um | A and B | not A |
+| olka_skfoot_4 | the shared feet (0.15 x 0.78 um PMOS from VDD to P, NMOS from Q to VSS, K = 6), rated for four leaves | P Q VDD VSS | 4 sites, 1.92 um | no logic | no logic |
+| olka_ac2_wk_1 | asymmetric C-element, weak feedback, split keeper, private feet (K = 14) | A B Z VDD VSS | 11 sites, 5.28 um | A and B | not A |
 
 For comparison, the C-element built from kit cells (nand2_1, nand2_1, o21ai_1) is 6.24 um (13 sites) wide.
 
 The main stacks and the output inverter of both cells use the drive of sg13g2_inv_1: NMOS 0.74 um, PMOS 1.12 um, L = 0.13 um. The PMOS stack writes against the NMOS keeper foot, so it gets the full 1.12 um although it has two devices in series.
 
-**olka_c2_wk_1.** The keeper is an inverter from Z back to `x_`, split as in the shared-staticizer paper (figure 2b): a minimum device (0.15 x 0.13 um) gated by Z sits at `x_`, and below it a long foot (0.15 x 1.30 um, K = 10) with its gate tied on. In the layout the main stacks fill the left half of the cell. The keeper runs as a 0.15 um strip along the outer edge of each band, so the 1.30 um feet lie along x, and the freed middle of the cell carries the foot gate ties and the x_ and Z wires.
+**olka_c2_wk_1.** The keeper is an inverter from Z back to `x_`, split as in the shared-staticizer paper (figure 2b): a minimum device (0.15 x 0.13 um) gated by Z sits at `x_`, and below it a long foot (0.15 x 1.69 um, K = 13, see "Foot length" below) with its gate tied on. In the layout the main stacks fill the left half of the cell. The keeper runs as a 0.15 um strip along the outer edge of each band, so the feet lie along x, and the freed middle of the cell carries the foot gate ties and the x_ and Z wires. The layout script takes K as one variable and computes the width: what lies right of the feet moves right in steps of 0.24 um, so that the Z pin stays on the pin grid.
 
 **olka_c2_maj_1.** The pull-down is factored as `A&B | Z&(A|B)`, that is MNA1-MNB1 in series beside MNZ in series with MNA2 parallel to MNB2, and the pull-up is its mirror. This factoring keeps at most two devices in series with five devices a side, and every device is sized as a gate. Its diffusion is cut into three pieces (x_ A1 n1 B1 VSS, then n2 B2 VSS A2 n2 Z x_, then the inverter) so that B1 and B2 join by a poly bar and the Z gate reaches its contact under the x_ strap. The cell uses Metal1 only.
 
-**olka_c2sk_1 and olka_skfoot_4.** The leaf is olka_c2_wk_1 without its feet. The sources of its two minimum keeper devices are the pins P (PMOS keeper) and Q (NMOS keeper), and one olka_skfoot_4 feeds the P and Q nets of up to four leaves. The leaf's layout keeps the stacks of olka_c2_wk_1 and ends each keeper strip in a contact for P or Q, then the output inverter. The foot cell holds only the two long devices with their gates tied on.
+**olka_c2sk_1 and olka_skfoot_4.** The leaf is olka_c2_wk_1 without its feet. The sources of its two minimum keeper devices are the pins P (PMOS keeper) and Q (NMOS keeper), and one olka_skfoot_4 feeds the P and Q nets of up to four leaves. The leaf's layout keeps the stacks of olka_c2_wk_1 and ends each keeper strip in a contact for P or Q, then the output inverter. The foot cell holds only the two long devices with their gates tied on. Its layout script also takes K: for feet shorter than 1.30 um the right part moves left, by at most 0.50 um, where the two gate ties come within poly spacing of each other.
 
 The leaf holds state only with a foot on P and Q, so signoff judges it with one olka_skfoot_4 around it (`fixture` in signoff/olka.toml, with P and Q left to the fixture by `bias`). The characteriser does the same. The leaf's Liberty leakage therefore includes one foot (222 pW of 345 pW mean at typ, in the characteriser's run of `make views`). In a tree, the foot's own Liberty entry repeats that share, so the tree's leakage from Liberty is high by one foot per leaf. P and Q are `inout` pins with no function. Their capacitance is charge over swing of a ramp on the pin, with the inputs holding the state in which the keeper device on that pin is off. The foot's pin capacitance is a small-signal AC figure at the level the foot holds the pin at, because its devices never turn off. signoff does not simulate these capacitances again, so tests/characterise.test compares both methods with a 10 mV step in a transient on stand-in netlists. Run once by the same procedures on the extracted cells at typ, the step gave 1.167 and 1.310 fF on the foot's P and Q (AC 1.168 and 1.309 fF), and 0.439 and 0.411 fF on the leaf's P and Q at mid-supply (ramp 0.442 and 0.414 fF).
 
@@ -35,20 +35,20 @@ Both are judged in DC at every corner. A write starts from a `.nodeset` at the o
 
 | bench, corner | written margin | held margin |
 |---|---|---|
-| foot, typ | 515.6 mV | 418.9 mV |
-| foot, slow | 468.0 mV | 380.2 mV |
-| foot, fast | 582.7 mV | 423.1 mV |
-| foot4, typ | 240.5 mV | 568.4 mV |
-| foot4, slow | 219.6 mV | 518.6 mV |
-| foot4, fast | 318.7 mV | 593.3 mV |
+| foot, typ | 474.3 mV | 441.8 mV |
+| foot, slow | 431.6 mV | 403.2 mV |
+| foot, fast | 544.9 mV | 448.3 mV |
+| foot4, typ | 237.9 mV | 568.4 mV |
+| foot4, slow | 218.1 mV | 519.4 mV |
+| foot4, fast | 315.8 mV | 594.3 mV |
 
-These figures are from `signoff sim signoff/olka.toml foot` and `foot4` on the extracted netlists. The neighbours cut the write margin by half, as row R11 of doc/design_review.rst predicted, and the worst write is the pull-up write (x_ rising against the NMOS keeper). Neighbours held at the same state as the leaf under test raise its hold margin. The margins depend on the path that ngspice's Newton iteration takes from the `.nodeset` near the point where the old state vanishes: with both circuits in one deck and no nodeset on `x_`, the same cells gave margins up to 67 mV apart (slow, four leaves, hold high). The flags at the nominal levels did not change.
+These figures are from `signoff sim signoff/olka.toml foot` and `foot4` on the extracted netlists, with the feet at K = 6. The neighbours cut the write margin by half, as row R11 of the design review predicted, and the worst write is the pull-up write (x_ rising against the NMOS keeper). Neighbours held at the same state as the leaf under test raise its hold margin. The margins depend on the path that ngspice's Newton iteration takes from the `.nodeset` near the point where the old state vanishes: with both circuits in one deck and no nodeset on `x_`, the same cells gave margins up to 67 mV apart (slow, four leaves, hold high). The flags at the nominal levels did not change.
 
-**olka_ac2_wk_1.** This is olka_c2_wk_1 without the B PMOS. `A & B` pulls `x_` down, `!A` pulls it up through one PMOS, and the cell holds only with A = 1 and B = 0, by the same split keeper with private 1.30 um feet. B's poly stops at its contact above the n band. Its Liberty has three arcs (A rising with B, A falling in either state of B, B rising with A), and no B arc to a falling Z.
+**olka_ac2_wk_1.** This is olka_c2_wk_1 without the B PMOS. `A & B` pulls `x_` down, `!A` pulls it up through one PMOS, and the cell holds only with A = 1 and B = 0, by the same split keeper with private feet of 1.82 um (K = 14). B's poly stops at its contact above the n band. Its Liberty has three arcs (A rising with B, A falling in either state of B, B rising with A), and no B arc to a falling Z.
 
 ## Planned cells
 
-The other cells of the plan (olka_c2_cfb_1, olka_c2r_wk_1, olka_c3_maj_1 and the drive-2 of the keeper study's winner) are listed in signoff/pending until they are drawn. Two rules for the shared-foot leaf come from stand-in runs of a second review (study/standin, rows R10 and R11 of doc/design_review.rst):
+The other cells of the plan (olka_c2_cfb_1, olka_c2r_wk_1, olka_c3_maj_1 and the drive-2 of the keeper study's winner) are listed in signoff/pending until they are drawn. Two rules for the shared-foot leaf come from stand-in runs of a second review (study/standin, rows R10 and R11 of the design review):
 
 - The write currents, lowest write supply and Liberty delays of olka_c2sk_1 are measured with four leaves on one olka_skfoot_4 and the three neighbours driven to the old state. Neighbours that hold the old state tie `Q` (or `P`) to the rail through their own keepers and bypass the long foot, so one leaf alone on the foot makes the write look easier than it is. Leaves per foot is judged at 0.45 V as well as at 1.2 and 0.6 V.
 - ctree8_sk gets a transient row at every corner in which three leaves switch into the largest load while the fourth holds, for both polarities, judged on `Z`. The hold row's bound of `x_` within 10% of its rail applies to settled states only, because the holding leaf's `x_` moved 28 to 39% of VDD during this transient while its `Z` stayed put. In the stand-in runs the holding `Z` moved at most 1.8% at 0.3 pF, so the keeper gates stay on `Z`; an inverter inside the leaf driving them is the remedy if the drawn cells show less margin.
@@ -100,15 +100,38 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 `make study` measures the keeper invariant of every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it. study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin.
 
-In the run of `make report` on 2026-12-22, 88 of 96 conditions were met. The eight misses are all at 0.6 or 0.45 V and are listed in signoff/pending. olka_c2_wk_1 misses only its pull-up write in the ln form (0.897). olka_c2sk_1 misses most at 0.45 V, because its neighbours bypass the shared foot. The foot_short fault (feet of 0.26 um) adds three unlisted misses and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI. Its one run on 2026-12-22 found one more miss at tt than the 200-sample run (olka_c2_wk_1, 0.45 V, pull-up hold, linear form, margin -235) and 14 misses at ss, all at 0.45 or 0.6 V. The pending keys carry no sample count, so the extra tt miss cannot be listed while the 200-sample run meets it, and study:mc1000 stays open.
+In the run of `make report` on 2026-12-22, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI; its results are in the pending reason of study:mc1000. The pending keys carry no sample count, so a miss that only the 1000-sample run finds cannot be listed while the 200-sample run meets it, and study:mc1000 stays open.
+
+## Foot length
+
+Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper devices at `x_` stay minimum. `make feet` runs the invariant Monte Carlo above (200 samples of mos_tt_mismatch, seeds from 1, all four supplies) at every K from 1 to 20, on copies of the extracted netlists in which only the feet's `l` changes. A condition counts from the smallest K from which it is met at every larger K, and a cell's K is the largest of these. A condition that is not met at K = 20 is a miss at every K. It does not set K and stays listed. `tclsh study/feet.tcl choose` fails when a cell is drawn at another K than it chooses, and CI runs it after the sweep.
+
+| cell | chosen K | foot | set by | width |
+|---|---|---|---|---|
+| olka_c2_wk_1 | 13 | 1.69 um | pull-up write at 0.45 V, ln form (1.04) | 10 sites (9 at K = 10) |
+| olka_ac2_wk_1 | 14 | 1.82 um | pull-up hold at 0.45 V, linear form (43.5) | 11 sites (9 at K = 10) |
+| olka_skfoot_4 | 6 | 0.78 um | pull-up write of olka_c2sk_1 at 0.6 V, linear form (1.01) | 4 sites (5 at K = 10) |
+
+For olka_c2sk_1 no K meets its six misses. Its pull-up write at 0.45 V reaches only 0.92 (linear) and 0.61 (ln) at K = 20, because the three neighbours held at the old state bypass the foot. The shared foot therefore takes the smallest K that meets everything else.
+
+The cost against K = 10, from the committed LEF and typical Liberty (delay at the second slew and load), is:
+
+| cell | area | cell leakage | worst delay |
+|---|---|---|---|
+| olka_c2_wk_1 | 16.33 to 18.14 um2 (+11%) | 345.1 to 414.6 pW (+20%) | 0.1857 to 0.1875 ns (+1.0%) |
+| olka_ac2_wk_1 | 16.33 to 19.96 um2 (+22%) | 344.6 to 437.2 pW (+27%) | 0.1672 to 0.1707 ns (+2.1%) |
+| olka_c2sk_1 with its foot | foot 9.07 to 7.26 um2 (-20%) | 345.1 to 250.8 pW (-27%) | 0.1818 to 0.1848 ns (+1.7%) |
+
+The feet cost leakage because their gates are always on and tunnel. `make study` measures their gate current once on its own, with each foot's gate on its own source, and charges it at VDD. At typ the feet's gates take 292 of 395 to 436 pW of olka_c2_wk_1 (67 to 74%), 315 of 415 to 459 pW of olka_ac2_wk_1, and 128 of 231 to 272 pW of the shared leaf with one foot. As a second simulation, each foot alone at the cell's bias gives the same power within 2%. The keeper report, section "Foot length", gives the sweep tables, the cost per state and these figures per state.
 
 ## Building and testing
 
     make            every view: netlists, layouts, LEF, extraction, Liberty at three corners, Verilog
     make block      the routed block in build/blocks/olka_trees (needs FLOW_HOME)
-    make study      the keeper invariant: Monte Carlo, judge and second opinions
+    make study      the keeper invariant: Monte Carlo, judge, second opinions and the feet's gate leakage
+    make feet       the foot-length sweep, K = 1 to 20, and the check of the drawn K against its choice
     make report     doc/keeper_report.md from the study's runs
-    make test       what CI runs: the views, the block, the study, the unit tests and signoff, each stage timed
+    make test       what CI runs: the views, the block, the study, the foot sweep, the unit tests and signoff, each stage timed
 
 `make commit-views` copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff compares the two in its `rebuilt` check.
 
