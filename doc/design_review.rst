@@ -3,6 +3,7 @@ Design review
 
 This table tracks every finding against the plan, from the first round
 ("Design review of the OLKA plan") and from the second review filed as issue 6.
+Rows R12 and R13 were found while the feet were sized (issue 10).
 Each row says how the case fails, how serious it is, what we changed in
 "OLKA architecture" (or why nothing changed), and which test or run covers it.
 Where the part is not built yet, the last column names the step of
@@ -50,11 +51,11 @@ Where the part is not built yet, the last column names the step of
        stays a listed miss with its margins.
        ("OLKA architecture, The keeper invariant")
      - The foot_short fault in ``signoff run`` (CI). The foot sweep of
-       ``make feet`` (CI) chose K = 13 (1.69 um) for olka_c2_wk_1, where every
+       ``make feet`` (CI) chose K = 18 (2.34 um) for olka_c2_wk_1, where every
        condition is met, so every miss at K = 2 is unlisted. In the fault's run
        in ``signoff run`` the drawn 0.26 um feet give four unlisted misses at
-       tt 0.45 V (pull-up write 0.886 linear and 0.567 ln, pull-up hold
-       linear, pull-down write linear 0.936), and the judge fails on them.
+       tt 0.45 V (pull-up write 0.762 linear and 0.446 ln, pull-up hold
+       linear, pull-down write linear 0.800), and the judge fails on them.
        The main stacks were not resized.
    * - R4
      - The locked pending list had no row for a study miss, and a per-cell
@@ -153,9 +154,40 @@ Where the part is not built yet, the last column names the step of
        (slow) against 431.6 mV for a leaf alone, and tests/foot.test checks
        that the neighbours lower it. The foot sweep shows that no foot length
        from K = 1 to 20 brings the shared leaf's writes at 0.45 V above a
-       margin of 0.93, so the six misses stay listed. Not covered yet: the Liberty delays of olka_c2sk_1 are still
-       measured with one leaf on the foot (listed as
+       margin of 0.93, so these misses stay listed. Not covered yet: the
+       Liberty delays of olka_c2sk_1 are still measured with one leaf on the
+       foot (listed as
        ``study:leaves_per_foot:neighbours_driven``), and so are signoff's
        logic and arcs through its fixture. Step 4: the invariant of
        olka_c2sk_1 with driven neighbours. Step 5: leaves per foot at 1.2,
        0.6 and 0.45 V.
+   * - R12
+     - ngspice draws each sample's mismatch for the devices in netlist order,
+       and Magic's extraction order moves with the layout. Redrawing
+       olka_ac2_wk_1 with longer feet changed which draw its keeper got. The
+       sweep on the redrawn cell then chose K = 9 where the sweep on the old
+       drawing had chosen 14, and reversing the device lines moved its 0.45 V
+       pull-up hold margin from 372 to 59.
+     - serious
+     - study/invariant.tcl sorts the device lines of every netlist it
+       simulates by their nodes and model, so a device keeps its draws
+       whatever the layout. With the sort the sweep chose K = 18 for
+       olka_c2_wk_1 (13 before) and 16 for olka_ac2_wk_1. The margins at
+       0.45 V still rest on one draw of 200 samples, so a K set by them is
+       only as firm as that estimate.
+     - tests/invariant.test (invariant-order: the same results with the
+       device lines reversed; fails when the sort is taken out), and the
+       feet stage of CI, which sweeps the drawn cells and fails when a cell is
+       drawn at another K than the sweep chooses.
+   * - R13
+     - The leakage deck held each state with a ``.nodeset`` on the output
+       only. With K = 14 feet, ngspice found the other state of
+       olka_ac2_wk_1 at fast in A = 1, B = 0, while a transient from the same
+       state held it (Z at 1.32 V after 100 ns).
+     - major
+     - The deck also sets the state node (``x_`` as drawn, ``x`` as
+       extracted) to the opposite level.
+     - tests/leakage.test (leakage-deck-state-node), and the characteriser's
+       own check that each operating point keeps its state, in every
+       ``make views``.
+

@@ -109,6 +109,36 @@ proc ::invariant::logical_lines {text} {
     return $lines
 }
 
+# The netlist with the device lines of every subcircuit sorted by their nodes and
+# model, placed before its .ends. ngspice draws the mismatch of the devices in
+# netlist order, so without this a device's draw would follow Magic's extraction
+# order, which moves with the layout: reversing the device lines of
+# olka_ac2_wk_1 moved its 0.45 V pull-up hold margin from 372 to 59.
+proc ::invariant::canonical {text} {
+    set lines {}
+    set devices {}
+    foreach line [logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".ends"} {
+            foreach device [lsort -index 0 $devices] {
+                lappend lines [lindex $device 1]
+            }
+            set devices {}
+        } elseif {[string match x* $first]} {
+            set positional [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            set parameters [lsearch -all -inline -glob $words *=*]
+            lappend devices [list [string tolower [concat $positional $parameters]] $line]
+            continue
+        }
+        lappend lines $line
+    }
+    if {[llength $devices]} {
+        error "device lines outside a .subckt"
+    }
+    return [join $lines \n]
+}
+
 # A copy of the cell's subcircuit as CELL_split with the ports x xk xs zk
 # added. Devices with a channel terminal on x are moved off it: keepers (gate
 # on the output) to xk with their gate on zk, stacks (gate on an input) to xs.
@@ -547,15 +577,27 @@ proc ::invariant::plan {options} {
 
     set runs {}
     foreach cell [dict get $options cells] {
-        set netlists [::characterise::netlists $options $cell]
-        set file [open [lindex $netlists 0]]
-        set text [read $file]
-        close $file
-        if {[catch {split_cell $text $cell} split]} {
-            error "[lindex $netlists 0]: $split"
-        }
         set base [file join $work $cell]
-        file mkdir $base
+        file mkdir [file join $base canonical]
+        set netlists {}
+        foreach path [::characterise::netlists $options $cell] {
+            set file [open $path]
+            set original [read $file]
+            close $file
+            if {[catch {canonical $original} sorted]} {
+                error "$path: $sorted"
+            }
+            set copy [file join $base canonical [file tail $path]]
+            ::spice::write $copy $sorted
+            lappend netlists $copy
+            if {[llength $netlists] == 1} {
+                set text $sorted
+                set first_path $path
+            }
+        }
+        if {[catch {split_cell $text $cell} split]} {
+            error "$first_path: $split"
+        }
         set split_path [file join $base ${cell}_split.spice]
         ::spice::write $split_path [dict get $split text]
         puts "invariant: $cell keepers [join [dict get $split keepers] { }], stacks [join [dict get $split stacks] { }]"

@@ -280,6 +280,9 @@ Near threshold the currents are log-normal, and the keeper Ion minus 3 sigma can
 the weakest sample still restores far more than the leakage. Every condition is therefore judged twice,
 as written (linear) and on ln I with the bounds exp(mean +- 3 sigma), and is met only when both forms are.
 
+Every sample uses the same seed for every cell and supply, and the device lines of each netlist are
+sorted by their nodes and model first, so that a device's draws do not follow the layout.
+
 A miss fails the study unless signoff/pending lists it under exactly its own key, for example
 `study:invariant:olka_c2_wk_1/tt/0.45/pullup/write/ln`. A listed row whose condition is met fails too,
 so that the list is narrowed as soon as a cell is fixed. `tclsh study/judge.tcl` prints every
@@ -385,6 +388,12 @@ margin that passes, fails and passes again counts from where it passes for good.
 largest of these. A condition that is not met at K = $last is a miss at every K, does not set K, and
 stays listed in signoff/pending with its margin at the chosen K. `tclsh study/feet.tcl choose` makes
 this choice and fails when a cell is drawn at another K, and it runs in CI after the sweep.
+
+ngspice draws each device's mismatch in netlist order, so study/invariant.tcl sorts the device lines
+by their nodes and model before it simulates. Without the sort the draws followed Magic's extraction
+order, which moves with the layout, and the same seeds on other devices moved the chosen K of the
+private feet by up to seven steps (row R12 of the design review). The chosen K is therefore one
+estimate from 200 samples, not a bound.
     }]] \n]
     lappend lines "" "The sweep was made by `$command` on [lindex $comments 1]." ""
 

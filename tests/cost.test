@@ -61,7 +61,7 @@ test cost-leakage-foot {a cell with no states has its cell leakage alone} -body 
 
 test cost-area-sites {each committed cell is a whole number of 0.48 um sites, 3.78 um high} -body {
     set wrong {}
-    foreach {cell sites} {olka_c2_wk_1 10 olka_ac2_wk_1 11 olka_c2sk_1 7 olka_skfoot_4 4 olka_c2_maj_1 10} {
+    foreach {cell sites} {olka_c2_wk_1 12 olka_ac2_wk_1 11 olka_c2sk_1 7 olka_skfoot_4 4 olka_c2_maj_1 10} {
         set area [cost::area [file join $root lef] $cell]
         if {abs($area - $sites * 0.48 * 3.78) > 1e-9} {
             lappend wrong $cell $area

@@ -436,4 +436,35 @@ test invariant-run {a short run writes every current, and a sample does not depe
     list [llength $verdicts] [lsort $folders] [expr {[lindex $outputs 0] eq [lindex $outputs 1]}]
 } -result {32 {seeds_0001_0002 seeds_0003_0003} 1}
 
+test invariant-order {a sample does not depend on the order of the device lines in the netlists} -body {
+    set reversed [file join $scratch reversed]
+    file mkdir $reversed
+    foreach name [glob -tails -directory $netlists *.spice] {
+        set lines [split [slurp [file join $netlists $name]] \n]
+        set devices [lsearch -all -inline -regexp $lines {^X}]
+        set others [lsearch -all -inline -not -regexp $lines {^X}]
+        set start [lsearch -regexp $others {^\.subckt}]
+        ::spice::write [file join $reversed $name] [join [linsert $others $start+1 {*}[lreverse $devices]] \n]
+    }
+    set outputs {}
+    foreach folder [list $netlists $reversed] {
+        set out [file join $scratch order_[file tail $folder].txt]
+        lassign [run_invariant -netlists $folder -samples 3 -supplies 0.45 \
+            -work [file join $scratch order_[file tail $folder]] -out $out olka_c2_wk_1 olka_c2sk_1] code output
+        if {$code} {
+            error $output
+        }
+        lappend outputs [lsearch -all -inline -glob [split [slurp $out] \n] current*]
+    }
+    list [llength [lindex $outputs 0]] [expr {[lindex $outputs 0] eq [lindex $outputs 1]}]
+} -result {20 1}
+
+test invariant-canonical {device lines sorted by nodes and model before .ends, other lines kept in place} -body {
+    invariant::canonical ".subckt c A Z\nX9 Z A VSS VSS sg13_lv_nmos w=1u\nC1 A Z 1f\nX2 Z A VDD\n+ VDD sg13_lv_pmos w=2u\n.ends c"
+} -result ".subckt c A Z\nC1 A Z 1f\nX2 Z A VDD  VDD sg13_lv_pmos w=2u\nX9 Z A VSS VSS sg13_lv_nmos w=1u\n.ends c"
+
+test invariant-canonical-outside {a device line outside a subcircuit fails} -body {
+    invariant::canonical "X1 a b c d sg13_lv_nmos\n.end"
+} -returnCodes error -result {device lines outside a .subckt}
+
 cleanupTests

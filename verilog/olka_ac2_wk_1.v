@@ -26,9 +26,9 @@ module olka_ac2_wk_1 (A, B, Z);
   olka_ac2_wk_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.14895;
-    if (B) (A => Z) = (0.170729, 0.14895);
-    if (A) (B => Z) = 0.169836;
+    if (!B) (A => Z) = 0.149979;
+    if (B) (A => Z) = (0.172035, 0.149979);
+    if (A) (B => Z) = 0.17139;
   endspecify
 endmodule
 `endcelldefine

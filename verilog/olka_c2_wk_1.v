@@ -27,10 +27,10 @@ module olka_c2_wk_1 (A, B, Z);
   olka_c2_wk_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.187538;
-    if (B) (A => Z) = 0.174996;
-    if (!A) (B => Z) = 0.18;
-    if (A) (B => Z) = 0.168732;
+    if (!B) (A => Z) = 0.191765;
+    if (B) (A => Z) = 0.179251;
+    if (!A) (B => Z) = 0.183853;
+    if (A) (B => Z) = 0.173288;
   endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] .. .. tcl draw.tcl]
 
 # keeper feet: K * 0.13 um long, 0.15 um wide
-set foot_k 13
+set foot_k 18
 set foot [expr {$foot_k * 0.13}]
 
 # What lies right of the feet is drawn for 1.30 um. Longer feet move it right by whole pin pitches,

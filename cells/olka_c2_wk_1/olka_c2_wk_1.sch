@@ -69,7 +69,7 @@ N 20 140 20 170 {lab=n1}
 C {lab_wire.sym} 20 140 0 0 {name=l10 sig_type=std_logic lab=n1}
 N 20 230 20 260 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -200 0 0 {name=MPF
-l=1.69u
+l=2.34u
 w=0.15u
 ng=1
 m=1
@@ -105,7 +105,7 @@ C {lab_pin.sym} 240 80 0 0 {name=l15 sig_type=std_logic lab=Z}
 N 300 80 380 80 {lab=VSS}
 C {lab_pin.sym} 380 80 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=MNF
-l=1.69u
+l=2.34u
 w=0.15u
 ng=1
 m=1

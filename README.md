@@ -6,17 +6,17 @@ OLKA is a small library of state-holding cells for the IHP SG13G2 PDK, built to 
 
 | cell | topology | ports | width | Z rises when | Z falls when |
 |---|---|---|---|---|---|
-| olka_c2_wk_1 | weak feedback, split keeper, private feet (K = 13) | A B Z VDD VSS | 10 sites, 4.80 um | A and B | not A and not B |
+| olka_c2_wk_1 | weak feedback, split keeper, private feet (K = 18) | A B Z VDD VSS | 12 sites, 5.76 um | A and B | not A and not B |
 | olka_c2_maj_1 | Martin's keeperless majority gate | A B Z VDD VSS | 10 sites, 4.80 um | A and B | not A and not B |
 | olka_c2sk_1 | weak feedback leaf, keeper feet shared through P and Q | A B P Q Z VDD VSS | 7 sites, 3.36 um | A and B | not A and not B |
 | olka_skfoot_4 | the shared feet (0.15 x 0.78 um PMOS from VDD to P, NMOS from Q to VSS, K = 6), rated for four leaves | P Q VDD VSS | 4 sites, 1.92 um | no logic | no logic |
-| olka_ac2_wk_1 | asymmetric C-element, weak feedback, split keeper, private feet (K = 14) | A B Z VDD VSS | 11 sites, 5.28 um | A and B | not A |
+| olka_ac2_wk_1 | asymmetric C-element, weak feedback, split keeper, private feet (K = 16) | A B Z VDD VSS | 11 sites, 5.28 um | A and B | not A |
 
 For comparison, the C-element built from kit cells (nand2_1, nand2_1, o21ai_1) is 6.24 um (13 sites) wide.
 
 The main stacks and the output inverter of both cells use the drive of sg13g2_inv_1: NMOS 0.74 um, PMOS 1.12 um, L = 0.13 um. The PMOS stack writes against the NMOS keeper foot, so it gets the full 1.12 um although it has two devices in series.
 
-**olka_c2_wk_1.** The keeper is an inverter from Z back to `x_`, split as in the shared-staticizer paper (figure 2b): a minimum device (0.15 x 0.13 um) gated by Z sits at `x_`, and below it a long foot (0.15 x 1.69 um, K = 13, see "Foot length" below) with its gate tied on. In the layout the main stacks fill the left half of the cell. The keeper runs as a 0.15 um strip along the outer edge of each band, so the feet lie along x, and the freed middle of the cell carries the foot gate ties and the x_ and Z wires. The layout script takes K as one variable and computes the width: what lies right of the feet moves right in steps of 0.24 um, so that the Z pin stays on the pin grid.
+**olka_c2_wk_1.** The keeper is an inverter from Z back to `x_`, split as in the shared-staticizer paper (figure 2b): a minimum device (0.15 x 0.13 um) gated by Z sits at `x_`, and below it a long foot (0.15 x 2.34 um, K = 18, see "Foot length" below) with its gate tied on. In the layout the main stacks fill the left half of the cell. The keeper runs as a 0.15 um strip along the outer edge of each band, so the feet lie along x, and the freed middle of the cell carries the foot gate ties and the x_ and Z wires. The layout script takes K as one variable and computes the width: what lies right of the feet moves right in steps of 0.24 um, so that the Z pin stays on the pin grid.
 
 **olka_c2_maj_1.** The pull-down is factored as `A&B | Z&(A|B)`, that is MNA1-MNB1 in series beside MNZ in series with MNA2 parallel to MNB2, and the pull-up is its mirror. This factoring keeps at most two devices in series with five devices a side, and every device is sized as a gate. Its diffusion is cut into three pieces (x_ A1 n1 B1 VSS, then n2 B2 VSS A2 n2 Z x_, then the inverter) so that B1 and B2 join by a poly bar and the Z gate reaches its contact under the x_ strap. The cell uses Metal1 only.
 
@@ -44,7 +44,7 @@ Both are judged in DC at every corner. A write starts from a `.nodeset` at the o
 
 These figures are from `signoff sim signoff/olka.toml foot` and `foot4` on the extracted netlists, with the feet at K = 6. The neighbours cut the write margin by half, as row R11 of the design review predicted, and the worst write is the pull-up write (x_ rising against the NMOS keeper). Neighbours held at the same state as the leaf under test raise its hold margin. The margins depend on the path that ngspice's Newton iteration takes from the `.nodeset` near the point where the old state vanishes: with both circuits in one deck and no nodeset on `x_`, the same cells gave margins up to 67 mV apart (slow, four leaves, hold high). The flags at the nominal levels did not change.
 
-**olka_ac2_wk_1.** This is olka_c2_wk_1 without the B PMOS. `A & B` pulls `x_` down, `!A` pulls it up through one PMOS, and the cell holds only with A = 1 and B = 0, by the same split keeper with private feet of 1.82 um (K = 14). B's poly stops at its contact above the n band. Its Liberty has three arcs (A rising with B, A falling in either state of B, B rising with A), and no B arc to a falling Z.
+**olka_ac2_wk_1.** This is olka_c2_wk_1 without the B PMOS. `A & B` pulls `x_` down, `!A` pulls it up through one PMOS, and the cell holds only with A = 1 and B = 0, by the same split keeper with private feet of 2.08 um (K = 16). B's poly stops at its contact above the n band. Its Liberty has three arcs (A rising with B, A falling in either state of B, B rising with A), and no B arc to a falling Z.
 
 ## Planned cells
 
@@ -100,7 +100,7 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 `make study` measures the keeper invariant of every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it. study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin.
 
-In the run of `make report` on 2026-12-22, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI; its results are in the pending reason of study:mc1000. The pending keys carry no sample count, so a miss that only the 1000-sample run finds cannot be listed while the 200-sample run meets it, and study:mc1000 stays open.
+In the run of `make report` on 2026-12-22, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI. Its one run after the feet were sized (2026-12-22) missed no tt condition but the six listed ones, and 13 conditions at ss, all at 0.6 or 0.45 V, so study:mc1000 stays open. The pending keys carry no sample count, so a miss that only the 1000-sample run finds could not be listed while the 200-sample run meets it.
 
 ## Foot length
 
@@ -108,21 +108,23 @@ Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper de
 
 | cell | chosen K | foot | set by | width |
 |---|---|---|---|---|
-| olka_c2_wk_1 | 13 | 1.69 um | pull-up write at 0.45 V, ln form (1.04) | 10 sites (9 at K = 10) |
-| olka_ac2_wk_1 | 14 | 1.82 um | pull-up hold at 0.45 V, linear form (43.5) | 11 sites (9 at K = 10) |
-| olka_skfoot_4 | 6 | 0.78 um | pull-up write of olka_c2sk_1 at 0.6 V, linear form (1.01) | 4 sites (5 at K = 10) |
+| olka_c2_wk_1 | 18 | 2.34 um | pull-up write at 0.45 V, ln form (1.02) | 12 sites (9 at K = 10) |
+| olka_ac2_wk_1 | 16 | 2.08 um | pull-up hold at 0.45 V, linear form (20.4) | 11 sites (9 at K = 10) |
+| olka_skfoot_4 | 6 | 0.78 um | pull-up write of olka_c2sk_1 at 0.6 V, linear form (1.003) | 4 sites (5 at K = 10) |
 
-For olka_c2sk_1 no K meets its six misses. Its pull-up write at 0.45 V reaches only 0.92 (linear) and 0.61 (ln) at K = 20, because the three neighbours held at the old state bypass the foot. The shared foot therefore takes the smallest K that meets everything else.
+For olka_c2sk_1 no K meets its six misses. Its pull-up write at 0.45 V reaches only 0.93 (linear) and 0.57 (ln) at K = 20, because the three neighbours held at the old state bypass the foot. The shared foot therefore takes the smallest K that meets everything else.
+
+The choice rests on one draw of 200 samples, and the margins that set it move by more than the step between two K. ngspice draws the mismatch of the devices in netlist order, and before the study sorted the device lines (row R12 of the design review) the same seeds fell on other devices when the layout moved. With Magic's order the sweep chose K = 13 for olka_c2_wk_1 and 14, then 9, for olka_ac2_wk_1. With the sorted order it chooses 18 and 16. The linear hold margin at 0.45 V rests on the few samples with the weakest keeper, and the ln write margin at 0.45 V on the spread of the minimum keeper device.
 
 The cost against K = 10, from the committed LEF and typical Liberty (delay at the second slew and load), is:
 
 | cell | area | cell leakage | worst delay |
 |---|---|---|---|
-| olka_c2_wk_1 | 16.33 to 18.14 um2 (+11%) | 345.1 to 414.6 pW (+20%) | 0.1857 to 0.1875 ns (+1.0%) |
-| olka_ac2_wk_1 | 16.33 to 19.96 um2 (+22%) | 344.6 to 437.2 pW (+27%) | 0.1672 to 0.1707 ns (+2.1%) |
+| olka_c2_wk_1 | 16.33 to 21.77 um2 (+33%) | 345.1 to 529.5 pW (+53%) | 0.1857 to 0.1918 ns (+3.3%) |
+| olka_ac2_wk_1 | 16.33 to 19.96 um2 (+22%) | 344.6 to 483.2 pW (+40%) | 0.1672 to 0.1720 ns (+2.9%) |
 | olka_c2sk_1 with its foot | foot 9.07 to 7.26 um2 (-20%) | 345.1 to 250.8 pW (-27%) | 0.1818 to 0.1848 ns (+1.7%) |
 
-The feet cost leakage because their gates are always on and tunnel. `make study` measures their gate current once on its own, with each foot's gate on its own source, and charges it at VDD. At typ the feet's gates take 292 of 395 to 436 pW of olka_c2_wk_1 (67 to 74%), 315 of 415 to 459 pW of olka_ac2_wk_1, and 128 of 231 to 272 pW of the shared leaf with one foot. As a second simulation, each foot alone at the cell's bias gives the same power within 2%. The keeper report, section "Foot length", gives the sweep tables, the cost per state and these figures per state.
+The feet cost leakage because their gates are always on and tunnel, so their leakage grows with their length. `make study` measures their gate current once on its own, with each foot's gate on its own source, and charges it at VDD. At typ the feet's gates take 407 of 510 to 551 pW of olka_c2_wk_1 (74 to 80%), 361 of 461 to 505 pW of olka_ac2_wk_1 (71 to 78%), and 128 of 231 to 272 pW of the shared leaf with one foot (47 to 55%). As a second simulation, each foot alone at the cell's bias gives the same power within 2%. The keeper report, section "Foot length", gives the sweep tables, the cost per state and these figures per state.
 
 ## Building and testing
 
