@@ -90,11 +90,11 @@ The kit buffers are not protected. The flow replaced out_buffer by its own port 
 |---|---|
 | die | 220 x 220 um, core 20 um inside (31,215 um2), as the platform's power grid needs |
 | instances | 13: 6 OLKA cells and 7 sg13g2_buf_1, plus fill |
-| standard-cell area | 136.1 um2, a utilisation of 0.44% |
-| wire length | 383 um after detailed routing (466 um in global routing) |
-| flow time | 40 to 46 s on 8 cores |
+| standard-cell area | 143.3 um2, a utilisation of 0.46% |
+| wire length | 373 um after detailed routing (441 um in global routing) |
+| flow time | 40 to 46 s on 8 cores (39.6 s in the clean-clone CI run of these feet) |
 
-These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_route.json) of `make block JOBS=8` on this commit. signoff's `routed` check passes DRC and LVS on this block in about 40 s. Timing, antennas and density of the block are not checked by signoff, and we have not checked them either.
+These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_route.json) of `make block` with the feet of this commit. signoff's `routed` check passes DRC and LVS on this block in about 40 s. Timing, antennas and density of the block are not checked by signoff, and we have not checked them either.
 
 ## The keeper invariant
 
