@@ -54,14 +54,42 @@ proc ::characterise::area {options cell} {
         }
         error "cannot read $path for the area of $cell"
     }
+    return [lef_area $path $cell]
+}
+
+# SIZE of the cell's MACRO in a LEF file, in um2: exactly one MACRO and one SIZE
+proc ::characterise::lef_area {path cell} {
     set file [open $path]
     set text [read $file]
     close $file
-    set macro [string first "MACRO $cell" $text]
-    if {$macro < 0 || ![regexp -start $macro {SIZE\s+([-0-9.eE+]+)\s+BY\s+([-0-9.eE+]+)\s*;} $text -> width height]} {
-        error "$path has no SIZE for MACRO $cell"
+    set macros 0
+    set sizes {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+            incr macros $inside
+        } elseif {$inside && [regexp {^END\s+(\S+)$} $line -> name] && $name eq $cell} {
+            set inside 0
+        } elseif {$inside && [regexp {^SIZE\M} $line]} {
+            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]
+                    || ![string is double -strict $width] || ![string is double -strict $height]
+                    || $width <= 0 || $height <= 0} {
+                error "$path line $number: SIZE is not two positive numbers: $line"
+            }
+            lappend sizes [expr {$width * $height}]
+        }
     }
-    return [expr {$width * $height}]
+    if {$macros != 1} {
+        error "$path has [expr {$macros ? $macros : "no"}] MACRO $cell"
+    }
+    if {[llength $sizes] != 1} {
+        error "$path: MACRO $cell has [expr {[llength $sizes] ? [llength $sizes] : "no"}] SIZE"
+    }
+    return [lindex $sizes 0]
 }
 
 # Ports of a .subckt, with its + continuation lines; empty when there is none

@@ -3,6 +3,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench verilog.tcl]
+source [file join $root bench characterise.tcl]
+source [file join $root tcl records.tcl]
 
 namespace eval ::cost {
     variable usage "usage: tclsh study/cost.tcl -lef DIR -lib FILE.lib -out FILE CELL..."
@@ -50,38 +52,7 @@ proc ::cost::area {folder cell} {
     if {![file isfile $path]} {
         error "$path: no such file, so $cell has no area"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
-    set macros 0
-    set sizes {}
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-            incr macros $inside
-        } elseif {$inside && [regexp {^END\s+(\S+)$} $line -> name] && $name eq $cell} {
-            set inside 0
-        } elseif {$inside && [regexp {^SIZE\M} $line]} {
-            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]
-                    || ![string is double -strict $width] || ![string is double -strict $height]
-                    || $width <= 0 || $height <= 0} {
-                error "$path line $number: SIZE is not two positive numbers: $line"
-            }
-            lappend sizes [expr {$width * $height}]
-        }
-    }
-    if {$macros != 1} {
-        error "$path has [expr {$macros ? $macros : "no"}] MACRO $cell"
-    }
-    if {[llength $sizes] != 1} {
-        error "$path: MACRO $cell has [expr {[llength $sizes] ? [llength $sizes] : "no"}] SIZE"
-    }
-    return [format %.10g [lindex $sizes 0]]
+    return [format %.10g [::characterise::lef_area $path $cell]]
 }
 
 # A parsed Liberty file in the units the figures are given in
@@ -245,29 +216,10 @@ proc ::cost::check_line {word body where} {
 # A figures file back as the dict that figures gives
 proc ::cost::read_figures {path} {
     variable keys
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
     set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set where "$path line $number"
-        if {![regexp {^(\S+)\s+(.*)$} $line -> word body] || ![dict exists $keys $word]} {
-            error "$where: not an area, leakage or delay line: $line"
-        }
-        if {[catch {llength $body} count] || $count != 1 || [catch {dict size [lindex $body 0]}]} {
-            error "$where: the $word figures are not one dict: $body"
-        }
-        set body [lindex $body 0]
+    set file [::records::read $path [dict keys $keys] "not an area, leakage or delay line"]
+    foreach record [dict get $file records] {
+        lassign $record word body where
         check_line $word $body $where
         set cell [dict get $body cell]
         switch $word {

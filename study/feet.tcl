@@ -20,9 +20,21 @@ namespace eval ::feet {
 
 # Feet in a netlist
 
-# Instance lines of MOS devices whose gate is tied on: NMOS to VDD, PMOS to VSS
-proc ::feet::foot_lines {text} {
+# The supply a foot of this model has its gate on, or empty for another model
+proc ::feet::supply {model} {
     variable feet
+    set model [string tolower $model]
+    expr {[dict exists $feet $model] ? [dict get $feet $model] : ""}
+}
+
+# A foot is a MOS device whose gate is tied on: NMOS to VDD, PMOS to VSS
+proc ::feet::is_foot {model gate} {
+    set supply [supply $model]
+    expr {$supply ne "" && [string equal -nocase $gate $supply]}
+}
+
+# Numbers of the instance lines that are feet
+proc ::feet::foot_lines {text} {
     set found {}
     set number 0
     foreach line [split $text \n] {
@@ -31,8 +43,7 @@ proc ::feet::foot_lines {text} {
         if {[llength $words] < 6 || ![string match -nocase x* [lindex $words 0]]} {
             continue
         }
-        set model [lindex $words 5]
-        if {[dict exists $feet $model] && [lindex $words 2] eq [dict get $feet $model]} {
+        if {[is_foot [lindex $words 5] [lindex $words 2]]} {
             lappend found $number
         }
     }
@@ -66,13 +77,13 @@ proc ::feet::drawn_k {text} {
     set steps {}
     foreach number $numbers {
         set line [lindex $lines $number-1]
-        if {![regexp {\sl=([0-9.eE+-]+)(u?)(\s|$)} $line -> value unit]} {
+        if {![regexp -nocase {\sl=(\S+)} $line -> value]} {
             error "line $number: a foot with no length: $line"
         }
-        set microns [expr {$unit eq "u" ? $value : $value * 1e6}]
+        set microns [expr {[::spice::value $value] * 1e6}]
         set k [expr {$microns / $step}]
         if {abs($k - round($k)) > 1e-6} {
-            error "line $number: a foot of $microns um is not a whole number of $step um steps"
+            error "line $number: a foot of [format %.4g $microns] um is not a whole number of $step um steps"
         }
         lappend steps [expr {round($k)}]
     }
@@ -86,9 +97,7 @@ proc ::feet::drawn_k {text} {
 # The netlist of a cell that holds its feet: its own, or its fixture's
 proc ::feet::foot_netlist {netlists} {
     foreach path $netlists {
-        set file [open $path]
-        set text [read $file]
-        close $file
+        set text [::spice::read_text $path]
         if {[llength [foot_lines $text]]} {
             return [list $path $text]
         }
@@ -158,28 +167,11 @@ proc ::feet::margin_line {cell k verdict} {
 # Run dict and margins as cell -> K -> VDD/SIDE/CONDITION/FORM -> margin
 proc ::feet::read_sweep {path} {
     variable margin_keys
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
+    set file [::records::read $path {run margin} "neither a run nor a margin line"]
     set run ""
     set table [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set where "$path line $number"
-        if {![regexp {^(run|margin)\s+(.*)$} $line -> word body]
-                || [catch {llength $body} count] || $count != 1 || [catch {dict size [lindex $body 0]}]} {
-            error "$where: neither a run nor a margin line: $line"
-        }
-        set body [lindex $body 0]
+    foreach record [dict get $file records] {
+        lassign $record word body where
         if {$word eq "run"} {
             if {$run ne ""} {
                 error "$where: a second run line"
@@ -228,7 +220,7 @@ proc ::feet::read_sweep {path} {
             }
         }
     }
-    return [dict create run $run table $table]
+    return [dict create run $run table $table comments [dict get $file comments]]
 }
 
 # Worst margin of each condition and form at each K, with the supply and side that give it
@@ -314,10 +306,7 @@ proc ::feet::sweep {options} {
             set paths [::characterise::netlists [dict create netlists $sources] $cell]
             foot_netlist $paths
             foreach path $paths {
-                set file [open $path]
-                set text [read $file]
-                close $file
-                ::spice::write [file join $netlists [file tail $path]] [set_length $text $k]
+                ::spice::write [file join $netlists [file tail $path]] [set_length [::spice::read_text $path] $k]
             }
         }
         set invariant [::invariant::options [list -netlists $netlists -samples [dict get $options samples] \

@@ -78,10 +78,7 @@ proc ::invariant::process {section} {
 # The kit's model library, which must hold the section
 proc ::invariant::library {section} {
     set library [dict get [::spice::models] library]
-    set file [open $library]
-    set text [read $file]
-    close $file
-    if {![regexp -nocase -line "^\\s*\\.lib\\s+[string map {. \\.} $section]\\s*$" $text]} {
+    if {![regexp -nocase -line "^\\s*\\.lib\\s+[string map {. \\.} $section]\\s*$" [::spice::read_text $library]]} {
         error "$library has no section $section"
     }
     return $library
@@ -96,19 +93,6 @@ proc ::invariant::check_kit {config} {
 
 # Split netlist
 
-# Lines with their + continuations joined
-proc ::invariant::logical_lines {text} {
-    set lines {}
-    foreach line [split [string map {\r ""} $text] \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> more] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $more"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # The netlist with the device lines of every subcircuit sorted by their nodes and
 # model, placed before its .ends. ngspice draws the mismatch of the devices in
 # netlist order, so without this a device's draw would follow Magic's extraction
@@ -117,7 +101,7 @@ proc ::invariant::logical_lines {text} {
 proc ::invariant::canonical {text} {
     set lines {}
     set devices {}
-    foreach line [logical_lines $text] {
+    foreach line [::spice::logical_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".ends"} {
@@ -148,16 +132,8 @@ proc ::invariant::split_cell {text cell} {
     set function [::cells::logic $cell]
     set inputs [string tolower [dict get $function inputs]]
     set output [string tolower [dict get $function output]]
-    set lines [logical_lines $text]
-    set pattern "(?i)^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s"
-    set start [lsearch -regexp $lines $pattern]
-    if {$start < 0} {
-        error "netlist has no .subckt $cell"
-    }
-    set end [lsearch -regexp -start $start $lines {(?i)^\s*\.ends\M}]
-    if {$end < 0} {
-        error "the .subckt $cell has no .ends"
-    }
+    set lines [::spice::logical_lines $text]
+    lassign [::spice::subckt_range $lines $cell] start end
 
     set ports [lsearch -all -inline -not -glob [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end] *=*]
     set nodes [string tolower $ports]
@@ -581,10 +557,7 @@ proc ::invariant::plan {options} {
         file mkdir [file join $base canonical]
         set netlists {}
         foreach path [::characterise::netlists $options $cell] {
-            set file [open $path]
-            set original [read $file]
-            close $file
-            if {[catch {canonical $original} sorted]} {
+            if {[catch {canonical [::spice::read_text $path]} sorted]} {
                 error "$path: $sorted"
             }
             set copy [file join $base canonical [file tail $path]]
@@ -632,10 +605,7 @@ proc ::invariant::gather {options runs outputs} {
         if {![file readable $path]} {
             error "$folder: ngspice wrote no $::invariant::figures_file"
         }
-        set file [open $path]
-        set text [read $file]
-        close $file
-        set figures [figures $text $cell $supplies $first $count $folder]
+        set figures [figures [::spice::read_text $path] $cell $supplies $first $count $folder]
         set collected [collect $collected $cell $figures]
     }
 

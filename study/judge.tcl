@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl pending.tcl]
+source [file join $root tcl records.tcl]
 
 namespace eval ::judge {
     variable usage "usage: tclsh study/judge.tcl ?-results FILE? ?-pending FILE? ?-cells {CELL ...}?"
@@ -22,35 +23,12 @@ namespace eval ::judge {
 # Reading the results file
 
 proc ::judge::read_results {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
-    set comments {}
+    set file [::records::read $path {run current} "neither a run nor a current line"]
+    set comments [dict get $file comments]
     set run {}
     set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "#"} {
-            lappend comments $line
-            continue
-        }
-        set where "$path line $number"
-        if {![regexp {^(run|current)\s+(.*)$} $line -> word body]} {
-            error "$where: neither a run nor a current line: $line"
-        }
-        if {[catch {llength $body} count] || $count != 1 || [catch {dict size [lindex $body 0]}]} {
-            error "$where: the $word figures are not one dict: $body"
-        }
-        set body [lindex $body 0]
+    foreach record [dict get $file records] {
+        lassign $record word body where
         if {$word eq "run"} {
             if {$run ne ""} {
                 error "$where: a second run line"

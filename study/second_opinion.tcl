@@ -46,7 +46,7 @@ namespace eval ::second_opinion {
 # um, dw and dl as absolute sigmas on W and L.
 proc ::second_opinion::kit_mismatch {section} {
     set library [dict get [::spice::models] library]
-    set text [read_text $library]
+    set text [::spice::read_text $library]
     set pattern "(?iw)^\\s*\\.lib\\s+[string tolower $section]\\s*\$(.*?)^\\s*\\.endl\\s+[string tolower $section]\\s*\$"
     if {![regexp $pattern $text -> body]} {
         error "no section $section in $library"
@@ -54,7 +54,7 @@ proc ::second_opinion::kit_mismatch {section} {
 
     set texts [list $body]
     foreach {line name} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)"?\s*$} $body] {
-        lappend texts [read_text [file join [file dirname $library] $name]]
+        lappend texts [::spice::read_text [file join [file dirname $library] $name]]
     }
     set params {}
     set forms ""
@@ -91,16 +91,6 @@ proc ::second_opinion::kit_mismatch {section} {
         }
     }
     return $result
-}
-
-proc ::second_opinion::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 # Device decks
@@ -352,7 +342,7 @@ proc ::second_opinion::split_netlist {path cell} {
     set function [::cells::logic $cell]
     set output [dict get $function output]
     set inputs [dict get $function inputs]
-    set text [string map {"\n+" " "} [read_text $path]]
+    set text [string map {"\n+" " "} [::spice::read_text $path]]
     set pattern "(?iw)^\\.subckt\\s+$cell\\s+(\[^\\n\]*)\\n(.*?)^\\.ends"
     if {![regexp $pattern $text -> ports body]} {
         error "$path has no subcircuit $cell"

@@ -118,6 +118,16 @@ proc ::spice::prepare {folder deck} {
     write [file join $folder deck.cir] $deck
 }
 
+proc ::spice::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 proc ::spice::write {path text} {
     set file [open $path w]
     fconfigure $file -translation lf
@@ -128,6 +138,16 @@ proc ::spice::write {path text} {
 # Numbers in SPICE form, without trailing noise
 proc ::spice::number {value} {
     return [format %.6g $value]
+}
+
+# A SPICE number with an optional scale suffix, e.g. 1.3u
+proc ::spice::value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
+        error "cannot read \"$text\" as a number"
+    }
+    set scale [expr {$suffix eq "" ? 1 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$number * $scale}]
 }
 
 # Deck parts
@@ -263,21 +283,41 @@ proc ::spice::arc_deck {cell corner netlists arc side slews loads} {
     return $text
 }
 
+# Lines with their + continuations joined
+proc ::spice::logical_lines {text} {
+    set lines {}
+    foreach line [split [string map {\r ""} $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> more] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $more"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Indices of the .subckt and .ends lines of a subcircuit among logical lines
+proc ::spice::subckt_range {lines cell} {
+    set pattern "(?i)^\\s*\\.subckt\\s+[string map {. \\.} $cell](\\s|$)"
+    set start [lsearch -regexp $lines $pattern]
+    if {$start < 0} {
+        error "netlist has no .subckt $cell"
+    }
+    set end [lsearch -regexp -start $start $lines {(?i)^\s*\.ends\M}]
+    if {$end < 0} {
+        error "the .subckt $cell has no .ends"
+    }
+    return [list $start $end]
+}
+
 # The cell's state node in its netlist: x_ as drawn, x as Magic extracts it,
 # or empty for a cell without one
 proc ::spice::state_node {cell netlists} {
-    set file [open [lindex $netlists 0]]
-    set text [read $file]
-    close $file
-    set inside 0
-    foreach line [split $text \n] {
+    set lines [logical_lines [read_text [lindex $netlists 0]]]
+    lassign [subckt_range $lines $cell] start end
+    foreach line [lrange $lines $start+1 $end-1] {
         set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match {[xm]*} $first]} {
+        if {[string match -nocase {[xm]*} [lindex $words 0]]} {
             foreach name {x_ x} {
                 if {$name in [lrange $words 1 4]} {
                     return $name
@@ -290,9 +330,10 @@ proc ::spice::state_node {cell netlists} {
 
 # Leakage deck: each stable state as a DC operating point, held by a nodeset
 # on the output and on the state node. With the output alone, Newton found
-# the other state of olka_ac2_wk_1 (K = 14) at fast in state A = 1, B = 0. A cell with no logic has one state, its inouts left to the
-# levels it holds them at. With a fixture, the cell's own currents are read
-# through probes as well. Extra may give more source lines (sources) and
+# the other state of olka_ac2_wk_1 (K = 14) at fast in state A = 1, B = 0.
+# A cell with no logic has one state, its inouts left to the levels it holds
+# them at. With a fixture, the cell's own currents are read through probes
+# as well. Extra may give more source lines (sources) and
 # more figures to echo at every state (probes, as name expression pairs).
 proc ::spice::leakage_deck {cell corner netlists {extra {}}} {
     variable tag

@@ -130,7 +130,11 @@ test sweep-short {a margin left out fails} -body {
 
 test sweep-garbled {a garbled line fails} -body {
     feet::read_sweep [file join $cases feet_sweep_garbled.txt]
-} -returnCodes error -match glob -result {*feet_sweep_garbled.txt line 18: neither a run nor a margin line: *}
+} -returnCodes error -match glob -result {*feet_sweep_garbled.txt line 18: the margin figures are not one dict: *}
+
+test sweep-word {a line that is neither a run nor a margin fails} -body {
+    feet::read_sweep [file join $cases feet_sweep_word.txt]
+} -returnCodes error -match glob -result {*feet_sweep_word.txt line 9: neither a run nor a margin line: margn *}
 
 test sweep-nan {a margin that is not a number fails} -body {
     feet::read_sweep [file join $cases feet_sweep_nan.txt]

@@ -42,7 +42,7 @@ proc feet_of {folder cell} {
 # Feet in a netlist
 
 test foot_gate-move {the feet of the private-foot cell are found and only their gates move} -body {
-    set moved [foot_gate::move_gates [foot_gate::read_text [case invariant_c2_wk_1.spice]] olka_c2_wk_1]
+    set moved [foot_gate::move_gates [::spice::read_text [case invariant_c2_wk_1.spice]] olka_c2_wk_1]
     set text [dict get $moved text]
     list [lmap foot [dict get $moved feet] {
             list [dict get $foot device] [dict get $foot type] [dict get $foot source] \
@@ -82,7 +82,7 @@ test foot_gate-garbled {a foot with three terminals fails} -body {
 } -returnCodes error -match glob -result {*garbled/olka_c2_wk_1.spice: olka_c2_wk_1: X6 has 3 terminals; a sg13_lv_nmos has four}
 
 test foot_gate-bad-length {a foot whose length cannot be read fails} -body {
-    set text [string map {"w=0.15u l=1.3u" "w=0.15u l=1.3uu"} [foot_gate::read_text [case invariant_skfoot_4.spice]]]
+    set text [string map {"w=0.15u l=1.3u" "w=0.15u l=1.3uu"} [::spice::read_text [case invariant_skfoot_4.spice]]]
     foot_gate::move_gates $text olka_skfoot_4
 } -returnCodes error -result {cannot read "1.3uu" as a number}
 
@@ -91,21 +91,21 @@ test foot_gate-missing-netlist {a cell without a netlist fails} -body {
 } -returnCodes error -match glob -result {cannot read netlist *empty/olka_c2_wk_1.spice}
 
 test foot_gate-no-subckt {a netlist without the cell's subcircuit fails} -body {
-    foot_gate::move_gates [foot_gate::read_text [case invariant_skfoot_4.spice]] olka_c2_wk_1
-} -returnCodes error -result {no .subckt olka_c2_wk_1}
+    foot_gate::move_gates [::spice::read_text [case invariant_skfoot_4.spice]] olka_c2_wk_1
+} -returnCodes error -result {netlist has no .subckt olka_c2_wk_1}
 
 test foot_gate-values {SPICE numbers with scale suffixes} -body {
-    lmap text {1.3u 13.5f 0.15U 2meg 1e-6 -0.5m} {format %.4g [foot_gate::value $text]}
+    lmap text {1.3u 13.5f 0.15U 2meg 1e-6 -0.5m} {format %.4g [::spice::value $text]}
 } -result {1.3e-06 1.35e-14 1.5e-07 2e+06 1e-06 -0.0005}
 
-# Power accounting, on ngspice output written by hand
+# Power accounting, on stand-in ngspice output
 
-set hand_feet [list [dict create index 0 device X3 type pmos supply VSS] [dict create index 1 device X6 type nmos supply VDD]]
+set standin_feet [list [dict create index 0 device X3 type pmos supply VSS] [dict create index 1 device X6 type nmos supply VDD]]
 
 # Output of the plain and the moved run of olka_c2_wk_1 in every state. The
 # plain run draws 250 pA from VDD. In the moved run VDD gives 150 pA and the
 # NMOS gate source 100 pA, and the PMOS gate's 10 pA go into its 0 V source.
-proc hand_output {kind {overrides {}}} {
+proc standin_output {kind {overrides {}}} {
     set values [dict create supply_current [expr {$kind eq "total" ? -2.5e-10 : -1.5e-10}] current_A 0 current_B 0]
     if {$kind eq "gate"} {
         set values [dict merge $values [dict create foot_0_gate 1e-11 foot_0_drain 1.2 foot_0_source 1.2 \
@@ -124,40 +124,40 @@ proc hand_output {kind {overrides {}}} {
     return $text
 }
 
-proc hand_figures {{overrides {}}} {
-    foot_gate::figures olka_c2_wk_1 $::corner $::hand_feet [hand_output total] [hand_output gate $overrides] run
+proc standin_figures {{overrides {}}} {
+    foot_gate::figures olka_c2_wk_1 $::corner $::standin_feet [standin_output total] [standin_output gate $overrides] run
 }
 
 test foot_gate-accounting {both feet are charged at VDD: 1.2 V times 110 pA of 300 pW} -body {
-    lsort -unique [lmap state [hand_figures] {
+    lsort -unique [lmap state [standin_figures] {
         list [format %.6g [dict get $state total]] [format %.6g [dict get $state feet]] [format %.4f [dict get $state share]] \
             [dict map {index cost} [dict get $state costs] {format %.6g $cost}]
     }]
 } -result {{300 132 0.4400 {0 12 1 120}}}
 
 test foot_gate-labels {every stable state in order} -body {
-    lmap state [hand_figures] {dict get $state label}
+    lmap state [standin_figures] {dict get $state label}
 } -result {00/Z0 01/Z0 01/Z1 10/Z0 10/Z1 11/Z1}
 
 test foot_gate-pmos-sign {a PMOS foot whose gate current flows into the gate fails} -body {
-    hand_figures {foot_0_gate -1e-11}
+    standin_figures {foot_0_gate -1e-11}
 } -returnCodes error -result {run: state 00/Z0: the gate current of foot X3 (pmos) is 1e-11 A out of its source; it must flow out of the gate}
 
 test foot_gate-nmos-sign {an NMOS foot whose gate current flows out of the gate fails} -body {
-    hand_figures {foot_1_gate 1e-10 supply_current -4.5e-10}
+    standin_figures {foot_1_gate 1e-10 supply_current -4.5e-10}
 } -returnCodes error -result {run: state 00/Z0: the gate current of foot X6 (nmos) is -1e-10 A out of its source; it must flow into the gate}
 
 test foot_gate-total-moved {a moved run whose total differs from the plain run fails} -body {
-    hand_figures {supply_current -1.6e-10}
+    standin_figures {supply_current -1.6e-10}
 } -returnCodes error -result {run: state 00/Z0: moving the gates changed the total from 300 to 312 pW}
 
 test foot_gate-total-moved-inside {a difference of 0.09% passes} -body {
-    format %.6g [dict get [lindex [hand_figures {supply_current -1.50225e-10}] 0] feet]
+    format %.6g [dict get [lindex [standin_figures {supply_current -1.50225e-10}] 0] feet]
 } -result 132
 
 test foot_gate-missing-figure {a moved run without a foot's drain level fails} -body {
-    foot_gate::figures olka_c2_wk_1 $corner $hand_feet [hand_output total] \
-        [regsub -all -line {^olka_result \d foot_1_drain .*$} [hand_output gate] ""] run
+    foot_gate::figures olka_c2_wk_1 $corner $standin_feet [standin_output total] \
+        [regsub -all -line {^olka_result \d foot_1_drain .*$} [standin_output gate] ""] run
 } -returnCodes error -result {ngspice gave no foot_1_drain for point 0}
 
 # Second opinion
@@ -170,7 +170,7 @@ test foot_gate-worst-order {the ratio furthest from 1 is picked in either order,
 # Opinions on one NMOS foot that costs 120 pW in two states. Ratios give the
 # isolated device's power at its own length over the cell's figure, and at
 # half and double length over the power scaled by area, per state.
-proc hand_opinion {ratios} {
+proc standin_opinion {ratios} {
     set feet [list [dict create index 0 device X6 type nmos cell olka_c2_wk_1 w 0.15e-6 l 1.3e-6]]
     set states {}
     set powers {}
@@ -192,18 +192,18 @@ proc hand_opinion {ratios} {
 
 test foot_gate-same-bound {the isolated foot agrees within 1.02 either way and not beyond} -body {
     lmap same [list 1.0199 1.0201 [expr {1 / 1.0199}] [expr {1 / 1.0201}]] {
-        lindex [hand_opinion [list $same 1 1]] 1
+        lindex [standin_opinion [list $same 1 1]] 1
     }
 } -result {1 0 1 0}
 
 test foot_gate-area-printed {area scaling is printed and does not judge, even far off} -body {
     lmap ratios [list {1 1.1499 1} {1 0.5 1} [list 1 1 [expr {1 / 1.1499}]] {1 1 3}] {
-        lindex [hand_opinion $ratios] 1
+        lindex [standin_opinion $ratios] 1
     }
 } -result {1 1 1 1}
 
 test foot_gate-worst-state {each comparison reports its worst state, whichever comes first} -body {
-    list [hand_opinion {1.01 0.9 1.05 1.001 0.88 1.1}] [hand_opinion {1.001 0.88 1.1 1.01 0.9 1.05}]
+    list [standin_opinion {1.01 0.9 1.05 1.001 0.88 1.1}] [standin_opinion {1.001 0.88 1.1 1.01 0.9 1.05}]
 } -result {{{{1.0100 state0} {0.8800 state1} {1.1000 state1}} 1} {{{1.0100 state1} {0.8800 state0} {1.1000 state0}} 1}}
 
 test foot_gate-single-deck {one isolated device per state, foot and length, each terminal on its own source} -body {
