@@ -471,7 +471,6 @@ proc ::foot_gate::main {arguments} {
     variable corner_name
     set options [options $arguments]
     set out [dict get $options out]
-    file delete $out
     set corner [::spice::corner [::spice::read_config [dict get $options config]] $corner_name]
     set vdd [dict get $corner vdd]
     set liberty [dict get $options liberty]

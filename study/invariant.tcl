@@ -87,7 +87,7 @@ proc ::invariant::library {section} {
 proc ::invariant::check_kit {config} {
     set kit [dict get $config kit]
     if {$kit ne $::spice::kit} {
-        error "kit \"$kit\" is not supported; the study knows only $::spice::kit"
+        error "[dict get $config path]: kit \"$kit\" is not supported; the study knows only $::spice::kit"
     }
 }
 
@@ -640,7 +640,6 @@ proc ::invariant::gather {options runs outputs} {
 proc ::invariant::main {arguments} {
     set options [options $arguments]
     set out [dict get $options out]
-    file delete $out
     set runs [plan $options]
 
     set started [clock milliseconds]

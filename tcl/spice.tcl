@@ -22,7 +22,7 @@ proc ::spice::read_config {path} {
     set file [open $path]
     set text [read $file]
     close $file
-    set config [dict create kit "" corners {}]
+    set config [dict create path $path kit "" corners {}]
     set corners {}
     set section top
     set number 0
@@ -59,11 +59,12 @@ proc ::spice::read_config {path} {
 # Corner dict (process vdd temp library); fails on a kit we have no models for
 proc ::spice::corner {config name} {
     variable kit
+    set path [dict get $config path]
     if {[dict get $config kit] ne $kit} {
-        error "kit \"[dict get $config kit]\" is not supported; the characteriser knows only $kit"
+        error "$path: kit \"[dict get $config kit]\" is not supported; the characteriser knows only $kit"
     }
     if {![dict exists $config corners $name]} {
-        error "no corner $name in the configuration"
+        error "$path: no corner $name"
     }
     set corner [dict get $config corners $name]
     foreach key {process vdd temp} {

@@ -79,6 +79,16 @@ test judge-worst-negative {the leakier pattern stays the worst when the keeper's
     lrange [verdicts_of judge_ln_only.txt pulldown hold] 0 3
 } -result {linear 0 -1230.7692 A1B0}
 
+# The printed hold lines, spaces squeezed, of a file judged on the command line
+proc hold_lines {results} {
+    set output [lindex [run_judge $results judge_pending_none] 1]
+    lmap line [regexp -all -inline -line {^(?:met|miss) +\S+/hold/.*$} $output] {regsub -all { +} $line " "}
+}
+
+test judge-hold-line-pattern {each hold line names the leakiest pattern, in either order} -body {
+    list [hold_lines judge_worst_ab.txt] [hold_lines judge_worst_ba.txt]
+} -result [lrepeat 2 {{miss olka_c2_wk_1/tt/0.45/pullup/hold/linear 0.700 pattern A0B1} {miss olka_c2_wk_1/tt/0.45/pullup/hold/ln 0.686 pattern A0B1} {met olka_c2_wk_1/tt/0.45/pulldown/hold/linear 862 pattern A1B0} {met olka_c2_wk_1/tt/0.45/pulldown/hold/ln 878 pattern A1B0}}]
+
 # Pending rows
 
 test judge-listed {misses that are each listed pass} -body {

@@ -152,6 +152,12 @@ test row-missing-row {a row file without pin_clear fails} -body {
     row_check [file join $cases row_missing.tcl] $source
 } -result {1 row}
 
+# Tcl takes the last pin_clear it is given, so the lines after a proc body must be read too
+test row-after-proc {a garbled row number after a proc fails at its line} -body {
+    lassign [checker [file join $cases row_after_proc.tcl] $source] code output
+    list $code [string map [list $cases/ ""] [regexp -all -inline -line {^FAIL .*$} $output]]
+} -result {1 {{FAIL row: row_after_proc.tcl line 26: cannot parse 'variable pin_clear   0.18um'}}}
+
 test row-no-row {a missing row file fails} -body {
     row_check [file join $scratch none.tcl] $source
 } -result {1 row}
