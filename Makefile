@@ -26,7 +26,7 @@ STUDY_DIR   := build/study/invariant
 FEET_DIR    := build/study/feet
 STUDY_DEPS  := $(EXTRACTED) study/invariant.tcl bench/characterise.tcl tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl signoff/olka.limits.toml
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views block study feet report mc1000 signoff test unit clean
+.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet report mc1000 signoff signoff-models test unit clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -53,7 +53,7 @@ build/gds/%.gds build/lef/%.lef &: cells/%/layout.tcl tcl/draw.tcl tcl/row.tcl
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 # Extraction by signoff, so that we characterise what signoff simulates
-build/extracted/%.spice: build/gds/%.gds build/spice/%.spice build/lef/%.lef signoff/olka.toml
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice build/lef/%.lef signoff/olka.toml signoff/olka_library.toml
 	signoff extract signoff/olka.toml $*
 
 # Liberty at each corner from the extracted netlists
@@ -71,6 +71,15 @@ $(VERILOG) &: build/lib/$(LIB_typ).lib bench/verilog.tcl tcl/liberty.tcl tcl/cel
 
 # Every view; the committed copies in lef/, lib/ and verilog/ are compared by signoff's rebuilt check
 views: $(SPICE) $(GDS) $(EXTRACTED) $(LIBS) $(VERILOG)
+
+# Tables against ngspice at the centre of every grid cell, at each corner
+define grid_rule
+build/grid/$(1).txt: build/lib/$(LIB_$(1)).lib $(EXTRACTED) bench/grid.tcl bench/characterise.tcl tcl/spice.tcl tcl/liberty.tcl tcl/cells.tcl
+	tclsh bench/grid.tcl -corner $(1) -netlists build/extracted -lib $$< -out $$@ -jobs $(JOBS) -work build/grid/work $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call grid_rule,$(corner))))
+
+grid: $(CORNERS:%=build/grid/%.txt)
 
 # Copy the built views over the committed ones, after a change that moves them
 commit-views: views
@@ -127,6 +136,10 @@ mc1000: $(STUDY_DEPS)
 
 signoff: views block
 	signoff run signoff/olka.toml
+
+# The committed Liberty against ngspice between grid points as well
+signoff-models: views
+	signoff run signoff/olka_models.toml
 
 unit:
 	tclsh tests/all.tcl

@@ -47,18 +47,15 @@ proc ::verilog::sides {others when} {
     return $result
 }
 
-# Entry of a table at the second slew and second load of its own grid, found by value
+# Entry of a table at the kit grid's second slew and load, found by value,
+# so that points added to the grid leave the models' delays where they were
 proc ::verilog::entry {group} {
     set table [::liberty::read_table $group]
-    set slews [lsort -real [dict get $table index_1]]
-    set loads [lsort -real [dict get $table index_2]]
-    if {[llength $slews] < 2 || [llength $loads] < 2} {
-        error "Liberty: [dict get $group kind] has fewer than two slews or loads"
+    set row [lsearch -real [dict get $table index_1] $::liberty::model_slew]
+    set column [lsearch -real [dict get $table index_2] $::liberty::model_load]
+    if {$row < 0 || $column < 0} {
+        error "Liberty: [dict get $group kind] has no entry at slew $::liberty::model_slew and load $::liberty::model_load"
     }
-    set slew [lindex $slews 1]
-    set load [lindex $loads 1]
-    set row [lsearch -real [dict get $table index_1] $slew]
-    set column [lsearch -real [dict get $table index_2] $load]
     return [lindex [dict get $table values] $row $column]
 }
 

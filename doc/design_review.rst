@@ -2,8 +2,11 @@ Design review
 =============
 
 This table tracks every finding against the plan, from the first round
-("Design review of the OLKA plan") and from the second review filed as issue 6.
-Rows R12 and R13 were found while the feet were sized (issue 10).
+("Design review of the OLKA plan"), from the second review filed as issue 6,
+and from the review of the plan change before step 5 ("Design review of the
+OLKA plan", section "Review of the plan change before step 5", rows R14 to
+R19). Rows R12 and R13 were found while the feet were sized (issue 10), and
+row R20 comes from the repairs of the second review (issue 14).
 Each row says how the case fails, how serious it is, what we changed in
 "OLKA architecture" (or why nothing changed), and which test or run covers it.
 Where the part is not built yet, the last column names the step of
@@ -190,4 +193,97 @@ Where the part is not built yet, the last column names the step of
      - tests/leakage.test (leakage-deck-state-node), and the characteriser's
        own check that each operating point keeps its state, in every
        ``make views``.
-
+   * - R14
+     - With three neighbours holding, the shared leaf falls in 337 ps against
+       254 ps alone (+33% against a 10% limit), so leaves per foot at 1.2 V is
+       at most 3. At 0.45 V even one leaf on a K = 6 foot misses (write ln
+       0.550), and the plan did not say what to print. Area per C-element
+       still divided the foot by four.
+     - serious
+     - The foot's rating is leaves per foot at 1.2 V, capped at four, and area
+       per C-element divides by the rating. "none" is printed where N = 1
+       fails, and wherever four exceeds the measure it is said. The 10% delay
+       limit applies to the leaf that switches last.
+       ("OLKA architecture, The keeper study, Figures")
+     - Step 5(b): a unit case for "none" and the leaves-per-foot run at 1.2,
+       0.6 and 0.45 V. Not built yet (``study:leaves_per_foot`` in
+       signoff/pending).
+   * - R15
+     - One fixture cannot hold the old state for both edges: before a Z rise
+       the neighbours need A = B = 0, before a Z fall A = B = 1. Fixed inputs
+       give about 254 ps where the leaf at its rating takes 337 ps, and
+       neighbours on the cell's own supply add their energy and 330 to 430 pW
+       of leakage to the leaf's Liberty.
+     - serious
+     - The neighbours' inputs follow Z through voltage-controlled sources, and
+       the neighbours run from supply sources of their own inside the fixture.
+       ("OLKA architecture, Characterisation")
+     - Step 5(b): signoff's arcs on the leaf at its rating, and a short run
+       showing that the leaf's leakage and energy leave the neighbours out.
+       Not built yet: the leaf's Liberty and its fixture in signoff still
+       have one leaf on one foot (``study:leaves_per_foot:neighbours_driven``
+       in signoff/pending).
+   * - R16
+     - The delay second opinion asked for a B to Z fall of olka_ac2_wk_1,
+       which has no such arc, so a missing input would fail the check.
+     - minor
+     - The second opinion compares every arc that the cell's function has.
+       ("OLKA architecture, Second opinions")
+     - Step 5(a): a unit case on the arcs of olka_ac2_wk_1. Not built yet
+       (``study:arrival_order`` in signoff/pending).
+   * - R17
+     - The plan said that a minimum keeper device is best because a longer one
+       is weaker. That is false for the NMOS: at 0.45 V a longer NMOS is
+       stronger up to about 3.7 um, while a longer PMOS is weaker at every
+       length (0.245 uA at 0.13 um, 0.196 uA at 0.26 um).
+     - minor
+     - The plan keeps the paper's minimum keeper devices and gives the measured
+       NMOS result as the reason a longer device does not shorten the foot.
+       ("OLKA architecture, The keeper invariant")
+     - None needed: plan text only. The drawn keeper devices are 0.15 x
+       0.13 um in every keeper cell.
+   * - R18
+     - The foot window in CI saves less than the budget implied: the shared
+       leaf at K = 6 needs K = 5 to 20 at about 45 s a run, so the window is
+       about 63% of the full sweep, and the budget still counted a second foot
+       length.
+     - minor
+     - The window is budgeted at about 14 core-minutes and the second length
+       is dropped. ("OLKA architecture, Budget")
+     - Step 5(b): the stage times of ``make test`` and the ``taskset -c 0,1``
+       run. Not built yet: CI still runs the full sweep of K = 1 to 20 in its
+       feet stage.
+   * - R19
+     - The lowest supply is not monotone in VDD. Under mismatch, seed 19 of
+       olka_c2_wk_1 fails its pull-up write from 0.11 to 0.35 V and passes at
+       0.10 V, so a bisection that tries both ends first reports "below
+       0.10 V" for a cell that fails at 0.30 V.
+     - serious
+     - The search scans down from 1.32 V in 50 mV steps to the first failing
+       supply, then bisects to 2.4 mV above it, and the report states the
+       50 mV resolution. ("OLKA architecture, The keeper study")
+     - Step 5(c): a unit case that fails in a band and passes below it, and
+       the 1 mV sweep of the second opinion. Not built yet
+       (``study:lowest_supply`` in signoff/pending).
+   * - R20
+     - On the kit's 7 x 7 grid our tables were far off between grid points. An
+       independent ngspice run at 1.9 ns and 12 fF found -6.1% and -6.3% at
+       typ. bench/grid.tcl then compared every table with ngspice at the
+       centre of every grid cell of the committed 7 x 7 Liberty and found 6
+       misses at typ (worst -6.7%, 20.7 ps), none at slow and 22 at fast
+       (worst -19.4%, 15.4 ps, olka_ac2_wk_1, B to Z rise, 1.885 ns,
+       12.2 fF). The delay is concave in load below 23.4 fF and bends with
+       slew above 0.64 ns. Every miss was optimistic, the table faster than
+       ngspice.
+     - serious
+     - The index gets the slews 0.952, 1.678 and 2.093 ns and the loads 0.006
+       and 0.012 pF, and keeps every point of the kit's grid, so our tables
+       still meet the kit's at its points. The values at the kit's points did
+       not change. The Verilog delays stay at the kit's second slew and load
+       (0.0966 ns, 0.0234 pF), found by value.
+       ("OLKA architecture, Characterisation")
+     - ``make grid``: every centre of every table at three corners within the
+       bound, worst 0.75 of it. The configuration of kind "models"
+       (signoff/olka_models.toml) in CI, which compares one centre of every
+       table. tests/characterise.test (grid-kit-points reads the kit's own
+       Liberty), tests/grid.test and tests/models.test.

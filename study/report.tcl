@@ -445,7 +445,7 @@ proc ::report::cost_lines {options cells chosen} {
     lappend lines "The K = 10 figures are those of the views before the feet were resized, kept in\
         [file tail $reference] with the command and the views that made them on its first line. The chosen\
         figures are read from the LEF and [file tail [dict get $options lib]] as they stand beside this report.\
-        Delays are the worst arc at the second slew and second load of each table (as in the Verilog models).\
+        Delays are the worst arc at slew 0.0966 ns and load 0.0234 pF, the second point of the kit's grid, as in the Verilog models.\
         The shared leaf is priced with its foot: its Liberty leakage includes one olka_skfoot_4, and its area\
         change is that of olka_skfoot_4, which up to four leaves share." ""
     lappend lines [row {cell K figure {K = 10} chosen change}] [row {--- --- --- --- --- ---}]

@@ -1,10 +1,21 @@
 # Liberty writing and reading helpers
 namespace eval ::liberty {
-    # the kit's drive-1 grid, so that our tables interpolate where the kit's do
-    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    variable delay_template olka_delay_7x7
-    variable energy_template olka_energy_7x7
+    # The kit's drive-1 grid, so that our tables meet the kit's at its points.
+    # Between its last slews and its first two loads our delays bend too much
+    # for a straight line, and bench/grid.tcl found errors up to 19% at the
+    # centres, so the points below are added.
+    variable kit_slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable kit_loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable added_slews {0.952 1.678 2.093}
+    variable added_loads {0.006 0.012}
+    variable slews [lsort -real [concat $kit_slews $added_slews]]
+    variable loads [lsort -real [concat $kit_loads $added_loads]]
+    variable delay_template olka_delay_[llength $slews]x[llength $loads]
+    variable energy_template olka_energy_[llength $slews]x[llength $loads]
+
+    # the Verilog delay point: the kit grid's second slew and load
+    variable model_slew [lindex $kit_slews 1]
+    variable model_load [lindex $kit_loads 1]
 
     # the same grid in seconds and farads, for the decks
     variable slews_si [lmap value $slews {expr {$value * 1e-9}}]

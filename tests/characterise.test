@@ -135,18 +135,21 @@ test figures-units {delay in ns, internal energy less the load's CV2 in pJ, capa
     list [format %.4g [dict get $first delay]] [format %.4g [dict get $first energy]] [format %.4g [dict get $first capacitance]]
 } -result {0.1 0.01056 0.003333}
 
+set points [expr {[llength $liberty::slews] * [llength $liberty::loads]}]
+set last [expr {$points - 1}]
+
 test settle-just-inside {a rising output 0.951 of the way up has settled} -body {
-    set figures [characterise::arc_figures [arc_output {48 {output_end 1.1412}}] $corner_typ $rise_arc stand-in]
+    set figures [characterise::arc_figures [arc_output [list $last {output_end 1.1412}]] $corner_typ $rise_arc stand-in]
     dict size $figures
-} -result 49
+} -result $points
 
 test settle-just-past {a rising output 0.949 of the way up has not settled} -body {
-    characterise::arc_figures [arc_output {48 {output_end 1.1388}}] $corner_typ $rise_arc stand-in
-} -returnCodes error -match glob -result {*did not settle at point 48*}
+    characterise::arc_figures [arc_output [list $last {output_end 1.1388}]] $corner_typ $rise_arc stand-in
+} -returnCodes error -match glob -result "*did not settle at point $last*"
 
 test settle-fall-just-inside {a falling output 0.049 of the way up has settled} -body {
     dict size [characterise::arc_figures [arc_output {3 {output_end 0.0588}} 0] $corner_typ $fall_arc stand-in]
-} -result 49
+} -result $points
 
 test settle-fall-just-past {a falling output 0.051 of the way up has not settled} -body {
     characterise::arc_figures [arc_output {3 {output_end 0.0612}} 0] $corner_typ $fall_arc stand-in
@@ -314,6 +317,71 @@ proc flow_yosys {text name} {
     }
     return reads
 }
+
+# The grid: the kit's drive-1 points, read from the kit's own Liberty, plus ours
+
+# Slews and loads of the kit's drive-1 delay template at a corner's library
+proc kit_grid {library} {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+        [string map {olka_ sg13g2_stdcell_} $library].lib]
+    set kit [liberty::read_file $path]
+    set templates [liberty::groups $kit lu_table_template TIMING_DELAY_7x7ds1]
+    if {[llength $templates] != 1} {
+        error "$path has [llength $templates] templates TIMING_DELAY_7x7ds1"
+    }
+    set template [lindex $templates 0]
+    lmap key {index_1 index_2} {
+        lmap value [split [lindex [liberty::attribute $template $key] 0] ,] {string trim $value}
+    }
+}
+
+# Points of a list that another list lacks, compared as numbers
+proc lacking {points index} {
+    lmap point $points {expr {[lsearch -real $index $point] < 0 ? $point : [continue]}}
+}
+
+test grid-kit-points {the grid holds every slew and load of the kit's drive-1 template at each corner} -body {
+    set result {}
+    foreach library {olka_typ_1p20V_25C olka_slow_1p08V_125C olka_fast_1p32V_m40C} {
+        lassign [kit_grid $library] slews loads
+        lappend result [llength $slews] [llength $loads] [lacking $slews $liberty::slews] [lacking $loads $liberty::loads]
+    }
+    set result
+} -result {7 7 {} {} 7 7 {} {} 7 7 {} {}}
+
+test grid-rising {the grid's slews and loads rise, with no point twice} -body {
+    list [expr {$liberty::slews eq [lsort -real -unique $liberty::slews]}] \
+        [expr {$liberty::loads eq [lsort -real -unique $liberty::loads]}] \
+        [llength $liberty::slews] [llength $liberty::loads]
+} -result {1 1 10 9}
+
+test grid-lacking {a kit point left out is named} -body {
+    lacking {0.001 0.0234 0.039} {0.001 0.039}
+} -result 0.0234
+
+test grid-committed {every table of the committed Liberty files is on the grid} -body {
+    set off {}
+    foreach path [glob [file join $root lib *.lib]] {
+        set library [liberty::read_file $path]
+        foreach cell [liberty::groups $library cell] {
+            foreach pin [liberty::groups $cell pin] {
+                foreach group [concat [liberty::groups $pin timing] [liberty::groups $pin internal_power]] {
+                    foreach table [dict get $group groups] {
+                        set grid [liberty::read_table $table]
+                        if {[dict get $grid index_1] != $liberty::slews || [dict get $grid index_2] != $liberty::loads} {
+                            lappend off "[file tail $path] [dict get $cell args] [dict get $table kind]"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set off
+} -result {}
+
+test model-point {the Verilog delay point is the kit's second slew and load} -body {
+    list $liberty::model_slew $liberty::model_load
+} -result {0.0966 0.0234}
 
 test liberty-flow-yosys {the flow's Yosys reads the state-holding cells as white boxes} -body {
     list [flow_yosys [canned_text olka_c2_wk_1] flow_wk] [flow_yosys [canned_text olka_c2sk_1 {P 0.0002 Q 0.0003}] flow_sk]

@@ -63,6 +63,11 @@ lassign [run signoff run signoff/olka.toml] code output seconds
 set verdict [lindex [split [string trimright $output] \n] end]
 stage signoff [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] $seconds $verdict
 
+# Liberty between grid points: kind models on the same extracted netlists
+lassign [run signoff run signoff/olka_models.toml] code output seconds
+set verdict [lindex [split [string trimright $output] \n] end]
+stage models [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] $seconds $verdict
+
 puts "\nOpen items (signoff/pending):"
 set pending [open signoff/pending]
 puts [string trimright [read $pending]]

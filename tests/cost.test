@@ -29,19 +29,19 @@ proc scratch {} {
 
 test cost-worst-ab {the slower arc is picked when it comes first} -body {
     cost::worst_delay $library cost_ab
-} -result {ns 0.3 related_pin A pin Z edge rise slew 0.1 load 0.01}
+} -result {ns 0.3 related_pin A pin Z edge rise slew 0.0966 load 0.0234}
 
 test cost-worst-ba {the slower arc is picked when it comes second} -body {
     cost::worst_delay $library cost_ba
-} -result {ns 0.3 related_pin B pin Z edge fall slew 0.1 load 0.01}
+} -result {ns 0.3 related_pin B pin Z edge fall slew 0.0966 load 0.0234}
 
-test cost-second-point {the delay is the entry at the second slew and load, not the first} -body {
+test cost-second-point {the delay is the entry at the kit's second slew and load, not the first} -body {
     dict get [cost::worst_delay $library cost_grid] ns
 } -result 0.79
 
-test cost-second-point-unsorted {the second slew and load are found by value in an unsorted index} -body {
+test cost-second-point-unsorted {the kit's second slew and load are found by value in an unsorted index} -body {
     cost::worst_delay $library cost_unsorted
-} -result {ns 0.25 related_pin A pin Z edge fall slew 0.1 load 0.01}
+} -result {ns 0.25 related_pin A pin Z edge fall slew 0.0966 load 0.0234}
 
 test cost-no-output {a cell with no output has no delay} -body {
     cost::worst_delay $library cost_foot
@@ -154,6 +154,10 @@ test cost-figures-missing {a missing figures file fails} -body {
 test cost-figures-garbled {a line that does not parse fails} -body {
     cost::read_figures [case cost_figures_garbled.txt]
 } -returnCodes error -match glob -result {*cost_figures_garbled.txt line 4: not an area, leakage or delay line: laekage *}
+
+test cost-figures-comments-only {a file of comments alone fails and names itself} -body {
+    cost::read_figures [case cost_figures_comments.txt]
+} -returnCodes error -result "[case cost_figures_comments.txt]: no figures"
 
 test cost-figures-no-area {a cell without its area fails} -body {
     cost::read_figures [case cost_figures_no_area.txt]

@@ -55,14 +55,14 @@ proc swap_slews {text} {
             incr i 2
             continue
         }
-        lappend result [string map {{"0.0186, 0.174,} {"0.174, 0.0186,}} $line]
+        lappend result [string map {{"0.0186, 0.0966,} {"0.0966, 0.0186,}} $line]
     }
     return [join $result \n]
 }
 
 # Swap the first two loads, and the first two columns of every row
 proc swap_loads {text} {
-    set text [string map {{"0.001, 0.039,} {"0.039, 0.001,}} $text]
+    set text [string map {{"0.001, 0.0234,} {"0.0234, 0.001,}} $text]
     regsub -all -line {^(\s+)"([0-9.]+), ([0-9.]+),} $text {\1"\3, \2,} text
     return $text
 }
@@ -78,12 +78,12 @@ proc swap_groups {text} {
 
 set expected {{if (!B) (A => Z) = 0.311;} {if (B) (A => Z) = 0.211;} {if (!A) (B => Z) = 0.511;} {if (A) (B => Z) = 0.411;}}
 
-test delays-second-grid-point {each delay is its arc's entry at slew 0.174 and load 0.039} -body {
+test delays-kit-point {each delay is its arc's entry at slew 0.0966 and load 0.0234} -body {
     write_model $base
 } -result [list 0 $expected]
 
-# The committed Liberty's grid is the kit's 7 x 7: the second slew and load are 0.0966 and 0.0234
-test delays-second-grid-point-7x7 {on the 7 x 7 grid each delay is its arc's entry at slew 0.0966 and load 0.0234} -body {
+# A Liberty on the kit's own 7 x 7 grid, whose second slew and load are 0.0966 and 0.0234
+test delays-kit-point-7x7 {on the kit's 7 x 7 grid each delay is its arc's entry at slew 0.0966 and load 0.0234} -body {
     set text [slurp [file join $cases char_vlib7.lib]]
     set cell [liberty::cell [liberty::parse $text] olka_c2_maj_1]
     set wanted {}
@@ -99,11 +99,11 @@ test delays-second-grid-point-7x7 {on the 7 x 7 grid each delay is its arc's ent
     list $code [llength $lines] [expr {[lsort $lines] eq [lsort $wanted]}] [expr {$row > 0 && $column > 0}]
 } -result {0 4 1 1}
 
-test slews-swapped {with the first two slews swapped, the delay still comes from slew 0.174} -body {
+test slews-swapped {with the first two slews swapped, the delay still comes from slew 0.0966} -body {
     write_model [swap_slews $base]
 } -result [list 0 $expected]
 
-test loads-swapped {with the first two loads swapped, the delay still comes from load 0.039} -body {
+test loads-swapped {with the first two loads swapped, the delay still comes from load 0.0234} -body {
     write_model [swap_loads $base]
 } -result [list 0 $expected]
 
@@ -122,14 +122,37 @@ test table-missing {a Liberty with no table for an arc fails and writes no model
     write_model [string replace $base $start $end-1]
 } -match glob -result {1 {*0 cell_fall tables from A when !B*} 0}
 
-test grid-own {a Liberty whose second slew is 0.175 gives its entries at 0.175} -body {
-    write_model [string map {0.174 0.175} $base]
+test grid-no-slew {a Liberty without the slew 0.0966 fails and writes no model} -body {
+    write_model [string map {0.0966 0.0967} $base]
+} -match glob -result {1 {*no entry at slew 0.0966 and load 0.0234*} 0}
+
+test grid-no-load {a Liberty without the load 0.0234 fails and writes no model} -body {
+    write_model [string map {0.0234 0.0235} $base]
+} -match glob -result {1 {*no entry at slew 0.0966 and load 0.0234*} 0}
+
+# Points added below the kit's second slew and load must not move the delay
+test grid-added-points {with a slew and a load added below 0.0966 and 0.0234 the delay stays at that point} -body {
+    set text [string map {{"0.0186, 0.0966,} {"0.0186, 0.05, 0.0966,} {"0.001, 0.0234,} {"0.001, 0.012, 0.0234,}} $base]
+    regsub -all -line {^(\s+)"([0-9.]+), ([0-9.]+), ([0-9.]+), ([0-9.]+), ([0-9.]+)"(.*)$} $text {\1"\2, 9.9, \3, \4, \5, \6"\7} text
+    set lines [split $text \n]
+    set result {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        lappend result $line
+        if {[string match "*values (*" $line]} {
+            lappend result [lindex $lines $i+1]
+            lappend result [regsub -all {[0-9.]+} [lindex $lines $i+1] 9.9]
+            incr i
+        }
+    }
+    write_model [join $result \n]
 } -result [list 0 $expected]
+
 
 test grid-one-slew {a table with one slew fails} -body {
     set text [regsub -all {index_1 \("[^"]*"\)} $base {index_1 ("0.0186")}]
     write_model [regsub -all {values \( \\\s*"([^"]*)"[^;]*\);} $text {values ("\1");}]
-} -match glob -result {1 {*fewer than two slews or loads*} 0}
+} -match glob -result {1 {*no entry at slew 0.0966*} 0}
 
 test entry-garbled {a garbled table entry fails} -body {
     write_model [string map {0.411 0.4x1} $base]

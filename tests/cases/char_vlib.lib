@@ -37,14 +37,14 @@ library (olka_typ_1p20V_25C) {
   lu_table_template (olka_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
   }
   power_lut_template (olka_energy_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
   }
   cell (olka_c2_wk_1) {
     area : 16.3296;
@@ -61,8 +61,8 @@ library (olka_typ_1p20V_25C) {
         when : "B";
         sdf_cond : "B";
         cell_rise (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.2, 0.201, 0.202, 0.203, 0.204", \
             "0.21, 0.211, 0.212, 0.213, 0.214", \
@@ -72,8 +72,8 @@ library (olka_typ_1p20V_25C) {
           );
         }
         rise_transition (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.1, 0.101, 0.102, 0.103, 0.104", \
             "0.11, 0.111, 0.112, 0.113, 0.114", \
@@ -90,8 +90,8 @@ library (olka_typ_1p20V_25C) {
         when : "!B";
         sdf_cond : "!B";
         cell_fall (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.3, 0.301, 0.302, 0.303, 0.304", \
             "0.31, 0.311, 0.312, 0.313, 0.314", \
@@ -101,8 +101,8 @@ library (olka_typ_1p20V_25C) {
           );
         }
         fall_transition (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.2, 0.201, 0.202, 0.203, 0.204", \
             "0.21, 0.211, 0.212, 0.213, 0.214", \
@@ -119,8 +119,8 @@ library (olka_typ_1p20V_25C) {
         when : "A";
         sdf_cond : "A";
         cell_rise (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.4, 0.401, 0.402, 0.403, 0.404", \
             "0.41, 0.411, 0.412, 0.413, 0.414", \
@@ -130,8 +130,8 @@ library (olka_typ_1p20V_25C) {
           );
         }
         rise_transition (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.3, 0.301, 0.302, 0.303, 0.304", \
             "0.31, 0.311, 0.312, 0.313, 0.314", \
@@ -148,8 +148,8 @@ library (olka_typ_1p20V_25C) {
         when : "!A";
         sdf_cond : "!A";
         cell_fall (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.5, 0.501, 0.502, 0.503, 0.504", \
             "0.51, 0.511, 0.512, 0.513, 0.514", \
@@ -159,8 +159,8 @@ library (olka_typ_1p20V_25C) {
           );
         }
         fall_transition (olka_delay_5x5) {
-          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0966, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.108, 0.18, 0.3");
           values ( \
             "0.4, 0.401, 0.402, 0.403, 0.404", \
             "0.41, 0.411, 0.412, 0.413, 0.414", \

@@ -1,4 +1,4 @@
-/* Stand-in Liberty for the cost reader: only the entry at the second slew and load of each table counts */
+/* Stand-in Liberty for the cost reader: only the entry at slew 0.0966 and load 0.0234 of each table counts */
 library (cost_typ) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -33,8 +33,8 @@ library (cost_typ) {
         timing_type : combinational;
         when : "B";
         cell_rise (cost_delay_3x3) {
-          index_1 ("0.01, 0.1, 1");
-          index_2 ("0.001, 0.01, 0.1");
+          index_1 ("0.01, 0.0966, 1");
+          index_2 ("0.001, 0.0234, 0.1");
           values ( \
             "0.1, 0.05, 0.05", \
             "0.05, 0.3, 0.05", \
@@ -47,8 +47,8 @@ library (cost_typ) {
         timing_type : combinational;
         when : "!A";
         cell_fall (cost_delay_3x3) {
-          index_1 ("0.01, 0.1, 1");
-          index_2 ("0.001, 0.01, 0.1");
+          index_1 ("0.01, 0.0966, 1");
+          index_2 ("0.001, 0.0234, 0.1");
           values ( \
             "0.95, 0.05, 0.05", \
             "0.05, 0.2, 0.05", \
@@ -86,8 +86,8 @@ library (cost_typ) {
         timing_type : combinational;
         when : "B";
         cell_rise (cost_delay_3x3) {
-          index_1 ("0.01, 0.1, 1");
-          index_2 ("0.001, 0.01, 0.1");
+          index_1 ("0.01, 0.0966, 1");
+          index_2 ("0.001, 0.0234, 0.1");
           values ( \
             "0.95, 0.05, 0.05", \
             "0.05, 0.2, 0.05", \
@@ -100,8 +100,8 @@ library (cost_typ) {
         timing_type : combinational;
         when : "!A";
         cell_fall (cost_delay_3x3) {
-          index_1 ("0.01, 0.1, 1");
-          index_2 ("0.001, 0.01, 0.1");
+          index_1 ("0.01, 0.0966, 1");
+          index_2 ("0.001, 0.0234, 0.1");
           values ( \
             "0.1, 0.05, 0.05", \
             "0.05, 0.3, 0.05", \
@@ -126,8 +126,8 @@ library (cost_typ) {
         related_pin : "A";
         timing_type : combinational;
         cell_rise (cost_delay_3x3) {
-          index_1 ("0.01, 0.1, 1");
-          index_2 ("0.001, 0.01, 0.1");
+          index_1 ("0.01, 0.0966, 1");
+          index_2 ("0.001, 0.0234, 0.1");
           values ( \
             "0.9, 0.89, 0.88", \
             "0.8, 0.79, 0.78", \
@@ -152,8 +152,8 @@ library (cost_typ) {
         related_pin : "A";
         timing_type : combinational;
         cell_fall (cost_delay_3x3) {
-          index_1 ("1, 0.01, 0.1");
-          index_2 ("0.1, 0.001, 0.01");
+          index_1 ("1, 0.01, 0.0966");
+          index_2 ("0.1, 0.001, 0.0234");
           values ( \
             "0.11, 0.12, 0.13", \
             "0.21, 0.22, 0.23", \
@@ -183,8 +183,8 @@ library (cost_typ) {
         related_pin : "A";
         timing_type : combinational;
         cell_rise (cost_delay_3x3) {
-          index_1 ("0.01, 0.1, 1");
-          index_2 ("0.001, 0.01, 0.1");
+          index_1 ("0.01, 0.0966, 1");
+          index_2 ("0.001, 0.0234, 0.1");
           values ( \
             "0.1, 0.05, 0.05", \
             "0.05, 0.3, 0.05", \
@@ -212,8 +212,8 @@ library (cost_typ) {
         related_pin : "A";
         timing_type : combinational;
         cell_rise (cost_delay_3x3) {
-          index_1 ("0.01, 0.1, 1");
-          index_2 ("0.001, 0.01, 0.1");
+          index_1 ("0.01, 0.0966, 1");
+          index_2 ("0.001, 0.0234, 0.1");
           values ( \
             "0.1, 0.05, 0.05", \
             "0.05, 0.3, 0.05", \

@@ -1,0 +1,3 @@
+# Stand-in models configuration with no corner
+kind = "models"
+kit = "ihp-sg13g2"

@@ -133,7 +133,9 @@ The feet cost leakage because their gates are always on and tunnel, so their lea
     make study      the keeper invariant: Monte Carlo, judge, second opinions and the feet's gate leakage
     make feet       the foot-length sweep, K = 1 to 20, and the check of the drawn K against its choice
     make report     doc/keeper_report.md from the study's runs
-    make test       what CI runs: the views, the block, the study, the foot sweep, the unit tests and signoff, each stage timed
+    make grid       every Liberty table against ngspice at the centre of every grid cell, at three corners
+    make signoff-models   the sign-off of kind "models", which compares the Liberty between grid points too
+    make test       what CI runs: the views, the block, the study, the foot sweep, the unit tests and both sign-offs, each stage timed
 
 `make commit-views` copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff compares the two in its `rebuilt` check.
 
@@ -147,19 +149,27 @@ The feet cost leakage because their gates are always on and tunnel, so their lea
 
 The Liberty corners are the kit's: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C) and fast (ff, 1.32 V, -40 C).
 
-Every table is on the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so our tables interpolate where the kit's do. signoff's `arcs` check of kind "cells" compares grid points only. We ran signoff once with a temporary configuration of kind "models" on the same extracted netlists and the committed 7 x 7 Liberty, which also compares one point between grid points for every table (90 items). It is not part of CI. The worst errors between points, table against ngspice, were:
+Every table has 10 slews by 9 loads. They are the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so that our tables meet the kit's at its points, plus the slews 0.952, 1.678 and 2.093 ns and the loads 0.006 and 0.012 pF. On the kit's grid alone our tables were up to 19% (15 ps) off between points, always faster than ngspice (row R20 of the design review). With a slow input the delay of our cells bends with slew above 0.64 ns, and below 23.4 fF it is concave in load. The added points bring every table within signoff's bound between points, 5% or 2 ps, at every corner. The values at the kit's points did not change. The Verilog delays stay at the kit's second slew and load (0.0966 ns, 0.0234 pF), which bench/verilog.tcl finds by value. Characterising one corner takes 34 to 39 s on 8 cores (4.2 to 4.6 core-minutes), against about 2.5 core-minutes on the kit's grid.
 
-| corner | worst delay error | worst slew error |
-|---|---|---|
-| typ | -3.7% (olka_c2sk_1, A to Z falling) | +2.3% (olka_c2_maj_1, B to Z rising) |
-| slow | -2.8% (olka_c2sk_1, B to Z rising) | +2.9% (olka_c2sk_1, B to Z rising) |
-| fast | -7.5% (olka_c2sk_1, B to Z falling) | -5.7% (olka_c2sk_1, B to Z falling) |
+Two runs compare the tables with ngspice between grid points. signoff/olka_models.toml is a sign-off configuration of kind "models" on the same extracted netlists, and CI runs it beside the library's. Its `arcs` check compares every table at one grid point and at one centre between grid points (90 centres in all). The locked limits set kind "cells", so this file repeats their kit and corners, and tests/models.test holds the two equal. Both configurations include signoff/olka_library.toml, which lists the cells, the leaf's fixture and the foot benches. The worst errors at its centres in CI's run were:
 
-The two fast misses lie at a slew of 1.885 ns, between the last two grid slews, and a load of 12.2 fF. There the run allowed 5%, so the kit's grid is still too coarse for this cell's slowest inputs.
+MODELS_TABLE
+
+`make grid` runs bench/grid.tcl, which simulates every delay and slew table at the centre of every grid cell (72 centres of each of the 30 tables, per corner) with our own arc decks and compares the bilinear interpolation of the table with ngspice. It takes 26 to 35 s a corner on 8 cores, so it stays out of CI. Its run on this grid (2026-12-23) found every centre within the bound. The worst, as a share of the bound, were:
+
+| corner | worst delay | worst slew | share of the bound |
+|---|---|---|---|
+| typ | -2.2%, -4.3 ps (olka_c2sk_1, A to Z rising, 0.485 ns, 3.5 fF) | -1.3%, -1.0 ps (olka_c2sk_1, B to Z rising, 1.886 ns, 3.5 fF) | 0.44 |
+| slow | -1.8%, -4.7 ps (olka_ac2_wk_1, A to Z falling, 0.485 ns, 3.5 fF) | +1.6%, +0.9 ps (olka_c2sk_1, A to Z falling, 0.252 ns, 3.5 fF) | 0.35 |
+| fast | -4.3%, -1.5 ps (olka_c2sk_1, B to Z rising, 2.300 ns, 3.5 fF) | +3.4%, +0.6 ps (olka_ac2_wk_1, A to Z falling, 0.058 ns, 3.5 fF) | 0.75 |
+
+The same study on the committed 7 x 7 Liberty found 6 centres beyond the bound at typ, none at slow and 22 at fast. As a second simulation, the ngspice figures of bench/grid.tcl were compared once with signoff's at the 90 centres that the models run chose: they agreed within -1.1% to +0.7% (run once on 2026-12-23, in the work tree, on the views of this grid).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, and `signoff run signoff/olka.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the one list of what is not met yet, including the cells, blocks, faults and study figures of the plan that are not built yet. CI prints it.
+
+CI also runs `signoff run signoff/olka_models.toml`, the configuration of kind "models" described under "Building and testing", which must end in SIGNOFF PASS as well. In kind "models" a missed delay or slew cannot be pending.
 
 signoff/olka.limits.toml and the locked pending list are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`.
 

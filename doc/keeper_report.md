@@ -35,7 +35,7 @@ condition and these checks.
 |  | mismatch run | global run |
 | --- | --- | --- |
 | command | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_mismatch -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/results.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1` | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_stat -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/stat.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1` |
-| date | 2026-12-22 | 2026-12-22 |
+| date | 2026-12-23 | 2026-12-23 |
 | model section | mos_tt_mismatch | mos_tt_stat |
 | samples | 200 | 200 |
 | first seed | 1 | 1 |
@@ -153,7 +153,7 @@ order, which moves with the layout, and the same seeds on other devices moved th
 private feet by up to seven steps (row R12 of the design review). The chosen K is therefore one
 estimate from 200 samples, not a bound.
 
-The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1` on 2026-12-22 23:02 UTC.
+The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1` on 2026-12-23 03:02 UTC.
 
 ### Chosen K
 
@@ -246,7 +246,7 @@ The worst margin over the four supplies and both sides, with the supply and side
 
 ### Cost against K = 10
 
-The K = 10 figures are those of the views before the feet were resized, kept in cost_k10.txt with the command and the views that made them on its first line. The chosen figures are read from the LEF and olka_typ_1p20V_25C.lib as they stand beside this report. Delays are the worst arc at the second slew and second load of each table (as in the Verilog models). The shared leaf is priced with its foot: its Liberty leakage includes one olka_skfoot_4, and its area change is that of olka_skfoot_4, which up to four leaves share.
+The K = 10 figures are those of the views before the feet were resized, kept in cost_k10.txt with the command and the views that made them on its first line. The chosen figures are read from the LEF and olka_typ_1p20V_25C.lib as they stand beside this report. Delays are the worst arc at slew 0.0966 ns and load 0.0234 pF, the second point of the kit's grid, as in the Verilog models. The shared leaf is priced with its foot: its Liberty leakage includes one olka_skfoot_4, and its area change is that of olka_skfoot_4, which up to four leaves share.
 
 | cell | K | figure | K = 10 | chosen | change |
 | --- | --- | --- | --- | --- | --- |
