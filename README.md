@@ -151,9 +151,13 @@ The Liberty corners are the kit's: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125
 
 Every table has 10 slews by 9 loads. They are the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so that our tables meet the kit's at its points, plus the slews 0.952, 1.678 and 2.093 ns and the loads 0.006 and 0.012 pF. On the kit's grid alone our tables were up to 19% (15 ps) off between points, always faster than ngspice (row R20 of the design review). With a slow input the delay of our cells bends with slew above 0.64 ns, and below 23.4 fF it is concave in load. The added points bring every table within signoff's bound between points, 5% or 2 ps, at every corner. The values at the kit's points did not change. The Verilog delays stay at the kit's second slew and load (0.0966 ns, 0.0234 pF), which bench/verilog.tcl finds by value. Characterising one corner takes 34 to 39 s on 8 cores (4.2 to 4.6 core-minutes), against about 2.5 core-minutes on the kit's grid.
 
-Two runs compare the tables with ngspice between grid points. signoff/olka_models.toml is a sign-off configuration of kind "models" on the same extracted netlists, and CI runs it beside the library's. Its `arcs` check compares every table at one grid point and at one centre between grid points (90 centres in all). The locked limits set kind "cells", so this file repeats their kit and corners, and tests/models.test holds the two equal. Both configurations include signoff/olka_library.toml, which lists the cells, the leaf's fixture and the foot benches. The worst errors at its centres in CI's run were:
+Two runs compare the tables with ngspice between grid points. signoff/olka_models.toml is a sign-off configuration of kind "models" on the same extracted netlists, and CI runs it beside the library's. Its `arcs` check compares every table at one grid point and at one centre between grid points (90 centres in all). The locked limits set kind "cells", so this file repeats their kit and corners, and tests/models.test holds the two equal. Both configurations include signoff/olka_library.toml, which lists the cells, the leaf's fixture and the foot benches. In CI's run on a clean clone of commit 59cd708 (2026-12-23) every centre was within the bound. The worst, as a share of the bound, were:
 
-MODELS_TABLE
+| corner | worst delay | worst slew |
+|---|---|---|
+| typ | -0.9%, -3.0 ps (olka_c2sk_1, A to Z rising, 0.485 ns, 51.9 fF) | -1.5%, -1.0 ps (olka_c2sk_1, B to Z falling, 1.886 ns, 3.5 fF) |
+| slow | -0.8%, -3.8 ps (olka_c2sk_1, B to Z rising, 2.300 ns, 3.5 fF) | -1.2%, -1.3 ps (olka_c2sk_1, B to Z rising, 2.300 ns, 3.5 fF) |
+| fast | -1.4%, -3.0 ps (olka_c2_wk_1, B to Z falling, 0.485 ns, 51.9 fF) | -0.4%, -2.8 ps (olka_c2_wk_1, A to Z rising, 0.796 ns, 240 fF) |
 
 `make grid` runs bench/grid.tcl, which simulates every delay and slew table at the centre of every grid cell (72 centres of each of the 30 tables, per corner) with our own arc decks and compares the bilinear interpolation of the table with ngspice. It takes 26 to 35 s a corner on 8 cores, so it stays out of CI. Its run on this grid (2026-12-23) found every centre within the bound. The worst, as a share of the bound, were:
 
