@@ -149,7 +149,7 @@ The feet cost leakage because their gates are always on and tunnel, so their lea
 
 The Liberty corners are the kit's: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C) and fast (ff, 1.32 V, -40 C).
 
-Every table has 10 slews by 9 loads. They are the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so that our tables meet the kit's at its points, plus the slews 0.952, 1.678 and 2.093 ns and the loads 0.006 and 0.012 pF. On the kit's grid alone our tables were up to 19% (15 ps) off between points, always faster than ngspice (row R20 of the design review). With a slow input the delay of our cells bends with slew above 0.64 ns, and below 23.4 fF it is concave in load. The added points bring every table within signoff's bound between points, 5% or 2 ps, at every corner. The values at the kit's points did not change. The Verilog delays stay at the kit's second slew and load (0.0966 ns, 0.0234 pF), which bench/verilog.tcl finds by value. Characterising one corner takes 34 to 39 s on 8 cores (4.2 to 4.6 core-minutes), against about 2.5 core-minutes on the kit's grid.
+Every table has 10 slews by 9 loads. They are the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so that our tables meet the kit's at its points, plus the slews 0.952, 1.678 and 2.093 ns and the loads 0.006 and 0.012 pF. On the kit's grid alone our tables were up to 19% (15 ps) off between points, always faster than ngspice (row R20 of the design review). With a slow input the delay of our cells bends with slew above 0.64 ns, and below 23.4 fF it is concave in load. The added points bring every table within signoff's bound between points, 5% or 2 ps, at every corner. The values at the kit's points did not change. The Verilog delays stay at the kit's second slew and load (0.0966 ns, 0.0234 pF), which bench/verilog.tcl finds by value. Characterising one corner alone takes 34 to 39 s on 8 cores (4.2 to 4.6 core-minutes). The whole `make -j8 views` took 7.7 core-minutes on the kit's grid and 13.5 on this one, in two runs in the work tree on 2026-12-23.
 
 Two runs compare the tables with ngspice between grid points. signoff/olka_models.toml is a sign-off configuration of kind "models" on the same extracted netlists, and CI runs it beside the library's. Its `arcs` check compares every table at one grid point and at one centre between grid points (90 centres in all). The locked limits set kind "cells", so this file repeats their kit and corners, and tests/models.test holds the two equal. Both configurations include signoff/olka_library.toml, which lists the cells, the leaf's fixture and the foot benches. In CI's run on a clean clone of commit 59cd708 (2026-12-23) every centre was within the bound. The worst, as a share of the bound, were:
 
