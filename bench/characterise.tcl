@@ -141,6 +141,27 @@ proc ::characterise::netlists {options cell} {
     return $paths
 }
 
+# One deck for each side state of an arc, over slews and loads in seconds
+# and farads, each as {folder deck arc side}
+proc ::characterise::arc_runs {base cell corner netlists arc slews loads} {
+    set runs {}
+    foreach side [dict get $arc sides] {
+        set label [join [lmap {name value} $side {string cat $name $value}] _]
+        set folder [file join $base [join [list [dict get $arc pin] [dict get $arc input] {*}$label] _]]
+        set deck [::spice::arc_deck $cell $corner $netlists $arc $side $slews $loads]
+        lappend runs [dict create folder $folder deck $deck arc $arc side $side]
+    }
+    return $runs
+}
+
+# The output of an arc run must end within 5% of its new rail
+proc ::characterise::check_settled {folder point arc vdd output_end} {
+    set settled [expr {[dict get $arc edge] eq "rise" ? $output_end > 0.95 * $vdd : $output_end < 0.05 * $vdd}]
+    if {!$settled} {
+        error "$folder: the output did not settle at point $point (ends at $output_end V)"
+    }
+}
+
 # One run folder per deck
 proc ::characterise::plan {options corner cells} {
     set runs {}
@@ -148,11 +169,8 @@ proc ::characterise::plan {options corner cells} {
         set netlists [netlists $options $cell]
         set base [file join [dict get $options work] [dict get $corner name] $cell]
         foreach arc [::cells::arcs $cell] {
-            foreach side [dict get $arc sides] {
-                set label [join [lmap {name value} $side {string cat $name $value}] _]
-                set folder [file join $base [join [list [dict get $arc pin] [dict get $arc input] {*}$label] _]]
-                set deck [::spice::arc_deck $cell $corner $netlists $arc $side $::liberty::slews_si $::liberty::loads_si]
-                lappend runs [dict create folder $folder deck $deck kind arc cell $cell arc $arc side $side]
+            foreach run [arc_runs $base $cell $corner $netlists $arc $::liberty::slews_si $::liberty::loads_si] {
+                lappend runs [dict merge $run [dict create kind arc cell $cell]]
             }
         }
 
@@ -185,10 +203,7 @@ proc ::characterise::arc_figures {text corner arc folder} {
     for {set point 0} {$point < $count} {incr point} {
         set load [lindex $::liberty::loads_si [expr {$point % [llength $::liberty::loads]}]]
         dict with results $point {}
-        set settled [expr {[dict get $arc edge] eq "rise" ? $output_end > 0.95 * $vdd : $output_end < 0.05 * $vdd}]
-        if {!$settled} {
-            error "$folder: the output did not settle at point $point (ends at $output_end V)"
-        }
+        check_settled $folder $point $arc $vdd $output_end
         if {$transition <= 0} {
             error "$folder: transition of $transition s at point $point"
         }

@@ -160,13 +160,10 @@ proc ::grid::plan {options corner library cells} {
             }
             set slews [centres [dict get $table index_1]]
             set loads [centres [dict get $table index_2]]
-            foreach side [dict get $arc sides] {
-                set label [join [lmap {name value} $side {string cat $name $value}] _]
-                set folder [file join $base [join [list [dict get $arc pin] [dict get $arc input] {*}$label] _]]
-                set deck [::spice::arc_deck $cell $corner $netlists $arc $side \
-                    [lmap value $slews {expr {$value * 1e-9}}] [lmap value $loads {expr {$value * 1e-12}}]]
-                lappend runs [dict create folder $folder deck $deck cell $cell arc $arc key $key \
-                    slews $slews loads $loads tables [dict get $tables $key]]
+            foreach run [::characterise::arc_runs $base $cell $corner $netlists $arc \
+                    [lmap value $slews {expr {$value * 1e-9}}] [lmap value $loads {expr {$value * 1e-12}}]] {
+                lappend runs [dict merge $run [dict create cell $cell key $key \
+                    slews $slews loads $loads tables [dict get $tables $key]]]
             }
         }
     }
@@ -181,10 +178,7 @@ proc ::grid::figures {text corner arc slews loads folder} {
     set figures {}
     for {set point 0} {$point < $count} {incr point} {
         dict with results $point {}
-        set settled [expr {[dict get $arc edge] eq "rise" ? $output_end > 0.95 * $vdd : $output_end < 0.05 * $vdd}]
-        if {!$settled} {
-            error "$folder: the output did not settle at point $point (ends at $output_end V)"
-        }
+        ::characterise::check_settled $folder $point $arc $vdd $output_end
         if {$transition <= 0} {
             error "$folder: slew of $transition s at point $point"
         }
