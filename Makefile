@@ -26,6 +26,11 @@ STUDY_DIR   := build/study/invariant
 FEET_DIR    := build/study/feet
 STUDY_DEPS  := $(EXTRACTED) study/invariant.tcl bench/characterise.tcl tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl signoff/olka.limits.toml
 
+# Kit cells of the reference C-element, extracted from the kit's GDS
+KIT_PARTS     := sg13g2_nand2_1 sg13g2_o21ai_1
+KIT_EXTRACTED := $(KIT_PARTS:%=build/extracted/%.spice)
+TRANSITIONS   := build/study/transitions/results.txt
+
 .PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet report mc1000 signoff signoff-models test unit clean
 .DELETE_ON_ERROR:
 
@@ -54,6 +59,9 @@ build/gds/%.gds build/lef/%.lef &: cells/%/layout.tcl tcl/draw.tcl tcl/row.tcl
 
 # Extraction by signoff, so that we characterise what signoff simulates
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice build/lef/%.lef signoff/olka.toml signoff/olka_library.toml
+	signoff extract signoff/olka.toml $*
+
+$(KIT_EXTRACTED): build/extracted/%.spice: signoff/olka.toml signoff/olka_library.toml
 	signoff extract signoff/olka.toml $*
 
 # Liberty at each corner from the extracted netlists
@@ -107,10 +115,16 @@ $(STUDY_DIR)/results.txt: $(STUDY_DEPS)
 $(STUDY_DIR)/stat.txt: $(STUDY_DEPS)
 	tclsh study/invariant.tcl -samples 200 -section mos_tt_stat -jobs $(JOBS) -work $(STUDY_DIR)/work_stat -out $@ $(STUDY_CELLS)
 
-study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt
+# Delay per arrival order and energy per transition of every cell with logic, and the kit-built C-element
+$(TRANSITIONS): $(EXTRACTED) $(KIT_EXTRACTED) study/transitions.tcl study/kit_c2.spice bench/characterise.tcl bench/verilog.tcl \
+                tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl tcl/records.tcl signoff/olka.limits.toml
+	tclsh study/transitions.tcl run -netlists build/extracted -jobs $(JOBS) -work build/study/transitions/work -out $@ $(CELLS)
+
+study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt $(TRANSITIONS)
 	tclsh study/judge.tcl -results $(STUDY_DIR)/results.txt
 	tclsh study/second_opinion.tcl -work $(STUDY_DIR)/second -results $(STUDY_DIR)/results.txt
 	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out build/study/foot_gate/results.txt $(STUDY_CELLS)
+	tclsh study/transitions.tcl check -results $(TRANSITIONS) -lib lib/$(LIB_typ).lib
 
 # Foot length: the invariant at K = 1 to 20 on copies of the extracted netlists, then the
 # choice of K against the drawn feet
@@ -123,7 +137,7 @@ feet: $(FEET_DIR)/sweep.txt
 # The report is committed; it is written from the runs above
 report: study feet
 	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
-	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -out doc/keeper_report.md
+	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -transitions $(TRANSITIONS) -out doc/keeper_report.md
 
 # 1000 samples at the typical and slow corners, outside CI
 mc1000: $(STUDY_DEPS)

@@ -157,7 +157,11 @@ Where the part is not built yet, the last column names the step of
        (slow) against 431.6 mV for a leaf alone, and tests/foot.test checks
        that the neighbours lower it. The foot sweep shows that no foot length
        from K = 1 to 20 brings the shared leaf's writes at 0.45 V above a
-       margin of 0.93, so these misses stay listed. Not covered yet: the
+       margin of 0.93, so these misses stay listed. The transition study of
+       ``make study`` (CI) gives the leaf's delay and energy with three
+       neighbours holding the old state beside those of a leaf alone on one
+       foot; the worst fall at 1.2 V is about 30% slower with the
+       neighbours. Not covered yet: the
        Liberty delays of olka_c2sk_1 are still measured with one leaf on the
        foot (listed as
        ``study:leaves_per_foot:neighbours_driven``), and so are signoff's
@@ -229,8 +233,12 @@ Where the part is not built yet, the last column names the step of
      - minor
      - The second opinion compares every arc that the cell's function has.
        ("OLKA architecture, Second opinions")
-     - Step 5(a): a unit case on the arcs of olka_ac2_wk_1. Not built yet
-       (``study:arrival_order`` in signoff/pending).
+     - tests/transitions.test: transitions-events-ac2-no-b-fall (the cell has
+       no B last fall and no fall together), transitions-order-delay-no-arc
+       (the report's look-up gives "no arc", never a delay) and
+       transitions-compare-ac2-no-b-fall (no comparison is made for it), and
+       tests/report.test report-side-no-arc. In ``make study`` the check
+       compares every other arc of the cell with its Liberty arc.
    * - R17
      - The plan said that a minimum keeper device is best because a longer one
        is weaker. That is false for the NMOS: at 0.45 V a longer NMOS is

@@ -1,7 +1,8 @@
 # Logic function of each OLKA cell, and what follows from it
 namespace eval ::cells {
     # Conditions use Liberty's operators (! & |) on input names. Z rises when
-    # rise is true, falls when fall is true, and holds when neither is.
+    # rise is true, falls when fall is true, and holds when neither is. A cell
+    # with keeper 0 holds its state without a keeper.
     # Inouts are pins with no function. A logic cell gives for each the input
     # vector in which the device on that pin is off; a cell with no logic
     # gives the level (0 or 1) it holds each at. A fixture is a cell that is
@@ -13,7 +14,7 @@ namespace eval ::cells {
         }
         olka_c2_maj_1 {
             ports {A B Z VDD VSS} inputs {A B} output Z
-            rise {A & B} fall {!A & !B}
+            rise {A & B} fall {!A & !B} keeper 0
         }
         olka_ac2_wk_1 {
             ports {A B Z VDD VSS} inputs {A B} output Z
@@ -43,7 +44,12 @@ proc ::cells::function {cell} {
     if {![dict exists $table $cell]} {
         error "cell $cell has no function in tcl/cells.tcl"
     }
-    return [dict merge {inouts {} fixture {}} [dict get $table $cell]]
+    return [dict merge {inouts {} fixture {} keeper 1} [dict get $table $cell]]
+}
+
+proc ::cells::has_keeper {cell} {
+    set function [function $cell]
+    return [expr {[dict get $function output] ne "" && [dict get $function keeper]}]
 }
 
 # Function of a cell that has logic; a cell without an output has none

@@ -490,7 +490,7 @@ proc ::spice::parse {text points names} {
         }
         if {![string match "$tag*" $line]} continue
         if {![regexp "^$tag (\\d+) (\\w+) (\\S+)\\s*\$" $line -> point name value]
-                || ![string is double -strict $value]} {
+                || ![string is double -strict $value] || $value != $value} {
             error "ngspice line $number cannot be read: [string trim $line]"
         }
         if {[dict exists $results $point $name]} {

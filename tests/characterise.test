@@ -115,6 +115,10 @@ test parse-garbled {a garbled result line fails} -body {
     spice::parse [slurp [file join $cases char_garbled.txt]] 2 {delay transition}
 } -returnCodes error -match glob -result {*cannot be read*}
 
+test parse-nan {a figure of nan fails, since Tcl reads it as a double} -body {
+    spice::parse "olka_result 0 delay 2.4E-10\nolka_result 0 transition nan\n" 1 {delay transition}
+} -returnCodes error -result {ngspice line 2 cannot be read: olka_result 0 transition nan}
+
 test parse-failed-meas {a failed measurement fails} -body {
     spice::parse [slurp [file join $cases char_failed.txt]] 2 {delay transition}
 } -returnCodes error -match glob -result {*Error: measure*}

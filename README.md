@@ -126,11 +126,29 @@ The cost against K = 10, from the committed LEF and typical Liberty (delay at th
 
 The feet cost leakage because their gates are always on and tunnel, so their leakage grows with their length. `make study` measures their gate current once on its own, with each foot's gate on its own source, and charges it at VDD. At typ the feet's gates take 407 of 510 to 551 pW of olka_c2_wk_1 (74 to 80%), 361 of 461 to 505 pW of olka_ac2_wk_1 (71 to 78%), and 128 of 231 to 272 pW of the shared leaf with one foot (47 to 55%). As a second simulation, each foot alone at the cell's bias gives the same power within 2%. The keeper report, section "Foot length", gives the sweep tables, the cost per state and these figures per state.
 
+## Delay and energy against the kit
+
+`make study` also runs study/transitions.tcl on the extracted netlists of every cell with logic, at tt 25 C with the slew and load of the Verilog models (0.0966 ns, 23.4 fF). One transient per cell and supply steps the inputs through every arrival order (A last, B last, both together) and every ignored edge. Each step waits 5 ns at 1.2 V (up to 200 ns at 0.45 V) before the next, so the earlier input of an arc has settled. Doubling the wait moves no delay by more than 0.15%. The shared leaf runs twice, once with three neighbours on its olka_skfoot_4 holding the old state and once alone on one foot. The reference is the C-element of kit cells, `Z = nand2(nand2(A, B), o21ai(A, B, Z))` (study/kit_c2.spice), whose three cells `signoff extract` extracts from the kit's GDS like ours. The wires between the three cells are not modelled.
+
+These figures are from the run of `make report` named in the keeper report (section "Topologies side by side"), with the ratio to the kit-built row in parentheses:
+
+| cell | area per C-element | worst delay at 1.2 V | energy per Z rise, less C V^2 | energy per Z fall | mean leakage |
+|---|---|---|---|---|---|
+| olka_c2_wk_1 | 21.8 um2 (0.92) | 0.199 ns (0.74) | 8.38 fJ (0.91) | 14.8 fJ (0.60) | 530 pW (1.87) |
+| olka_c2_maj_1 | 18.1 um2 (0.77) | 0.217 ns (0.80) | 8.61 fJ (0.93) | 20.0 fJ (0.81) | 212 pW (0.75) |
+| olka_ac2_wk_1 | 20.0 um2 (0.85) | 0.183 ns (0.68) | 8.42 fJ (0.91) | 13.5 fJ (0.55) | 483 pW (1.70) |
+| olka_c2sk_1, four leaves on one foot | 14.5 um2 (0.62) | 0.251 ns (0.93) | 6.45 fJ (0.70) | 21.6 fJ (0.88) | 155 pW (0.55) |
+| olka_c2sk_1, alone on one foot | 20.0 um2 (0.85) | 0.193 ns (0.72) | 7.07 fJ (0.77) | 13.8 fJ (0.56) | 251 pW (0.88) |
+| kit_c2 (kit cells) | 23.6 um2 | 0.270 ns | 9.23 fJ | 24.6 fJ | 284 pW |
+
+The worst order is both inputs together in every cell. The kit-built C-element falls in 0.26 to 0.27 ns and rises in 0.17 to 0.18 ns, so its fall sets its worst delay. With its neighbours holding the old state, the shared leaf's fall is 30% slower than alone (row R11 of the design review), and its Liberty still describes the leaf alone on one foot (study:leaves_per_foot:neighbours_driven in signoff/pending). The area per C-element of the shared leaf divides the foot by the plan's rating of four, because leaves per foot is not measured yet. The leakage of our cells is the Liberty's, which includes the feet's gate current. `tclsh study/transitions.tcl check` fails `make study` when a delay of a cell alone is more than 2% from its Liberty arc, when its energy less C V^2 is more than 5% from the Liberty's internal_power, or when the energy of a Z rise at 64.8 fF less that at 23.4 fF is more than 5% from (C2 - C1) V^2. In that run the worst were -1.00%, -1.83% and +1.03%.
+
 ## Building and testing
 
     make            every view: netlists, layouts, LEF, extraction, Liberty at three corners, Verilog
     make block      the routed block in build/blocks/olka_trees (needs FLOW_HOME)
-    make study      the keeper invariant: Monte Carlo, judge, second opinions and the feet's gate leakage
+    make study      the keeper invariant (Monte Carlo, judge, second opinions, the feet's gate leakage), and the delay
+                    per arrival order and energy per transition of every cell beside the kit-built C-element
     make feet       the foot-length sweep, K = 1 to 20, and the check of the drawn K against its choice
     make report     doc/keeper_report.md from the study's runs
     make grid       every Liberty table against ngspice at the centre of every grid cell, at three corners
