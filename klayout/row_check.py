@@ -93,12 +93,51 @@ def read_row(path):
     return values
 
 
+LEF_SIZE = re.compile(r"^SIZE\s+(%s)\s+BY\s+(%s)\s*;$" % (NUMBER, NUMBER))
+LEF_ORIGIN = re.compile(r"^ORIGIN\s+(%s)\s+(%s)\s*;$" % (NUMBER, NUMBER))
+
+
+def read_lef(path, name):
+    """Return SIZE and ORIGIN of MACRO name in a LEF file, each as a pair of floats."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RowError("cannot read %s: %s" % (path, error.strerror))
+    found = {}
+    inside = False
+    macros = 0
+    for number, raw in enumerate(lines, 1):
+        line = raw.strip()
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            inside = words[1:] == [name]
+            macros += inside
+        elif inside and words == ["END", name]:
+            inside = False
+        elif inside and words[:1] in (["SIZE"], ["ORIGIN"]):
+            pattern = LEF_SIZE if words[0] == "SIZE" else LEF_ORIGIN
+            match = pattern.match(line)
+            if not match:
+                raise RowError("%s line %d: cannot parse '%s'" % (path, number, line))
+            if words[0] in found:
+                raise RowError("%s line %d: a second %s" % (path, number, words[0]))
+            found[words[0]] = (float(match.group(1)), float(match.group(2)))
+    if macros != 1:
+        raise RowError("%s has %d MACRO %s" % (path, macros, name))
+    for key in ("SIZE", "ORIGIN"):
+        if key not in found:
+            raise RowError("%s: MACRO %s has no %s" % (path, name, key))
+    return found["SIZE"], found["ORIGIN"]
+
+
 class CellCheck:
-    def __init__(self, name, layout, cell, row):
+    def __init__(self, name, layout, cell, row, lef=None):
         self.name = name
         self.layout = layout
         self.cell = cell
         self.row = row
+        self.lef = lef
         self.failures = 0
         self.width = None
 
@@ -161,6 +200,24 @@ class CellCheck:
             return "width %s is not a whole number of %s um sites" % (
                 self.um(outline.right), self.row["site"])
         return None
+
+    # LEF outline against the drawn boundary, to the database unit
+
+    def check_lef(self):
+        path = os.path.join(self.lef, self.name + ".lef")
+        try:
+            (width, height), (x, y) = read_lef(path, self.name)
+        except RowError as error:
+            return str(error)
+        outline = self.region("boundary").merged().bbox()
+        problems = []
+        if (self.dbu(width), self.dbu(height)) != (outline.width(), outline.height()):
+            problems.append("LEF SIZE %g BY %g, boundary %s by %s" % (
+                width, height, self.um(outline.width()), self.um(outline.height())))
+        if (self.dbu(x), self.dbu(y)) != (-outline.left, -outline.bottom):
+            problems.append("LEF ORIGIN %g %g, boundary from (%s, %s)" % (
+                x, y, self.um(outline.left), self.um(outline.bottom)))
+        return "; ".join(problems) if problems else None
 
     # Bands that must be covered
 
@@ -290,6 +347,8 @@ class CellCheck:
             ("contacts_vdd", lambda: self.check_contacts(row["tie_vdd"], row["height"])),
             ("pins", self.check_pins),
         ]
+        if self.lef is not None:
+            checks.insert(0, ("lef_size", self.check_lef))
         for check, action in checks:
             if self.width is None or self.width <= 0:
                 self.report(check, "no usable boundary to measure against")
@@ -298,7 +357,7 @@ class CellCheck:
         return self.failures
 
 
-def check_file(path, row):
+def check_file(path, row, lef=None):
     name = os.path.splitext(os.path.basename(path))[0]
     if not os.path.isfile(path):
         print("FAIL %s read: no file %s" % (name, path))
@@ -320,12 +379,13 @@ def check_file(path, row):
         return 1
     print("PASS %s top" % name)
 
-    return CellCheck(name, layout, tops[0], row).run()
+    return CellCheck(name, layout, tops[0], row, lef).run()
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--row", required=True, help="row numbers (tcl/row.tcl)")
+    parser.add_argument("--lef", help="folder of CELL.lef, whose SIZE and ORIGIN must match the boundary")
     parser.add_argument("gds", nargs="+", help="cell GDS files, one top cell each")
     arguments = parser.parse_args()
 
@@ -338,7 +398,7 @@ def main():
 
     failures = 0
     for path in arguments.gds:
-        failures += check_file(path, row)
+        failures += check_file(path, row, arguments.lef)
     return 1 if failures else 0
 
 

@@ -585,7 +585,8 @@ sg13g2_o21ai_1 (study/kit_c2.spice). Each kit cell is extracted from the kit's G
 as our cells are, so the row has the cells' own parasitics, but the wires that would join the three
 cells are not modelled. Its area is the sum of the three LEF SIZEs of the kit. Its leakage is simulated
 the way our Liberty's is, and the sum over its cells of the kit Liberty's leakage in each state is given
-beside it. The figure in parentheses is the ratio to the reference row. A figure of one edge is the
+beside it. Our areas are the LEF SIZE, which tests/row.test holds equal to the drawn boundary (189/4) of
+each GDS to the nanometre. The figure in parentheses is the ratio to the reference row. A figure of one edge is the
 largest over its arrival orders. Leakage of our cells is the Liberty's mean over the stable states. The delays at the lower supplies, with the inputs swinging to the
 supply, are printed and never judged.
     }]] \n]
@@ -596,7 +597,11 @@ supply, are printed and never judged.
     lappend lines [row [list command "`[dict get $results command]`"]]
     lappend lines [row [list date [dict get $results date]]]
     lappend lines [row [list commit $commit]]
-    lappend lines [row [list {Liberty and LEF} "[dict get $options lib] and [dict get $options lef]/CELL.lef, [cost::provenance [list [dict get $options lib]]]"]]
+    set views [lmap key {lib lef} {
+        set path [file normalize [dict get $options $key]]
+        expr {[string first $::root/ $path] == 0 ? [string range $path [string length $::root/] end] : $path}
+    }]
+    lappend lines [row [list {Liberty and LEF} "[lindex $views 0] and [lindex $views 1]/CELL.lef, [cost::provenance [list [dict get $options lib]]]"]]
     lappend lines [row [list {kit views} "[file tail [dict get $options kitlib]] and [file tail [dict get $options kitlef]] of sg13g2_stdcell"]]
     lappend lines [row [list {invariant} "the run of section \"Keeper invariant\""]] ""
 

@@ -18,8 +18,8 @@ namespace eval ::transitions {
     variable judged_supply 1.2
 
     # Time from one input step to the next. After an ignored edge x_ of
-    # olka_c2_wk_1 still recovers for over a nanosecond, and the step after
-    # 1 ns moved by 0.7%, so the earlier input gets this long to settle.
+    # olka_c2_wk_1 still recovers for over a nanosecond, and an arc 1 ns
+    # later comes out 0.7% off, so the earlier input gets this long to settle.
     variable gaps {1.2 5e-9 0.9 10e-9 0.6 40e-9 0.45 200e-9}
 
     # largest time step as a share of the gap: 3.3 ps at 1.2 V

@@ -126,6 +126,80 @@ test row-second-top {a GDS with two top cells fails} -body {
     row_check $row [broken second_top]
 } -result {1 top}
 
+# LEF SIZE and ORIGIN against the drawn boundary, the second opinion of the study's area
+
+foreach gds $built {
+    set cell [file rootname [file tail $gds]]
+    test row-lef-$cell "the committed LEF of $cell has the size and origin of its boundary" -body {
+        lassign [checker $row --lef lef $gds] code output
+        list $code [regexp -line "^PASS $cell lef_size\$" $output]
+    } -result {0 1}
+}
+
+# A copy of the source cell's committed LEF with one string replaced, in its own folder
+proc lef_copy {name from to} {
+    set cell [file rootname [file tail $::source]]
+    set file [open [file join lef $cell.lef]]
+    set text [read $file]
+    close $file
+    if {$from ne "" && [string first $from $text] < 0} {
+        error "lef/$cell.lef has no \"$from\""
+    }
+    set folder [file join $::scratch lef_$name]
+    file mkdir $folder
+    set file [open [file join $folder $cell.lef] w]
+    puts -nonewline $file [string map [list $from $to] $text]
+    close $file
+    return $folder
+}
+
+proc lef_size_line {} {
+    set cell [file rootname [file tail $::source]]
+    set file [open [file join lef $cell.lef]]
+    set text [read $file]
+    close $file
+    regexp -line {^\s*SIZE .*$} $text line
+    return [string trim $line]
+}
+
+proc lef_failure {folder} {
+    lassign [checker $::row --lef $folder $::source] code output
+    list $code [regexp -all -inline -line {^FAIL \S+ lef_size: .*$} $output]
+}
+
+test row-lef-site {a LEF one site wider than the boundary fails} -body {
+    regexp {SIZE (\S+) BY (\S+) ;} [lef_size_line] -> width height
+    lassign [lef_failure [lef_copy site [lef_size_line] "SIZE [format %.3f [expr {$width + 0.48}]] BY $height ;"]] code failed
+    list $code [llength $failed] [string match "*LEF SIZE [format %g [expr {$width + 0.48}]] BY 3.78, boundary $width by 3.780" [lindex $failed 0]]
+} -result {1 1 1}
+
+test row-lef-unit {a LEF 1 nm taller than the boundary fails} -body {
+    lassign [lef_failure [lef_copy unit "BY 3.780 ;" "BY 3.781 ;"]] code failed
+    list $code [llength $failed]
+} -result {1 1}
+
+test row-lef-origin {a LEF whose origin is moved fails} -body {
+    lassign [lef_failure [lef_copy origin "ORIGIN 0.000 0.000 ;" "ORIGIN 0.240 0.000 ;"]] code failed
+    list $code [string match "*LEF ORIGIN 0.24 0, boundary from (0.000, 0.000)" [lindex $failed 0]]
+} -result {1 1}
+
+test row-lef-garbled {a SIZE that cannot be read fails} -body {
+    lassign [lef_failure [lef_copy garbled "BY 3.780 ;" "BY 3.78um ;"]] code failed
+    list $code [string match "*cannot parse 'SIZE * BY 3.78um ;'" [lindex $failed 0]]
+} -result {1 1}
+
+test row-lef-no-size {a LEF without SIZE fails} -body {
+    lassign [lef_failure [lef_copy no_size [lef_size_line] ""]] code failed
+    list $code [string match "*has no SIZE" [lindex $failed 0]]
+} -result {1 1}
+
+test row-lef-missing {a folder without the cell's LEF fails} -body {
+    set folder [file join $scratch lef_none]
+    file mkdir $folder
+    lassign [lef_failure $folder] code failed
+    list $code [string match "*cannot read *: No such file or directory" [lindex $failed 0]]
+} -result {1 1}
+
 # Missing and garbled inputs
 
 test row-no-file {a missing GDS fails} -body {
