@@ -578,7 +578,8 @@ neighbours' inputs hold the leaf's old state during each event, so their keepers
 the energy is that of the leaf and its foot. Alone on one foot it is the circuit that its Liberty describes.
 Its area per C-element adds the foot divided by the rating of $rating leaves, which is the plan's
 figure, because leaves per foot is not measured yet. Its leakage with neighbours is the Liberty's (which
-holds one foot) less $others quarters of olka_skfoot_4's.
+holds one foot) less $others quarters of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
+of its columns give the same margin.
 
 The reference row is `Z = nand2(nand2(A, B), o21ai(A, B, Z))` of sg13g2_nand2_1, sg13g2_nand2_1 and
 sg13g2_o21ai_1 (study/kit_c2.spice). Each kit cell is extracted from the kit's GDS by `signoff extract`,

@@ -18,7 +18,8 @@ neighbours' inputs hold the leaf's old state during each event, so their keepers
 the energy is that of the leaf and its foot. Alone on one foot it is the circuit that its Liberty describes.
 Its area per C-element adds the foot divided by the rating of 4 leaves, which is the plan's
 figure, because leaves per foot is not measured yet. Its leakage with neighbours is the Liberty's (which
-holds one foot) less 3 quarters of olka_skfoot_4's.
+holds one foot) less 3 quarters of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
+of its columns give the same margin.
 
 The reference row is `Z = nand2(nand2(A, B), o21ai(A, B, Z))` of sg13g2_nand2_1, sg13g2_nand2_1 and
 sg13g2_o21ai_1 (study/kit_c2.spice). Each kit cell is extracted from the kit's GDS by `signoff extract`,
@@ -34,8 +35,8 @@ supply, are printed and never judged.
 | --- | --- |
 | command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1` |
 | date | 2026-12-23 |
-| commit | 887e420 with uncommitted changes |
-| Liberty and LEF | /work/main/lib/olka_typ_1p20V_25C.lib and /work/main/lef/CELL.lef, as committed at 887e420 |
+| commit | 309bdb2 |
+| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 309bdb2 |
 | kit views | sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef of sg13g2_stdcell |
 | invariant | the run of section "Keeper invariant" |
 
