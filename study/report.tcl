@@ -572,13 +572,13 @@ Delay runs from the last input's 50% to Z's 50%. Energy is the charge from VDD o
 times VDD, less the leakage current at the window's end over the same window. The load's C V^2 is drawn
 from VDD only when Z rises, so a Z fall has one figure.
 
-The shared leaf is simulated twice. With $neighbours neighbours on its olka_skfoot_4, the
+The shared leaf is simulated twice. With $neighbours neighbouring leaves on its olka_skfoot_4, the
 neighbours' inputs hold the leaf's old state during each event, so their keepers tie `P` or `Q` to the rail
 (review row R11); between events they move to the leaf's new state. They run from a supply of their own, so
 the energy is that of the leaf and its foot. Alone on one foot it is the circuit that its Liberty describes.
 Its area per C-element adds the foot divided by the rating of $rating leaves, which is the plan's
 figure, because leaves per foot is not measured yet. Its leakage with neighbours is the Liberty's (which
-holds one foot) less $others quarters of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
+holds one foot) less $others/$rating of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
 of its columns give the same margin.
 
 The reference row is `Z = nand2(nand2(A, B), o21ai(A, B, Z))` of sg13g2_nand2_1, sg13g2_nand2_1 and

@@ -12,13 +12,13 @@ Delay runs from the last input's 50% to Z's 50%. Energy is the charge from VDD o
 times VDD, less the leakage current at the window's end over the same window. The load's C V^2 is drawn
 from VDD only when Z rises, so a Z fall has one figure.
 
-The shared leaf is simulated twice. With 3 neighbours on its olka_skfoot_4, the
+The shared leaf is simulated twice. With 3 neighbouring leaves on its olka_skfoot_4, the
 neighbours' inputs hold the leaf's old state during each event, so their keepers tie `P` or `Q` to the rail
 (review row R11); between events they move to the leaf's new state. They run from a supply of their own, so
 the energy is that of the leaf and its foot. Alone on one foot it is the circuit that its Liberty describes.
 Its area per C-element adds the foot divided by the rating of 4 leaves, which is the plan's
 figure, because leaves per foot is not measured yet. Its leakage with neighbours is the Liberty's (which
-holds one foot) less 3 quarters of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
+holds one foot) less 3/4 of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
 of its columns give the same margin.
 
 The reference row is `Z = nand2(nand2(A, B), o21ai(A, B, Z))` of sg13g2_nand2_1, sg13g2_nand2_1 and
@@ -35,8 +35,8 @@ supply, are printed and never judged.
 | --- | --- |
 | command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1` |
 | date | 2026-12-23 |
-| commit | 309bdb2 |
-| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 309bdb2 |
+| commit | 758bb86 |
+| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 758bb86 |
 | kit views | sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef of sg13g2_stdcell |
 | invariant | the run of section "Keeper invariant" |
 
