@@ -704,12 +704,17 @@ supply, are printed and never judged.
     lappend lines ""
 
     # settle
-    lappend lines "### Settle time" "" "The same runs at $vdd V with the gap doubled give every delay again.\
-        The largest change of any order's delay is:" ""
-    lappend lines [row {{} {largest change}}] [row {--- ---}]
+    lappend lines "### Settle time" "" "Every run is repeated with the gap doubled and the same largest time step. The largest\
+        change of any order's delay is:" ""
+    set head [list {} {*}[lmap supply $supplies {string cat $supply " V"}]]
+    lappend lines [row $head] [row [lrepeat [llength $head] ---]]
     foreach column $columns {
-        set change [transitions::settle_change $results {*}[lrange $column 0 1] $vdd]
-        lappend lines [row [list [lindex $column 2] [format %.2f%% [expr {100 * $change}]]]]
+        set fields [list [lindex $column 2]]
+        foreach supply $supplies {
+            set change [transitions::settle_change $results {*}[lrange $column 0 1] $supply]
+            lappend fields [format %.2f%% [expr {100 * $change}]]
+        }
+        lappend lines [row $fields]
     }
     lappend lines ""
     return $lines

@@ -22,7 +22,8 @@ namespace eval ::transitions {
     # later comes out 0.7% off, so the earlier input gets this long to settle.
     variable gaps {1.2 5e-9 0.9 10e-9 0.6 40e-9 0.45 200e-9}
 
-    # largest time step as a share of the gap: 3.3 ps at 1.2 V
+    # Largest time step as a share of the supply's gap, 3.3 ps at 1.2 V. A run
+    # with the gap doubled keeps it, so that it shows the settling alone.
     variable steps_per_gap 1500
 
     # the Liberty point of the Verilog models, and a second load for the energy check
@@ -445,7 +446,7 @@ proc ::transitions::deck {cell setup netlists vdd load gap events steps} {
     set z [string tolower $output]
     set stop [expr {[llength $steps] * $gap}]
     append text ".control\nset num_threads=1\nset numdgt=9\n"
-    append text "tran 1p [::spice::number $stop] 0 [::spice::number [expr {$gap / $steps_per_gap}]]\n"
+    append text "tran 1p [::spice::number $stop] 0 [::spice::number [expr {[gap $vdd] / $steps_per_gap}]]\n"
     for {set k 1} {$k < [llength $steps]} {incr k} {
         set from [::spice::number [expr {$k * $gap}]]
         set to [::spice::number [expr {($k + 1) * $gap}]]
@@ -475,8 +476,8 @@ proc ::transitions::deck {cell setup netlists vdd load gap events steps} {
 
 # Runs
 
-# One deck per setup and supply at the study's load, and at the judged supply
-# the same at the second load and with the gap doubled
+# One deck per setup and supply at the study's load and again with the gap
+# doubled, and at the judged supply one more at the second load
 proc ::transitions::plan {options cells} {
     variable process
     variable temp
@@ -493,8 +494,9 @@ proc ::transitions::plan {options cells} {
             foreach vdd $supplies {
                 set variants [list [list $load [gap $vdd]]]
                 if {$vdd == $judged_supply} {
-                    lappend variants [list $second_load [gap $vdd]] [list $load [expr {2 * [gap $vdd]}]]
+                    lappend variants [list $second_load [gap $vdd]]
                 }
+                lappend variants [list $load [expr {2 * [gap $vdd]}]]
                 foreach variant $variants {
                     lassign $variant run_load run_gap
                     set folder [file join [dict get $options work] $cell $setup \

@@ -695,13 +695,13 @@ test transitions-study-cells {cells without logic are left out and the reference
     ::transitions::study_cells {olka_skfoot_4 olka_ac2_wk_1 olka_c2sk_1}
 } -result {olka_ac2_wk_1 olka_c2sk_1 kit_c2}
 
-test transitions-plan-reference {the reference runs at each supply, twice more at 1.2 V, and once for leakage} -body {
+test transitions-plan-reference {the reference runs at each supply with the gap and twice the gap, once more at 1.2 V, and once for leakage} -body {
     ::transitions::register kit_c2
     set runs [::transitions::plan [dict create netlists [case transitions_parts] work work] kit_c2]
     lmap run $runs {
         list [dict get $run kind] [file split [dict get $run folder]]
     }
-} -result {{transient {work kit_c2 alone 1.2_V_0.0234_pF_5_ns}} {transient {work kit_c2 alone 1.2_V_0.0648_pF_5_ns}} {transient {work kit_c2 alone 1.2_V_0.0234_pF_10_ns}} {transient {work kit_c2 alone 0.9_V_0.0234_pF_10_ns}} {transient {work kit_c2 alone 0.6_V_0.0234_pF_40_ns}} {transient {work kit_c2 alone 0.45_V_0.0234_pF_200_ns}} {leakage {work kit_c2 leakage}}}
+} -result {{transient {work kit_c2 alone 1.2_V_0.0234_pF_5_ns}} {transient {work kit_c2 alone 1.2_V_0.0648_pF_5_ns}} {transient {work kit_c2 alone 1.2_V_0.0234_pF_10_ns}} {transient {work kit_c2 alone 0.9_V_0.0234_pF_10_ns}} {transient {work kit_c2 alone 0.9_V_0.0234_pF_20_ns}} {transient {work kit_c2 alone 0.6_V_0.0234_pF_40_ns}} {transient {work kit_c2 alone 0.6_V_0.0234_pF_80_ns}} {transient {work kit_c2 alone 0.45_V_0.0234_pF_200_ns}} {transient {work kit_c2 alone 0.45_V_0.0234_pF_400_ns}} {leakage {work kit_c2 leakage}}}
 
 # Options
 

@@ -128,7 +128,7 @@ The feet cost leakage because their gates are always on and tunnel, so their lea
 
 ## Delay and energy against the kit
 
-`make study` also runs study/transitions.tcl on the extracted netlists of every cell with logic, at tt 25 C with the slew and load of the Verilog models (0.0966 ns, 23.4 fF). One transient per cell and supply steps the inputs through every arrival order (A last, B last, both together) and every ignored edge. Each step waits 5 ns at 1.2 V (up to 200 ns at 0.45 V) before the next, so the earlier input of an arc has settled. Doubling the wait moves no delay by more than 0.15%. The shared leaf runs twice, once with three neighbours on its olka_skfoot_4 holding the old state and once alone on one foot. The reference is the C-element of kit cells, `Z = nand2(nand2(A, B), o21ai(A, B, Z))` (study/kit_c2.spice), whose three cells `signoff extract` extracts from the kit's GDS like ours. The wires between the three cells are not modelled. Its area is the sum of the kit's LEF SIZEs, and for each of the three cells the SIZE equals the drawn boundary (189/4) in the kit's GDS (compared once with KLayout on 2026-12-23). For our cells tests/row.test holds the LEF SIZE and ORIGIN to the boundary of every built GDS.
+`make study` also runs study/transitions.tcl on the extracted netlists of every cell with logic, at tt 25 C with the slew and load of the Verilog models (0.0966 ns, 23.4 fF). One transient per cell and supply steps the inputs through every arrival order (A last, B last, both together) and every ignored edge. Each step waits 5 ns at 1.2 V (up to 200 ns at 0.45 V) before the next, so the earlier input of an arc has settled. Doubling the wait, with the same time step, moves no delay by more than 0.2% at any supply. The shared leaf runs twice, once with three neighbours on its olka_skfoot_4 holding the old state and once alone on one foot. The reference is the C-element of kit cells, `Z = nand2(nand2(A, B), o21ai(A, B, Z))` (study/kit_c2.spice), whose three cells `signoff extract` extracts from the kit's GDS like ours. The wires between the three cells are not modelled. Its area is the sum of the kit's LEF SIZEs, and for each of the three cells the SIZE equals the drawn boundary (189/4) in the kit's GDS (compared once with KLayout on 2026-12-23). For our cells tests/row.test holds the LEF SIZE and ORIGIN to the boundary of every built GDS.
 
 These figures are from the run of `make report` named in the keeper report (section "Topologies side by side"), with the ratio to the kit-built row in parentheses:
 
