@@ -35,8 +35,8 @@ supply, are printed and never judged.
 | --- | --- |
 | command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1` |
 | date | 2026-12-23 |
-| commit | 758bb86 |
-| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 758bb86 |
+| commit | 43e0ccb |
+| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 43e0ccb |
 | kit views | sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef of sg13g2_stdcell |
 | invariant | the run of section "Keeper invariant" |
 
@@ -201,16 +201,16 @@ Energy from VDD in fJ at 1.2 V of one input edge that leaves Z where it is, from
 
 ### Settle time
 
-The same runs at 1.2 V with the gap doubled give every delay again. The largest change of any order's delay is:
+Every run is repeated with the gap doubled and the same largest time step. The largest change of any order's delay is:
 
-|  | largest change |
-| --- | --- |
-| olka_c2_wk_1 | 0.10% |
-| olka_c2_maj_1 | 0.09% |
-| olka_c2sk_1, alone on one foot | 0.10% |
-| olka_c2sk_1, four leaves on one foot | 0.06% |
-| olka_ac2_wk_1 | 0.07% |
-| kit_c2 (kit cells) | 0.15% |
+|  | 1.2 V | 0.9 V | 0.6 V | 0.45 V |
+| --- | --- | --- | --- | --- |
+| olka_c2_wk_1 | 0.09% | 0.10% | 0.12% | 0.14% |
+| olka_c2_maj_1 | 0.08% | 0.09% | 0.12% | 0.14% |
+| olka_c2sk_1, alone on one foot | 0.08% | 0.10% | 0.11% | 0.14% |
+| olka_c2sk_1, four leaves on one foot | 0.05% | 0.07% | 0.09% | 0.11% |
+| olka_ac2_wk_1 | 0.08% | 0.09% | 0.11% | 0.14% |
+| kit_c2 (kit cells) | 0.14% | 0.16% | 0.19% | 0.19% |
 
 ## Keeper invariant
 
