@@ -141,7 +141,7 @@ These figures are from the run of `make report` named in the keeper report (sect
 | olka_c2sk_1, alone on one foot | 20.0 um2 (0.85) | 0.193 ns (0.72) | 7.07 fJ (0.77) | 13.8 fJ (0.56) | 251 pW (0.88) |
 | kit_c2 (kit cells) | 23.6 um2 | 0.270 ns | 9.23 fJ | 24.6 fJ | 284 pW |
 
-The worst order is both inputs together in every cell. The kit-built C-element falls in 0.26 to 0.27 ns and rises in 0.17 to 0.18 ns, so its fall sets its worst delay. With its neighbours holding the old state, the shared leaf's fall is 30% slower than alone (row R11 of the design review), and its Liberty still describes the leaf alone on one foot (study:leaves_per_foot:neighbours_driven in signoff/pending). The area per C-element of the shared leaf divides the foot by the plan's rating of four, because leaves per foot is not measured yet. The leakage of our cells is the Liberty's, which includes the feet's gate current. `tclsh study/transitions.tcl check` fails `make study` when a delay of a cell alone is more than 2% from its Liberty arc, when its energy less C V^2 is more than 5% from the Liberty's internal_power, or when the energy of a Z rise at 64.8 fF less that at 23.4 fF is more than 5% from (C2 - C1) V^2. In that run the worst were -1.00%, -1.83% and +1.03%.
+The worst order is both inputs together in every cell. The kit-built C-element falls in 0.26 to 0.27 ns and rises in 0.17 to 0.18 ns, so its fall sets its worst delay. With its neighbours holding the old state, the shared leaf's fall is 30% slower than alone (row R11 of the design review), and its Liberty still describes the leaf alone on one foot (study:leaves_per_foot:neighbours_driven in signoff/pending). The area per C-element of the shared leaf divides the foot by the plan's rating of four, because leaves per foot is not measured yet. The leakage of our cells is the Liberty's, which includes the feet's gate current. For the shared leaf with neighbours it is the Liberty's (which holds one foot) less three quarters of olka_skfoot_4's, an estimate that no simulation checks. `tclsh study/transitions.tcl check` fails `make study` when a delay of a cell alone is more than 2% from its Liberty arc, when its energy less C V^2 is more than 5% from the Liberty's internal_power, or when the energy of a Z rise at 64.8 fF less that at 23.4 fF is more than 5% from (C2 - C1) V^2. In that run the worst were -1.00%, -1.83% and +1.03%.
 
 ## Building and testing
 
