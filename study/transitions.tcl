@@ -532,7 +532,7 @@ proc ::transitions::parse {text folder} {
             dict set missing $step 1
             continue
         }
-        if {[regexp -nocase {\mfailed\M|^\s*error|\merror:|fatal|unable to find|singular|timestep too small|no such vector|aborted} $line]} {
+        if {[regexp -nocase $::spice::failure $line]} {
             error "$folder: ngspice line $number: [string trim $line]"
         }
         if {![string match "$::spice::tag *" $line]} continue

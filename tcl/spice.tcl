@@ -2,6 +2,9 @@
 namespace eval ::spice {
     variable kit ihp-sg13g2
     variable tag olka_result
+
+    # ngspice output lines that mean a run or a measure failed
+    variable failure {\mfailed\M|^\s*error|\merror:|fatal|unable to find|singular|timestep too small|no such vector|aborted}
     variable setup_ramp 20e-12
 
     # inout charge runs: settle time before the first edge, and each edge's window
@@ -481,11 +484,12 @@ proc ::spice::admittance_deck {cell corner netlists pin} {
 # Results as a dict point -> name -> value; every expected figure must be there
 proc ::spice::parse {text points names} {
     variable tag
+    variable failure
     set results {}
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp -nocase {\mfailed\M|^\s*error|\merror:|fatal|unable to find|singular|timestep too small|no such vector|aborted} $line]} {
+        if {[regexp -nocase $failure $line]} {
             error "ngspice line $number: [string trim $line]"
         }
         if {![string match "$tag*" $line]} continue
