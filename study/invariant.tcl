@@ -7,15 +7,12 @@ source [file join $root tcl spice.tcl]
 source [file join $root bench characterise.tcl]
 
 namespace eval ::invariant {
-    variable usage "usage: tclsh study/invariant.tcl \[-netlists DIR\] \[-samples N\] \[-section NAME\] \[-supplies LIST\] \[-jobs N\] \[-work DIR\] \[-out FILE\] \[-config FILE\] CELL..."
+    variable usage "usage: tclsh study/invariant.tcl \[-netlists DIR\] \[-samples N\] \[-section NAME\] \[-supplies LIST\] \[-neighbours N\] \[-jobs N\] \[-work DIR\] \[-out FILE\] \[-config FILE\] CELL..."
     variable temp 25
     variable sides {pullup pulldown}
 
     # ngspice is restarted after this many samples
     variable chunk 200
-
-    # leaves on one foot besides the one under test
-    variable neighbours 3
 
     # keeper bias of the hold ops, as a fraction of VDD from the held rail
     variable hold_offset 0.1
@@ -27,7 +24,7 @@ namespace eval ::invariant {
 proc ::invariant::options {arguments} {
     variable usage
     set options [dict create netlists build/extracted samples 200 section mos_tt_mismatch \
-        supplies {1.2 0.9 0.6 0.45} jobs 1 work build/study/invariant/work \
+        supplies {1.2 0.9 0.6 0.45} neighbours "" jobs 1 work build/study/invariant/work \
         out build/study/invariant/results.txt config [file join $::root signoff olka.limits.toml] cells {}]
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -36,7 +33,7 @@ proc ::invariant::options {arguments} {
             continue
         }
         set key [string range $word 1 end]
-        if {$key ni {netlists samples section supplies jobs work out config} || [llength $arguments] == 0} {
+        if {$key ni {netlists samples section supplies neighbours jobs work out config} || [llength $arguments] == 0} {
             error "bad option $word\n$usage"
         }
         set arguments [lassign $arguments value]
@@ -50,6 +47,10 @@ proc ::invariant::options {arguments} {
         if {![string is integer -strict $value] || $value < 1} {
             error "-$key must be a positive integer"
         }
+    }
+    set neighbours [dict get $options neighbours]
+    if {$neighbours ne "" && (![string is integer -strict $neighbours] || $neighbours < 0)} {
+        error "-neighbours must be a whole number of leaves, 0 or more"
     }
     set supplies [dict get $options supplies]
     if {[catch {llength $supplies}] || [llength $supplies] == 0} {
@@ -318,11 +319,23 @@ proc ::invariant::operations {cell supplies} {
 
 # Deck
 
+# Leaves beside the one under test on a cell's foot: as given, else the
+# foot's rating less one; none for a cell with no fixture
+proc ::invariant::neighbours {options cell} {
+    if {[::cells::fixture $cell] eq ""} {
+        return 0
+    }
+    set given [dict get $options neighbours]
+    return [expr {$given eq "" ? [::cells::rating $cell] - 1 : $given}]
+}
+
 # The split cell as X1, every node and bias on its own source. A cell with a
 # fixture gets its neighbours, unsplit, with their inputs on vn.
-proc ::invariant::deck {cell section library netlists split_path supplies first count} {
+proc ::invariant::deck {cell section library netlists split_path supplies first count {neighbours ""}} {
     variable temp
-    variable neighbours
+    if {$neighbours eq ""} {
+        set neighbours [neighbours {neighbours ""} $cell]
+    }
     variable figures_file
     set function [::cells::logic $cell]
     set inputs [dict get $function inputs]
@@ -577,7 +590,7 @@ proc ::invariant::plan {options} {
         foreach range [seed_ranges [dict get $options samples] [dict get $options jobs]] {
             lassign $range first count
             set folder [file join $base [format seeds_%04d_%04d $first [expr {$first + $count - 1}]]]
-            set deck [deck $cell $section $library $netlists $split_path $supplies $first $count]
+            set deck [deck $cell $section $library $netlists $split_path $supplies $first $count [neighbours $options $cell]]
             ::spice::prepare $folder $deck
             file delete [file join $folder $::invariant::figures_file]
             lappend runs [dict create folder $folder cell $cell first $first count $count]
@@ -630,8 +643,12 @@ proc ::invariant::gather {options runs outputs} {
     }
 
     set run [dict create section $section process [process $section] temp $temp samples $samples first_seed 1 \
-        cells $cells supplies $supplies]
-    set command "tclsh study/invariant.tcl -netlists [dict get $options netlists] -samples $samples -section $section -supplies [list $supplies] -out $out [join $cells { }]"
+        cells $cells supplies $supplies neighbours [lmap cell $cells {neighbours $options $cell}]]
+    set command "tclsh study/invariant.tcl -netlists [dict get $options netlists] -samples $samples -section $section -supplies [list $supplies]"
+    if {[dict get $options neighbours] ne ""} {
+        append command " -neighbours [dict get $options neighbours]"
+    }
+    append command " -out $out [join $cells { }]"
     file mkdir [file dirname $out]
     ::spice::write $out.part [results_text $command $run $currents]
     file rename -force $out.part $out

@@ -6,7 +6,9 @@ namespace eval ::cells {
     # Inouts are pins with no function. A logic cell gives for each the input
     # vector in which the device on that pin is off; a cell with no logic
     # gives the level (0 or 1) it holds each at. A fixture is a cell that is
-    # always simulated around this one, its ports on the nodes named.
+    # always simulated around this one, its ports on the nodes named. A foot's
+    # rating is the number of leaves it carries: leaves per foot at 1.2 V from
+    # the keeper study, capped at four, which make study checks.
     variable table {
         olka_c2_wk_1 {
             ports {A B Z VDD VSS} inputs {A B} output Z
@@ -28,7 +30,7 @@ namespace eval ::cells {
         }
         olka_skfoot_4 {
             ports {P Q VDD VSS} inputs {} output {}
-            inouts {P 1 Q 0}
+            inouts {P 1 Q 0} rating 4
         }
     }
     variable supplies {VDD VSS}
@@ -122,6 +124,24 @@ proc ::cells::fixture {cell} {
         }
     }
     return $fixture
+}
+
+# Leaves that the fixture of a cell carries, the cell included: the rating of
+# its foot, or 1 for a cell with no fixture
+proc ::cells::rating {cell} {
+    set fixture [fixture $cell]
+    if {$fixture eq ""} {
+        return 1
+    }
+    set foot [function [dict get $fixture cell]]
+    if {![dict exists $foot rating]} {
+        error "cell [dict get $fixture cell] has no rating"
+    }
+    set rating [dict get $foot rating]
+    if {![string is integer -strict $rating] || $rating < 1} {
+        error "cell [dict get $fixture cell] has the rating \"$rating\"; expected a whole number of leaves, 1 or more"
+    }
+    return $rating
 }
 
 # Ports other than the supplies, in the cell's order

@@ -475,6 +475,20 @@ test foot-netlist-ports {a foot netlist with its supplies swapped stops the char
         -work [file join $scratch work] olka_c2sk_1] [file exists $out]
 } -match glob -result {1 {*gives olka_skfoot_4 the ports "P Q VSS VDD"; expected "P Q VDD VSS"*} 0}
 
+test fixture-rating {the leaf carries its foot's rating, a cell with no fixture one, and a rating that is not a whole number fails} -body {
+    set table $cells::table
+    set result [list [cells::rating olka_c2sk_1] [cells::rating olka_c2_wk_1]]
+    foreach rating {0 2.5 {}} {
+        dict set cells::table olka_skfoot_4 rating $rating
+        catch {cells::rating olka_c2sk_1} message
+        lappend result $message
+    }
+    dict unset cells::table olka_skfoot_4 rating
+    catch {cells::rating olka_c2sk_1} message
+    set cells::table $table
+    lappend result $message
+} -result {4 1 {cell olka_skfoot_4 has the rating "0"; expected a whole number of leaves, 1 or more} {cell olka_skfoot_4 has the rating "2.5"; expected a whole number of leaves, 1 or more} {cell olka_skfoot_4 has the rating ""; expected a whole number of leaves, 1 or more} {cell olka_skfoot_4 has no rating}}
+
 test fixture-in-decks {every deck of the leaf includes the foot and places it on P Q VDD VSS} -body {
     set options [dict create netlists [netlist_folder decks {olka_c2sk_1 char_sk.spice olka_skfoot_4 char_foot.spice}] \
         work [file join $scratch work]]

@@ -244,6 +244,22 @@ test invariant-deck {one setseed and reset per sample, then alters and ops, on o
         [regexp -line {^XF P Q VDD VSS olka_skfoot_4$} $deck]
 } -result {1 1 1 1 1 12 3 1}
 
+test invariant-deck-neighbours {the shared leaf gets the foot's rating less one neighbours, or as many as -neighbours asks} -body {
+    set counts {}
+    foreach given {"" 0 7} {
+        set neighbours [invariant::neighbours [dict create neighbours $given] olka_c2sk_1]
+        set deck [invariant::deck olka_c2sk_1 mos_tt_mismatch lib.lib {leaf.spice foot.spice} split.spice {1.2} 1 1 $neighbours]
+        lappend counts $neighbours [llength [regexp -all -inline -line {^XN\d+ .* olka_c2sk_1$} $deck]]
+    }
+    lappend counts [invariant::neighbours [dict create neighbours 7] olka_c2_wk_1]
+} -result {3 3 0 0 7 7 0}
+
+test invariant-neighbours-option {a count of neighbours that is not a whole number, 0 or more, fails} -body {
+    lmap count {-1 two 1.5} {
+        lindex [split [lindex [run_invariant -neighbours $count olka_c2sk_1] 1] \n] 0
+    }
+} -result {{invariant: -neighbours must be a whole number of leaves, 0 or more} {invariant: -neighbours must be a whole number of leaves, 0 or more} {invariant: -neighbours must be a whole number of leaves, 0 or more}}
+
 test invariant-seed-ranges {samples are split into contiguous ranges, one per job, none over 200} -body {
     list [invariant::seed_ranges 200 4] [invariant::seed_ranges 450 1] [invariant::seed_ranges 3 8] [invariant::seed_ranges 201 1]
 } -result {{{1 50} {51 50} {101 50} {151 50}} {{1 150} {151 150} {301 150}} {{1 1} {2 1} {3 1}} {{1 101} {102 100}}}
