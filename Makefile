@@ -30,6 +30,8 @@ STUDY_DEPS  := $(EXTRACTED) study/invariant.tcl bench/characterise.tcl tcl/spice
 KIT_PARTS     := sg13g2_nand2_1 sg13g2_o21ai_1
 KIT_EXTRACTED := $(KIT_PARTS:%=build/extracted/%.spice)
 TRANSITIONS   := build/study/transitions/results.txt
+LEAVES        := build/study/leaves/results.txt
+LEAVES_CHECK  := build/study/leaves/opinion.txt
 
 .PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet report mc1000 signoff signoff-models test unit clean
 .DELETE_ON_ERROR:
@@ -120,11 +122,16 @@ $(TRANSITIONS): $(EXTRACTED) $(KIT_EXTRACTED) study/transitions.tcl study/kit_c2
                 tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl tcl/records.tcl signoff/olka.limits.toml
 	tclsh study/transitions.tcl run -netlists build/extracted -jobs $(JOBS) -work build/study/transitions/work -out $@ $(CELLS)
 
-study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt $(TRANSITIONS)
+# Leaves per foot: the shared leaf with 1 to 8 leaves on one foot, invariant and delay
+$(LEAVES): $(STUDY_DEPS) study/leaves.tcl study/judge.tcl study/transitions.tcl tcl/records.tcl
+	tclsh study/leaves.tcl run -netlists build/extracted -samples 200 -jobs $(JOBS) -work build/study/leaves/work -out $@
+
+study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt $(TRANSITIONS) $(LEAVES)
 	tclsh study/judge.tcl -results $(STUDY_DIR)/results.txt
 	tclsh study/second_opinion.tcl -work $(STUDY_DIR)/second -results $(STUDY_DIR)/results.txt
 	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out build/study/foot_gate/results.txt $(STUDY_CELLS)
 	tclsh study/transitions.tcl check -results $(TRANSITIONS) -lib lib/$(LIB_typ).lib
+	tclsh study/leaves.tcl check -results $(LEAVES) -netlists build/extracted -jobs $(JOBS) -work build/study/leaves/opinion -out $(LEAVES_CHECK)
 
 # Foot length: the invariant at K = 1 to 20 on copies of the extracted netlists, then the
 # choice of K against the drawn feet
@@ -137,7 +144,8 @@ feet: $(FEET_DIR)/sweep.txt
 # The report is committed; it is written from the runs above
 report: study feet
 	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
-	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -transitions $(TRANSITIONS) -out doc/keeper_report.md
+	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -transitions $(TRANSITIONS) \
+	    -leaves $(LEAVES) -opinions $(LEAVES_CHECK) -out doc/keeper_report.md
 
 # 1000 samples at the typical and slow corners, outside CI
 mc1000: $(STUDY_DEPS)

@@ -8,13 +8,10 @@ source [file join $root study feet.tcl]
 source [file join $root study cost.tcl]
 source [file join $root study foot_gate.tcl]
 source [file join $root study transitions.tcl]
+source [file join $root study leaves.tcl]
 
 namespace eval ::report {
-    variable usage "usage: tclsh study/report.tcl ?-results FILE? ?-stat FILE? ?-pending FILE? ?-cells {CELL ...}? ?-sweep FILE -reference FILE -lef DIR -lib FILE -gate FILE? ?-transitions FILE -netlists DIR -kitlib FILE -kitlef FILE? ?-out FILE?"
-
-    # Leaves that share one foot. Leaves per foot is not measured yet, so the
-    # plan's rating of four is used.
-    variable rating 4
+    variable usage "usage: tclsh study/report.tcl ?-results FILE? ?-stat FILE? ?-pending FILE? ?-cells {CELL ...}? ?-sweep FILE -reference FILE -lef DIR -lib FILE -gate FILE? ?-transitions FILE -netlists DIR -kitlib FILE -kitlef FILE? ?-leaves FILE -opinions FILE? ?-out FILE?"
 
     # the cell that holds each keeper cell's feet, where it is another
     variable foot_cells {olka_c2sk_1 olka_skfoot_4}
@@ -256,6 +253,9 @@ proc ::report::document {options command} {
     if {[dict get $options transitions] ne ""} {
         lappend lines {*}[transition_lines $options $verdicts]
     }
+    if {[dict get $options leaves] ne ""} {
+        lappend lines {*}[leaves::section [dict get $options leaves] [dict get $options opinions]] ""
+    }
     lappend lines "## Keeper invariant" ""
 
     lappend lines {*}[split [string trim [subst -nocommands {
@@ -427,7 +427,7 @@ proc ::report::invariant_figure {verdicts cell} {
 
 # Figures of one column as label -> {value text}; value is empty where no ratio applies
 proc ::report::side_figures {options results verdicts cell setup} {
-    variable rating
+    set rating [cells::rating $cell]
     set vdd $transitions::judged_supply
     set figures [dict create]
     set arcs [transitions::arcs_at $results $cell $setup $vdd]
@@ -559,7 +559,7 @@ proc ::report::transition_lines {options verdicts} {
     set neighbours [dict get $run neighbours]
     set slew [dict get $run slew]
     set load [dict get $run load]
-    set rating $report::rating
+    set rating [cells::rating olka_c2sk_1]
     set others [expr {$rating - 1}]
     set lines [list "## Topologies side by side" ""]
     lappend lines {*}[split [string trim [subst -nocommands {
@@ -576,8 +576,8 @@ The shared leaf is simulated twice. With $neighbours neighbouring leaves on its 
 neighbours' inputs hold the leaf's old state during each event, so their keepers tie `P` or `Q` to the rail
 (review row R11); between events they move to the leaf's new state. They run from a supply of their own, so
 the energy is that of the leaf and its foot. Alone on one foot it is the circuit that its Liberty describes.
-Its area per C-element adds the foot divided by the rating of $rating leaves, which is the plan's
-figure, because leaves per foot is not measured yet. Its leakage with neighbours is the Liberty's (which
+Its area per C-element adds the foot divided by the foot's rating of $rating leaves, leaves per foot at
+1.2 V capped at four (section "Leaves per foot"). Its leakage with neighbours is the Liberty's (which
 holds one foot) less $others/$rating of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
 of its columns give the same margin.
 
@@ -890,13 +890,13 @@ proc ::report::options {arguments} {
     set options [dict create results [file join $::root build study invariant results.txt] stat "" \
         pending [file join $::root signoff pending] cells {} out [file join $::root doc keeper_report.md] \
         sweep "" reference [file join $::root study cost_k10.txt] lef [file join $::root lef] \
-        lib [file join $::root lib olka_typ_1p20V_25C.lib] gate "" transitions "" \
+        lib [file join $::root lib olka_typ_1p20V_25C.lib] gate "" transitions "" leaves "" opinions "" \
         netlists [file join $::root build extracted] \
         kitlib [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib] kitlef [file join $kit lef sg13g2_stdcell.lef]]
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         set key [string range $word 1 end]
-        if {![string match -* $word] || $key ni {results stat pending cells out sweep reference lef lib gate transitions netlists kitlib kitlef} || [llength $arguments] == 0} {
+        if {![string match -* $word] || $key ni {results stat pending cells out sweep reference lef lib gate transitions netlists kitlib kitlef leaves opinions} || [llength $arguments] == 0} {
             error "bad argument $word\n$usage"
         }
         set arguments [lassign $arguments value]

@@ -31,9 +31,6 @@ namespace eval ::transitions {
     variable load $::liberty::model_load
     variable second_load 0.0648
 
-    # leaves that share the foot with the leaf under test
-    variable neighbours 3
-
     # Circuits of kit cells, each with the function of one of our cells
     variable references {
         kit_c2 {like olka_c2_wk_1 netlist study/kit_c2.spice}
@@ -295,8 +292,12 @@ proc ::transitions::events {cell} {
 # The first step is the starting state; each later step moves one input, the
 # neighbours' inputs, or every input of a together event. An event needs its
 # inputs before it and the old output, and with neighbours those at the old
-# state too. The nearest event is taken next, by breadth-first search.
-proc ::transitions::sequence {cell events shared} {
+# state too, or at the new state where wanted is new. The nearest event is
+# taken next, by breadth-first search.
+proc ::transitions::sequence {cell events shared {wanted old}} {
+    if {$wanted ni {old new}} {
+        error "neighbours wanted at \"$wanted\"; expected old or new"
+    }
     set inputs [dict get [::cells::logic $cell] inputs]
     set state ""
     foreach vector [::cells::vectors $inputs] {
@@ -322,8 +323,9 @@ proc ::transitions::sequence {cell events shared} {
             lassign [lindex $path end] vector output level
             foreach index $remaining {
                 set event [lindex $events $index]
+                set ready [expr {$wanted eq "old" ? [dict get $event old] : 1 - [dict get $event old]}]
                 if {$vector eq [dict get $event before] && $output == [dict get $event old]
-                        && (!$shared || $level == [dict get $event old])} {
+                        && (!$shared || $level == $ready)} {
                     set found $index
                     break
                 }
@@ -401,13 +403,20 @@ proc ::transitions::neighbour_level {step} {
     return [lindex $step 2]
 }
 
+# Leaves beside the one under test in the shared setup
+proc ::transitions::neighbours {cell} {
+    return [expr {[::cells::rating $cell] - 1}]
+}
+
 # One transient over every step, each step's window from its edge to the next.
 # Neighbours run from their own supply, so that the energy is the leaf's and its foot's.
-proc ::transitions::deck {cell setup netlists vdd load gap events steps} {
+proc ::transitions::deck {cell setup netlists vdd load gap events steps {neighbours ""}} {
     variable process
     variable temp
-    variable neighbours
     variable steps_per_gap
+    if {$neighbours eq ""} {
+        set neighbours [neighbours $cell]
+    }
     set function [::cells::logic $cell]
     set inputs [dict get $function inputs]
     set output [dict get $function output]
@@ -457,6 +466,10 @@ proc ::transitions::deck {cell setup netlists vdd load gap events steps} {
         if {$state ne ""} {
             append text "meas tran state_$k find v(x1.$state) at=$to\n"
             lappend names state
+        }
+        if {$shared && $neighbours > 0} {
+            append text "meas tran neighbour_$k find v(${z}_1) at=$to\n"
+            lappend names neighbour
         }
         set index [lindex $steps $k 3]
         if {$index ne "" && [dict get [lindex $events $index] kind] eq "arc"} {
@@ -1003,13 +1016,20 @@ proc ::transitions::run_main {options} {
     variable second_load
     variable supplies
     variable gaps
-    variable neighbours
     set config [::spice::read_config [dict get $options config]]
     if {[dict get $config kit] ne $::spice::kit} {
         error "[dict get $config path]: kit \"[dict get $config kit]\" is not supported; the study knows only $::spice::kit"
     }
     set cells [study_cells [dict get $options cells]]
     set runs [plan $options $cells]
+    set counts [lsort -unique [lmap cell $cells {
+        if {[is_reference $cell] || [::cells::fixture $cell] eq ""} continue
+        neighbours $cell
+    }]]
+    if {[llength $counts] > 1} {
+        error "the shared setup would put [join $counts { and }] neighbours on different feet; the run line holds one count"
+    }
+    set neighbours [expr {[llength $counts] ? [lindex $counts 0] : 0}]
     foreach run $runs {
         ::spice::prepare [dict get $run folder] [dict get $run deck]
     }
