@@ -7,6 +7,7 @@ source [file join $root study judge.tcl]
 
 namespace eval ::feet {
     variable usage "usage: tclsh study/feet.tcl sweep ?-netlists DIR? ?-steps {FIRST LAST}? ?-samples N? ?-jobs N? ?-work DIR? ?-out FILE? CELL...
+       tclsh study/feet.tcl window ?-netlists DIR? ?-steps {FIRST LAST}? ?-samples N? ?-jobs N? ?-work DIR? ?-out FILE? CELL...
        tclsh study/feet.tcl choose ?-sweep FILE? ?-netlists DIR? CELL..."
 
     # foot length per step of K, in um, at the minimum width
@@ -156,6 +157,37 @@ proc ::feet::choose {table} {
     return [dict create k $chosen misses $misses from $from]
 }
 
+# The window of a cell: from its drawn K - 1 to the last K of the sweep
+proc ::feet::window_start {first last drawn} {
+    expr {min(max($first, $drawn - 1), $last)}
+}
+
+# The drawn K against the choice from a table that starts at the sweep's first K or later.
+# A window from w keeps the sweep's last K, so every miss stays a miss and every other key counts
+# from max(its start, w), and the window chooses max(full choice, w). With w below the drawn K, or
+# at the sweep's first K, that is the drawn K exactly when the full choice is.
+proc ::feet::verdict {table first drawn} {
+    set choice [choose $table]
+    set start [lindex [lsort -integer [dict keys $table]] 0]
+    if {$start < $first} {
+        error "the table starts at K = $start, before the sweep's first K = $first"
+    }
+    if {$start > max($first, $drawn - 1)} {
+        error "the window starts at K = $start, above the drawn K - 1 = [expr {$drawn - 1}]"
+    }
+
+    set k [dict get $choice k]
+    set length "[format %.2f [expr {$k * $::feet::step}]] um"
+    if {$k == $drawn} {
+        set text "K = $k ($length), drawn"
+    } elseif {$k == $start && $start > $first} {
+        set text "K = $k or less, drawn at K = $drawn"
+    } else {
+        set text "K = $k ($length), drawn at K = $drawn"
+    }
+    return [dict create ok [expr {$k == $drawn}] k $k text $text misses [dict get $choice misses]]
+}
+
 # Sweep file
 
 proc ::feet::margin_line {cell k verdict} {
@@ -182,6 +214,7 @@ proc ::feet::read_sweep {path} {
                 }
             }
             set run $body
+            set ranges [ranges $run $where]
             continue
         }
         foreach key $margin_keys {
@@ -203,9 +236,22 @@ proc ::feet::read_sweep {path} {
         error "$path: no run line"
     }
 
+    # margins of other cells or outside a cell's own range
+    dict for {cell steps} $table {
+        if {![dict exists $ranges $cell]} {
+            error "$path: margins of $cell, which the run line does not name"
+        }
+        lassign [dict get $ranges $cell] first last
+        foreach k [dict keys $steps] {
+            if {$k < $first || $k > $last} {
+                error "$path: a margin of $cell at K = $k, outside its K = $first to $last"
+            }
+        }
+    }
+
     # every cell, K, supply, side, condition and form
-    lassign [dict get $run steps] first last
-    foreach cell [dict get $run cells] {
+    dict for {cell range} $ranges {
+        lassign $range first last
         for {set k $first} {$k <= $last} {incr k} {
             foreach vdd [dict get $run supplies] {
                 foreach side $::judge::sides {
@@ -220,7 +266,49 @@ proc ::feet::read_sweep {path} {
             }
         }
     }
-    return [dict create run $run table $table comments [dict get $file comments]]
+    return [dict create run $run ranges $ranges table $table comments [dict get $file comments]]
+}
+
+# First and last K of each cell: the sweep's steps, or the cell's window
+proc ::feet::ranges {run where} {
+    set steps [dict get $run steps]
+    if {![pair $steps]} {
+        error "$where: steps \"$steps\" are not a first and a last K"
+    }
+    lassign $steps first last
+    set cells [dict get $run cells]
+    if {![dict exists $run window]} {
+        return [dict create {*}[concat {*}[lmap cell $cells {list $cell $steps}]]]
+    }
+
+    set window [dict get $run window]
+    if {[catch {dict size $window}]} {
+        error "$where: the window is not a dict of cell to first and last K"
+    }
+    set ranges [dict create]
+    foreach cell $cells {
+        if {![dict exists $window $cell]} {
+            error "$where: no window of $cell"
+        }
+        set range [dict get $window $cell]
+        if {![pair $range] || [lindex $range 0] < $first || [lindex $range 1] != $last} {
+            error "$where: the window of $cell, \"$range\", is not from a K of the sweep to its last K = $last"
+        }
+        dict set ranges $cell $range
+    }
+    foreach cell [dict keys $window] {
+        if {$cell ni $cells} {
+            error "$where: a window of $cell, which is not among the cells"
+        }
+    }
+    return $ranges
+}
+
+# Two whole numbers, the first at least 1 and not above the second
+proc ::feet::pair {steps} {
+    expr {![catch {llength $steps} count] && $count == 2
+        && [string is integer -strict [lindex $steps 0]] && [string is integer -strict [lindex $steps 1]]
+        && [lindex $steps 0] >= 1 && [lindex $steps 0] <= [lindex $steps 1]}
 }
 
 # Worst margin of each condition and form at each K, with the supply and side that give it
@@ -251,12 +339,14 @@ proc ::feet::worst_rows {cell_table} {
 proc ::feet::options {arguments} {
     variable usage
     set arguments [lassign $arguments mode]
-    if {$mode ni {sweep choose}} {
-        error "no mode sweep or choose\n$usage"
+    if {$mode ni {sweep window choose}} {
+        error "no mode sweep, window or choose\n$usage"
     }
+    set folder [expr {$mode eq "window" ? "build/study/feet_window" : "build/study/feet"}]
     set options [dict create mode $mode netlists build/extracted steps {1 20} samples 200 jobs 1 \
-        work build/study/feet out build/study/feet/sweep.txt sweep build/study/feet/sweep.txt cells {}]
-    set allowed [dict get {sweep {netlists steps samples jobs work out} choose {sweep netlists}} $mode]
+        work $folder out $folder/sweep.txt sweep build/study/feet/sweep.txt cells {}]
+    set allowed [dict get {sweep {netlists steps samples jobs work out} window {netlists steps samples jobs work out}
+        choose {sweep netlists}} $mode]
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         if {![string match -* $word]} {
@@ -273,10 +363,7 @@ proc ::feet::options {arguments} {
     if {[llength [dict get $options cells]] == 0} {
         error "no cell named\n$usage"
     }
-    set steps [dict get $options steps]
-    if {[catch {llength $steps} count] || $count != 2
-            || ![string is integer -strict [lindex $steps 0]] || ![string is integer -strict [lindex $steps 1]]
-            || [lindex $steps 0] < 1 || [lindex $steps 1] < [lindex $steps 0]} {
+    if {![pair [dict get $options steps]]} {
         error "-steps must be a first and a last K, 1 or more"
     }
     foreach key {samples jobs} {
@@ -288,29 +375,37 @@ proc ::feet::options {arguments} {
     return $options
 }
 
-# Every K: netlists with the feet at that length, then one pool of ngspice runs for all
+# Every K: netlists with the feet at that length, then one pool of ngspice runs for all.
+# A window runs each cell from its drawn K - 1 only.
 proc ::feet::sweep {options} {
     lassign [dict get $options steps] first last
     set cells [dict get $options cells]
     set work [dict get $options work]
     set sources [dict get $options netlists]
+    set window [expr {[dict get $options mode] eq "window"}]
+
+    # first K of each cell
+    set starts [dict create]
+    foreach cell $cells {
+        lassign [foot_netlist [::characterise::netlists [dict create netlists $sources] $cell]] path text
+        dict set starts $cell [expr {$window ? [window_start $first $last [drawn_k $text]] : $first}]
+    }
 
     set plans {}
     set runs {}
-    for {set k $first} {$k <= $last} {incr k} {
+    for {set k [tcl::mathfunc::min {*}[dict values $starts]]} {$k <= $last} {incr k} {
         set folder [file join $work [format k%02d $k]]
         set netlists [file join $folder netlists]
         file delete -force $netlists
         file mkdir $netlists
-        foreach cell $cells {
-            set paths [::characterise::netlists [dict create netlists $sources] $cell]
-            foot_netlist $paths
-            foreach path $paths {
+        set present [lmap cell $cells {expr {[dict get $starts $cell] <= $k ? $cell : [continue]}}]
+        foreach cell $present {
+            foreach path [::characterise::netlists [dict create netlists $sources] $cell] {
                 ::spice::write [file join $netlists [file tail $path]] [set_length [::spice::read_text $path] $k]
             }
         }
         set invariant [::invariant::options [list -netlists $netlists -samples [dict get $options samples] \
-            -jobs 1 -work [file join $folder work] -out [file join $folder results.txt] {*}$cells]]
+            -jobs 1 -work [file join $folder work] -out [file join $folder results.txt] {*}$present]]
         set planned [::invariant::plan $invariant]
         lappend plans $k $invariant $planned
         lappend runs {*}$planned
@@ -324,7 +419,7 @@ proc ::feet::sweep {options} {
     foreach {k invariant planned} $plans {
         ::invariant::gather $invariant $planned $outputs
         set results [::judge::read_results [dict get $invariant out]]
-        foreach verdict [::judge::verdicts $results $cells] {
+        foreach verdict [::judge::verdicts $results [dict get $invariant cells]] {
             lappend lines [margin_line [dict get $verdict cell] $k $verdict]
         }
     }
@@ -332,14 +427,18 @@ proc ::feet::sweep {options} {
     set out [dict get $options out]
     set run [dict create section [dict get $results run section] samples [dict get $options samples] first_seed 1 \
         cells $cells supplies [dict get $results run supplies] steps [list $first $last] step $::feet::step]
-    set text "# Generated by tclsh study/feet.tcl sweep -steps {$first $last} -samples [dict get $options samples] [join $cells { }]\n"
+    if {$window} {
+        dict set run window [dict map {cell start} $starts {list $start $last}]
+    }
+    set text "# Generated by tclsh study/feet.tcl [dict get $options mode] -steps {$first $last} -samples [dict get $options samples] [join $cells { }]\n"
     append text "# [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]\n"
     append text "run [list $run]\n"
     append text [join $lines \n]\n
     file mkdir [file dirname $out]
     ::spice::write $out.part $text
     file rename -force $out.part $out
-    puts "feet: K $first to $last, [llength $runs] ngspice runs in [format %.1f $seconds] s, wrote $out"
+    set spans [lmap cell $cells {string cat "$cell K = " [dict get $starts $cell] " to $last"}]
+    puts "feet: [join $spans {, }], [llength $runs] ngspice runs in [format %.1f $seconds] s, wrote $out"
 }
 
 # The chosen K of each cell against its drawn K
@@ -351,16 +450,19 @@ proc ::feet::choose_all {options} {
         if {![dict exists $sweep table $cell]} {
             error "[dict get $options sweep]: no margins of $cell"
         }
-        set choice [choose [dict get $sweep table $cell]]
         lassign [foot_netlist [::characterise::netlists $options $cell]] path text
         set drawn [drawn_k $text]
-        set k [dict get $choice k]
-        set verdict [expr {$drawn == $k ? "drawn" : "drawn at K = $drawn"}]
-        if {$drawn != $k} {
+        lassign [dict get $sweep ranges $cell] start last
+        if {[catch {verdict [dict get $sweep table $cell] [lindex [dict get $sweep run steps] 0] $drawn} verdict]} {
+            error "$cell: $verdict"
+        }
+        if {![dict get $verdict ok]} {
             incr wrong
         }
-        lappend lines "$cell: K = $k ([format %.2f [expr {$k * $::feet::step}]] um), $verdict"
-        foreach key [dict get $choice misses] {
+        set window [expr {[dict exists $sweep run window] ? ", window K = $start to $last" : ""}]
+        lappend lines "$cell: [dict get $verdict text]$window"
+        set k [dict get $verdict k]
+        foreach key [dict get $verdict misses] {
             lappend lines "$cell: $key misses at every K, [dict get $sweep table $cell $k $key] at K = $k"
         }
     }
@@ -372,10 +474,10 @@ proc ::feet::choose_all {options} {
 
 proc ::feet::main {arguments} {
     set options [options $arguments]
-    if {[dict get $options mode] eq "sweep"} {
-        sweep $options
-    } else {
+    if {[dict get $options mode] eq "choose"} {
         choose_all $options
+    } else {
+        sweep $options
     }
 }
 
