@@ -730,6 +730,9 @@ proc ::report::feet_lines {options} {
     variable foot_cells
     set sweep [feet::read_sweep [dict get $options sweep]]
     set run [dict get $sweep run]
+    if {[dict exists $run window]} {
+        error "[dict get $options sweep]: a window of the sweep, not the full sweep"
+    }
     lassign [dict get $run steps] first last
     set cells [dict get $run cells]
     set comments [lmap line [dict get $sweep comments] {string trim [string range $line 1 end]}]
@@ -749,7 +752,9 @@ A condition counts from the smallest K from which it is met at every larger K of
 margin that passes, fails and passes again counts from where it passes for good. The cell's K is the
 largest of these. A condition that is not met at K = $last is a miss at every K, does not set K, and
 stays listed in signoff/pending with its margin at the chosen K. `tclsh study/feet.tcl choose` makes
-this choice and fails when a cell is drawn at another K, and it runs in CI after the sweep.
+this choice and fails when a cell is drawn at another K. CI runs it on a window of the sweep, from the
+drawn K - 1 to K = $last. The window keeps the last K, so it chooses the larger of the full choice and
+its own first K, and it fails exactly when this sweep would choose another K.
 
 ngspice draws each device's mismatch in netlist order, so study/invariant.tcl sorts the device lines
 by their nodes and model before it simulates. Without the sort the draws followed Magic's extraction
