@@ -24,6 +24,7 @@ BLOCK_ODB := $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb
 STUDY_CELLS := olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1
 STUDY_DIR   := build/study/invariant
 FEET_DIR    := build/study/feet
+FEET_WINDOW := build/study/feet_window
 STUDY_DEPS  := $(EXTRACTED) study/invariant.tcl bench/characterise.tcl tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl signoff/olka.limits.toml
 
 # Kit cells of the reference C-element, extracted from the kit's GDS
@@ -31,7 +32,7 @@ KIT_PARTS     := sg13g2_nand2_1 sg13g2_o21ai_1
 KIT_EXTRACTED := $(KIT_PARTS:%=build/extracted/%.spice)
 TRANSITIONS   := build/study/transitions/results.txt
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet report mc1000 signoff signoff-models test unit clean
+.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet feet-window report mc1000 signoff signoff-models test unit clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -132,6 +133,14 @@ $(FEET_DIR)/sweep.txt: $(STUDY_DEPS) study/feet.tcl study/judge.tcl
 	tclsh study/feet.tcl sweep -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_DIR) -out $@ $(STUDY_CELLS)
 
 feet: $(FEET_DIR)/sweep.txt
+	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
+
+# The same check in CI on each cell's window from its drawn K - 1 to 20, which chooses the drawn K
+# exactly when the full sweep does
+$(FEET_WINDOW)/sweep.txt: $(STUDY_DEPS) study/feet.tcl study/judge.tcl
+	tclsh study/feet.tcl window -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_WINDOW) -out $@ $(STUDY_CELLS)
+
+feet-window: $(FEET_WINDOW)/sweep.txt
 	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
 
 # The report is committed; it is written from the runs above

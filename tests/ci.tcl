@@ -42,8 +42,8 @@ stage block [expr {$code == 0}] $seconds
 lassign [run make study] code output seconds
 stage study [expr {$code == 0}] $seconds
 
-# foot length: the sweep over K and the drawn K against its choice
-lassign [run make feet] code output seconds
+# foot length: the drawn K against the choice of its window of the sweep
+lassign [run make feet-window] code output seconds
 stage feet [expr {$code == 0}] $seconds
 
 # unit tests; they read the built GDS, so they come after the views
