@@ -461,9 +461,9 @@ test window-no-foot {a window on a netlist with no foot has no drawn K and fails
 test window-missing {a window on a folder without the cell's netlist fails} -body {
     set netlists [file join $scratch window_empty]
     file mkdir $netlists
-    lindex [run_feet window -steps {1 4} -samples 2 -netlists $netlists -work [file join $scratch window_empty_work] \
-        -out [file join $scratch window_empty.txt] olka_c2_wk_1] 0
-} -result 1
+    run_feet window -steps {1 4} -samples 2 -netlists $netlists -work [file join $scratch window_empty_work] \
+        -out [file join $scratch window_empty.txt] olka_c2_wk_1
+} -match glob -result {1 {feet: cannot read netlist *window_empty/olka_c2_wk_1.spice}}
 
 # A full sweep of K = 1 to 4 and windows on the stand-in, eight samples. The windows run only their
 # own K and must give the full sweep's margins there, since each K is the same netlist and seeds.
