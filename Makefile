@@ -31,7 +31,7 @@ KIT_PARTS     := sg13g2_nand2_1 sg13g2_o21ai_1
 KIT_EXTRACTED := $(KIT_PARTS:%=build/extracted/%.spice)
 TRANSITIONS   := build/study/transitions/results.txt
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet report mc1000 signoff signoff-models test unit clean
+.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet needs report mc1000 signoff signoff-models test unit clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -133,6 +133,12 @@ $(FEET_DIR)/sweep.txt: $(STUDY_DEPS) study/feet.tcl study/judge.tcl
 
 feet: $(FEET_DIR)/sweep.txt
 	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
+
+# What the shared leaf would need at 0.6 and 0.45 V instead of a longer foot: longer keeper
+# devices or wider stacks, with their leakage and delay. Outside CI.
+needs: $(STUDY_DEPS) study/needs.tcl study/feet.tcl study/judge.tcl study/transitions.tcl
+	tclsh study/needs.tcl run -samples 200 -jobs $(JOBS) -work build/study/needs/work -out build/study/needs/results.txt olka_c2sk_1
+	tclsh study/needs.tcl section -results build/study/needs/results.txt -out build/study/needs/section.md
 
 # The report is committed; it is written from the runs above
 report: study feet
