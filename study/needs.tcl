@@ -200,6 +200,12 @@ proc ::needs::indexed {grid table} {
         if {![dict exists $table $point]} {
             error "no margins at $point"
         }
+        set keys [lsort [dict keys [dict get $table $point]]]
+        if {$index == 1} {
+            set first $keys
+        } elseif {$keys ne $first} {
+            error "$point has other keys than [lindex $grid 0]"
+        }
         dict for {key margin} [dict get $table $point] {
             if {![::feet::number $margin]} {
                 error "$point, $key: margin \"$margin\" is not a number"
@@ -635,8 +641,10 @@ proc ::needs::run {options} {
         error "$cell has no fixture; the study is for a leaf on a shared foot"
     }
     set text [::spice::read_text [lindex $sources 0]]
-    set drawn [devices $text $cell]
-    set drawn_lengths [keeper_lengths $text $cell]
+    if {[catch {list [devices $text $cell] [keeper_lengths $text $cell]} drawn]} {
+        error "[lindex $sources 0]: $drawn"
+    }
+    lassign $drawn drawn drawn_lengths
 
     # invariant
     set plans {}
