@@ -816,18 +816,20 @@ proc ::needs::report_lines {path} {
     lappend lines {*}[split [string trim [subst {
 We swept two changes to $cell that might let it meet the keeper invariant at [join $supplies { and }] V
 with $neighbours neighbours holding the old state on its foot: longer keeper devices, and wider main
-stacks, each on its own. $drawn_text Each point of a sweep is a copy of
-the extracted netlists of $cell and $foot, on which the invariant runs as above with $samples samples
-of $section, seeds from $first_seed, at [join $supplies { and }] V only. The neighbours are instances of
-the same copy, so they carry the same change, as every leaf of a library would. The foot and the
-wiring capacitances stay as drawn.
+stacks, each on its own.
+$drawn_text
+Each point of a sweep is a copy of the extracted netlists of $cell and $foot, on which the invariant
+runs as above with $samples samples of $section, seeds from $first_seed, at [join $supplies { and }] V only.
+The neighbours are instances of the same copy, so they carry the same change, as every leaf of a
+library would. The foot and the wiring capacitances stay as drawn.
 
-In the length sweep both keeper devices ([join $keepers { and }]) have the same length at their drawn
-width, at [grid_text $lengths um]. Their diffusion areas and perimeters are left as drawn, because
-the length does not change them. In the width sweep the width of every main-stack device
-([join $stacks {, }]) is multiplied by one factor, at [grid_text $factors ""], and its ad, as, pd and ps by
-the same factor. This overstates the perimeters a little, since the diffusion ends do not grow. The
-keepers stay as drawn.
+In the length sweep both keeper devices ([join $keepers { and }]) get the same length at their drawn
+width, at [grid_text $lengths um].
+Their diffusion areas and perimeters are left as drawn, because the length does not change them. In
+the width sweep the width of every main-stack device ([join $stacks {, }]) is multiplied by one factor,
+at [grid_text $factors ""].
+Its ad, as, pd and ps are multiplied by the same factor, which overstates the perimeters a little,
+since the diffusion ends do not grow. The keepers stay as drawn.
 
 A point is chosen by the rule of the foot length: a condition counts from the smallest point from
 which it is met at every larger point of the grid, and the answer is the largest of these. When a
@@ -835,11 +837,11 @@ condition is not met at the last point, no point meets every condition, so the a
 The costs are then given at the best point instead, which is the point that meets the most
 conditions by itself (the smallest of equals).
 
-Leakage is the mean over the stable states of a leakage deck at [dict get $leakage_corner vdd] V,
-[dict get $leakage_corner process] and [dict get $leakage_corner temp] C, for the leaf with one
-$foot (as in its Liberty) and for the leaf alone. The delay is the worst over arrival orders and both
-edges in the shared setup of study/transitions.tcl, with $delay_neighbours neighbours driven to the
-old state, at a load of $load pF and an input slew of $slew ns.
+Leakage is the mean over the [dict get $base states] stable states of a leakage deck at
+[dict get $leakage_corner vdd] V, [dict get $leakage_corner process] and [dict get $leakage_corner temp] C,
+for the leaf with one $foot (as in its Liberty) and for the leaf alone. The delay is the worst over
+arrival orders and both edges in the shared setup of study/transitions.tcl, with $delay_neighbours
+neighbours driven to the old state, at a load of $load pF and an input slew of $slew ns.
     }]] \n]
     set commit [expr {[dict get $results commit] eq "" ? "" : ", commit [dict get $results commit]"}]
     lappend lines "" "The runs were made by `[dict get $results command]` on [dict get $results date]$commit." ""
