@@ -33,8 +33,9 @@ KIT_EXTRACTED := $(KIT_PARTS:%=build/extracted/%.spice)
 TRANSITIONS   := build/study/transitions/results.txt
 LEAVES        := build/study/leaves/results.txt
 LEAVES_CHECK  := build/study/leaves/opinion.txt
+NEEDS         := build/study/needs/results.txt
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet feet-window report mc1000 signoff signoff-models test unit clean
+.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet feet-window needs report mc1000 signoff signoff-models test unit clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -150,11 +151,19 @@ $(FEET_WINDOW)/sweep.txt: $(STUDY_DEPS) study/feet.tcl study/judge.tcl
 feet-window: $(FEET_WINDOW)/sweep.txt
 	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
 
+# What the shared leaf would need at 0.6 and 0.45 V instead of a longer foot: longer keeper
+# devices or wider stacks, with their leakage and delay. Outside CI.
+$(NEEDS): $(STUDY_DEPS) study/needs.tcl study/feet.tcl study/judge.tcl study/transitions.tcl
+	tclsh study/needs.tcl run -samples 200 -jobs $(JOBS) -work build/study/needs/work -out $@ olka_c2sk_1
+
+needs: $(NEEDS)
+	tclsh study/needs.tcl section -results $(NEEDS) -out build/study/needs/section.md
+
 # The report is committed; it is written from the runs above
-report: study feet
+report: study feet needs
 	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
 	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -transitions $(TRANSITIONS) \
-	    -leaves $(LEAVES) -opinions $(LEAVES_CHECK) -out doc/keeper_report.md
+	    -leaves $(LEAVES) -opinions $(LEAVES_CHECK) -needs $(NEEDS) -out doc/keeper_report.md
 
 # 1000 samples at the typical and slow corners, outside CI
 mc1000: $(STUDY_DEPS)

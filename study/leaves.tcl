@@ -33,8 +33,15 @@ namespace eval ::leaves {
     variable current_limit 0.10
     variable currents {keeper_ioff stack_ion}
 
+    # disturb: the neighbours switch into the grid's largest load while the
+    # leaf holds into its smallest, with the grid's fastest input edge
+    variable disturb_load [lindex $::liberty::kit_loads end]
+    variable holding_load [lindex $::liberty::kit_loads 0]
+    variable disturb_slew [lindex $::liberty::kit_slews 0]
+    variable disturb_corners {typ slow fast}
+
     variable modes {first last}
-    variable words {run margin current delay}
+    variable words {run margin current delay disturb}
     variable opinion_words {opinion growth current}
 }
 
@@ -105,7 +112,19 @@ proc ::leaves::plan {options} {
             }
         }
     }
-    return [dict create invariants $invariants transients $transients runs $runs]
+    # disturb at every corner, both held levels
+    set config [::spice::read_config [file join $::root signoff olka.limits.toml]]
+    set disturbs {}
+    foreach name $::leaves::disturb_corners {
+        set corner [::spice::corner $config $name]
+        foreach held {1 0} {
+            set folder [file join $work disturb [format %s_z%d $name $held]]
+            ::spice::prepare $folder [disturb_deck $netlists $corner $held]
+            lappend disturbs [dict create folder $folder corner $corner held $held]
+            lappend runs $folder
+        }
+    }
+    return [dict create invariants $invariants transients $transients disturbs $disturbs runs $runs]
 }
 
 # Delay records of one transient. A leaf that is not written within its gap
@@ -151,6 +170,94 @@ proc ::leaves::delay_records {transient results missing} {
     return $records
 }
 
+# Disturb: at its rating, the leaf holds while its neighbours switch into a
+# large load. Before they switch every leaf stands at the held level; then
+# the leaf's other input moves so that it holds, and after a settle the
+# neighbours' inputs move together to the opposite level.
+proc ::leaves::disturb_deck {netlists corner held} {
+    variable cell
+    variable disturb_load
+    variable holding_load
+    variable disturb_slew
+    set vdd [dict get $corner vdd]
+    set count [::cells::rating $cell]
+    set foot [dict get [::cells::fixture $cell] cell]
+    set ports [dict get [::cells::function $cell] ports]
+    set ramp [expr {$disturb_slew * 1e-9 / 0.6}]
+    set start [expr {$held * $vdd}]
+    set other [expr {(1 - $held) * $vdd}]
+    set hold_at 1e-9
+    set switch_at 2e-9
+    set stop 12e-9
+
+    set text [::spice::header "$cell disturb, $count leaves on one $foot, the leaf holding Z at $held, corner [dict get $corner name]" $corner $netlists]
+    append text "VDD VDD 0 [::spice::number $vdd]\nVSS VSS 0 0\n"
+
+    # the leaf holds with one input back at the other level
+    set moved [expr {$held ? "B" : "A"}]
+    foreach pin {A B} {
+        if {$pin eq $moved} {
+            append text "V$pin $pin 0 PWL(0 [::spice::number $start] [::spice::number $hold_at] [::spice::number $start] [::spice::number [expr {$hold_at + $ramp}]] [::spice::number $other])\n"
+        } else {
+            append text "V$pin $pin 0 [::spice::number $start]\n"
+        }
+    }
+    append text "VN N 0 PWL(0 [::spice::number $start] [::spice::number $switch_at] [::spice::number $start] [::spice::number [expr {$switch_at + $ramp}]] [::spice::number $other])\n"
+    append text "XLEAF [join $ports { }] $cell\nCZ Z 0 [::spice::number [expr {$holding_load * 1e-12}]]\n"
+    for {set i 1} {$i < $count} {incr i} {
+        set nodes [lmap port $ports {expr {$port in {A B} ? "N" : ($port eq "Z" ? "ZN$i" : $port)}}]
+        append text "XNEIGHBOUR$i [join $nodes { }] $cell\nCN$i ZN$i 0 [::spice::number [expr {$disturb_load * 1e-12}]]\n"
+    }
+    append text "XFOOT P Q VDD VSS $foot\n"
+    set state [::spice::state_node $cell $netlists]
+    set node [expr {$held ? "q" : "p"}]
+    set from [::spice::number [expr {$switch_at - 0.1e-9}]]
+    set to [::spice::number $stop]
+    append text ".control\nset num_threads=1\nset numdgt=9\n"
+    append text "tran 1p $to 0 2p\n"
+    set names {}
+    foreach {name expression} [list z_high v(z) z_low v(z) state_high v(xleaf.$state) state_low v(xleaf.$state) \
+            foot_high v($node) foot_low v($node) neighbour_end v(zn1)] {
+        if {$name eq "neighbour_end"} {
+            append text "meas tran $name find $expression at=$to\n"
+        } else {
+            set kind [expr {[string match *_high $name] ? "max" : "min"}]
+            append text "meas tran $name $kind $expression from=$from to=$to\n"
+        }
+        append text "echo $::spice::tag 0 $name \$&$name\n"
+        lappend names $name
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# The disturb record of a run: the holding leaf's largest moves of Z and
+# x_ from their rails as a share of VDD, and the foot node's extreme
+proc ::leaves::disturb_record {text folder corner held} {
+    set names {z_high z_low state_high state_low foot_high foot_low neighbour_end}
+    if {[catch {::spice::parse $text 1 $names} figures]} {
+        error "$folder: $figures"
+    }
+    set figures [dict get $figures 0]
+    set vdd [dict get $corner vdd]
+    set switched [expr {(1 - $held) * $vdd}]
+    if {abs([dict get $figures neighbour_end] - $switched) > 0.05 * $vdd} {
+        error "$folder: the neighbours' Z ends at [dict get $figures neighbour_end] V; they did not switch to [::spice::number $switched] V"
+    }
+    if {$held} {
+        set z [expr {($vdd - [dict get $figures z_low]) / $vdd}]
+        set state [expr {[dict get $figures state_high] / $vdd}]
+        set foot [dict get $figures foot_high]
+    } else {
+        set z [expr {[dict get $figures z_high] / $vdd}]
+        set state [expr {($vdd - [dict get $figures state_low]) / $vdd}]
+        set foot [dict get $figures foot_low]
+    }
+    return [list disturb [dict create corner [dict get $corner name] vdd $vdd held $held \
+        load $::leaves::disturb_load z_move [format %.4g $z] state_move [format %.4g $state] \
+        foot_v [format %.4g $foot]]]
+}
+
 proc ::leaves::run_main {options} {
     variable cell
     variable counts
@@ -185,6 +292,10 @@ proc ::leaves::run_main {options} {
         lassign [::transitions::parse [dict get $outputs $folder] $folder] results missing
         lappend records {*}[delay_records $transient $results $missing]
     }
+    foreach disturb [dict get $plan disturbs] {
+        dict with disturb {}
+        lappend records [disturb_record [dict get $outputs $folder] $folder $corner $held]
+    }
 
     set out [dict get $options out]
     set run [dict create cell $cell counts $counts supplies $supplies samples [dict get $options samples] \
@@ -212,6 +323,7 @@ proc ::leaves::keys {word} {
         margin {count vdd side condition form margin}
         current {count vdd side name median}
         delay {count mode vdd edge written delay_ns supply_fj}
+        disturb {corner vdd held load z_move state_move foot_v}
     } $word]
 }
 
@@ -222,7 +334,7 @@ proc ::leaves::read_results {path} {
     variable words
     variable currents
     set file [::records::read $path $words "not a line of leaves-per-foot results"]
-    set result [dict create path $path command "" date "" commit "" run "" margins {} currents {} delays {}]
+    set result [dict create path $path command "" date "" commit "" run "" margins {} currents {} delays {} disturbs {}]
     foreach comment [dict get $file comments] {
         if {[regexp {^#\s*Generated by\s+(.+?)\s*$} $comment -> command]} {
             dict set result command $command
@@ -273,6 +385,18 @@ proc ::leaves::read_results {path} {
                 }
                 dict set result currents $count $vdd $side $name $median
             }
+            disturb {
+                dict with body {}
+                foreach key {vdd load z_move state_move foot_v} {
+                    if {![::transitions::finite [set $key]]} {
+                        error "$where: $key is not a number: [set $key]"
+                    }
+                }
+                if {$held ni {0 1} || [dict exists $result disturbs $corner $held]} {
+                    error "$where: the disturb of $corner holding $held is given twice or holds no level"
+                }
+                dict set result disturbs $corner $held $body
+            }
             delay {
                 dict with body {}
                 if {$written ni {0 1} || ($written && ![::transitions::finite $delay_ns])
@@ -314,6 +438,13 @@ proc ::leaves::read_results {path} {
                         error "$path: no $mode delay of $count leaves at $vdd V, Z $edge"
                     }
                 }
+            }
+        }
+    }
+    foreach corner $::leaves::disturb_corners {
+        foreach held {1 0} {
+            if {![dict exists $result disturbs $corner $held]} {
+                error "$path: no disturb at $corner with the leaf holding $held"
             }
         }
     }
@@ -946,6 +1077,28 @@ leaf and its foot, the load's C V^2 included on a Z rise.
     }
     lappend lines "" "Margins are the worse side of each condition and form; a margin in bold misses, with its side.\
         Growth is the last leaf's worse edge against one leaf alone."
+
+    # disturb
+    set rating_count [::cells::rating $cell]
+    lappend lines "" "### A leaf holding while its neighbours switch" ""
+    lappend lines {*}[split [string trim [subst -nocommands {
+With $rating_count leaves on one foot, every leaf starts at the same level of Z. The leaf under test then holds
+(A = 1, B = 0) into $::leaves::holding_load pF, and 1 ns later its [expr {$rating_count - 1}] neighbours switch together into $::leaves::disturb_load pF each,
+with an input edge of $::leaves::disturb_slew ns. Their keepers stay on until their loaded Z has moved, and pull the shared
+foot node (Q when Z is held high, P when it is held low) towards the holding leaf's threshold. The
+table gives the largest move of the holding leaf's Z and `x_` from their rails over 10 ns, as a share
+of VDD, and the foot node's extreme. The figures judge nothing here: the tree's own transient row
+judges this case on Z (step 7 of the plan).
+    }]] \n]
+    lappend lines "" [row {corner {Z held} {Z move} {`x_` move} {foot node (V)}}] [row [lrepeat 5 ---]]
+    dict for {corner helds} [dict get $results disturbs] {
+        foreach held {1 0} {
+            set record [dict get $helds $held]
+            lappend lines [row [list "$corner, [dict get $record vdd] V" [expr {$held ? "high" : "low"}] \
+                [format %.1f%% [expr {100 * [dict get $record z_move]}]] [format %.1f%% [expr {100 * [dict get $record state_move]}]] \
+                "[format %.3f [dict get $record foot_v]] ([expr {$held ? "Q peak" : "P trough"}])"]]
+        }
+    }
 
     # second opinion
     set delay_share [format %g [expr {100 * $::leaves::delay_limit}]]
