@@ -132,10 +132,16 @@ Where the part is not built yet, the last column names the step of
        leaf keeps the holding ``Z`` within 0.4% at every load, so it stays the
        remedy if the drawn cells show less margin. The tree gets a transient
        row so the drawn cells are checked.
-     - The stand-in runs of study/standin (``tclsh study/standin/run.tcl
-       disturb``). Step 7: the ctree8_sk transient with three leaves switching
-       into the largest load while the fourth holds, both polarities, every
-       corner.
+     - The finding came from stand-in runs at schematic level, and that
+       stand-in study is retired. The disturb run of the leaves-per-foot study
+       (``make study``, in CI) now repeats the case on the extracted cells:
+       four leaves on one olka_skfoot_4, three switching into 0.3 pF with a
+       0.0186 ns input edge while the fourth holds into 1 fF, at typ, slow and
+       fast. The holding ``Z`` moves at most 1.8% of VDD (fast, held low) and
+       its ``x_`` 30 to 38%, and ``Q`` peaks at 0.37 to 0.53 V. The run
+       reports and does not judge. Step 7: the ctree8_sk transient with three
+       leaves switching into the largest load while the fourth holds, both
+       polarities, every corner, judged on ``Z``.
    * - R11
      - Three neighbours on one foot held at the old state tie ``Q`` (or ``P``)
        to the rail through their own keepers, which bypasses the long foot. The
@@ -149,8 +155,8 @@ Where the part is not built yet, the last column names the step of
        of the shared leaf are measured with the rated number of leaves on the
        foot and the neighbours driven to the old state. Leaves per foot is
        judged at 0.45 V as well.
-     - The stand-in runs of study/standin (``tclsh study/standin/run.tcl
-       write write_mc keeper_mc``). The foot4 bench of olka_skfoot_4 in
+     - The finding came from stand-in runs at schematic level, and that
+       stand-in study is retired. The foot4 bench of olka_skfoot_4 in
        ``signoff run`` (CI): four extracted leaves on one foot, the
        neighbours driven to the old state, written and held in DC at every
        corner. With the feet at K = 6 its worst write margin is 218.1 mV
@@ -161,13 +167,11 @@ Where the part is not built yet, the last column names the step of
        ``make study`` (CI) gives the leaf's delay and energy with three
        neighbours holding the old state beside those of a leaf alone on one
        foot; the worst fall at 1.2 V is about 30% slower with the
-       neighbours. Not covered yet: the
-       Liberty delays of olka_c2sk_1 are still measured with one leaf on the
-       foot (listed as
-       ``study:leaves_per_foot:neighbours_driven``), and so are signoff's
-       logic and arcs through its fixture. Step 4: the invariant of
-       olka_c2sk_1 with driven neighbours. Step 5: leaves per foot at 1.2,
-       0.6 and 0.45 V.
+       neighbours. The leaves-per-foot run of ``make study`` (CI) gives the
+       invariant margins against the number of leaves on one foot: the
+       pull-up write at 0.6 V falls from 1.84 (ln) with one leaf to 0.828
+       with four and 0.627 with eight, and the write currents of every count
+       are checked against a nominal operating point. LEAF_LIBERTY
    * - R12
      - ngspice draws each sample's mismatch for the devices in netlist order,
        and Magic's extraction order moves with the layout. Redrawing
@@ -209,9 +213,19 @@ Where the part is not built yet, the last column names the step of
        fails, and wherever four exceeds the measure it is said. The 10% delay
        limit applies to the leaf that switches last.
        ("OLKA architecture, The keeper study, Figures")
-     - Step 5(b): a unit case for "none" and the leaves-per-foot run at 1.2,
-       0.6 and 0.45 V. Not built yet (``study:leaves_per_foot`` in
-       signoff/pending).
+     - tests/leaves.test: leaves-figure-none (one leaf that misses gives
+       "none"), leaves-figure-delay-binds and leaves-figure-limit-edges (the
+       last leaf's growth at 9.9% and 10.1%), leaves-figure-first-leaf-ignored
+       (the first leaf's delay does not judge), leaves-rating (the figure
+       capped at four). The leaves-per-foot run of ``make study`` (CI), with
+       1 to 8 leaves at 1.2, 0.6 and 0.45 V: 8 (the largest count run), 2 and
+       none. The last leaf grows 1.8% at four leaves and 4.4% at eight at
+       1.2 V, so the invariant binds at the lower supplies and the cap sets
+       the rating of four. The first leaf's fall grows 32% at four leaves.
+       ``make study`` fails when the rating in tcl/cells.tcl is not the
+       figure at 1.2 V capped at four, and when the second opinion (the tree
+       again at one leaf, the figure and one more, in decks built apart)
+       disagrees.
    * - R15
      - One fixture cannot hold the old state for both edges: before a Z rise
        the neighbours need A = B = 0, before a Z fall A = B = 1. Fixed inputs
@@ -258,9 +272,11 @@ Where the part is not built yet, the last column names the step of
      - minor
      - The window is budgeted at about 14 core-minutes and the second length
        is dropped. ("OLKA architecture, Budget")
-     - Step 5(b): the stage times of ``make test`` and the ``taskset -c 0,1``
-       run. Not built yet: CI still runs the full sweep of K = 1 to 20 in its
-       feet stage.
+     - CI's feet stage runs ``make feet-window``, each cell from its drawn
+       K - 1 to 20, and ``make feet`` keeps the full sweep for the report.
+       tests/feet.test window-every-drawn shows on five stand-in tables that
+       the window and the full sweep agree at every drawn K from 1 to 21.
+       WINDOW_COST
    * - R19
      - The lowest supply is not monotone in VDD. Under mismatch, seed 19 of
        olka_c2_wk_1 fails its pull-up write from 0.11 to 0.35 V and passes at

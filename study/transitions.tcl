@@ -222,6 +222,15 @@ proc ::transitions::netlists {folder cell} {
     return $paths
 }
 
+# The setup that a cell's Liberty describes: a leaf on a foot rated for more
+# than one leaf is characterised with its neighbours holding the old state
+proc ::transitions::liberty_setup {cell} {
+    if {[::cells::fixture $cell] ne "" && [::cells::rating $cell] > 1} {
+        return shared
+    }
+    return alone
+}
+
 # Setups: alone, and for a cell with a fixture also with neighbours on it
 proc ::transitions::setups {cell} {
     if {[::cells::fixture $cell] eq ""} {
@@ -925,7 +934,8 @@ proc ::transitions::comparisons {results library} {
         }
 
         if {[is_reference $cell]} continue
-        set arcs [arcs_at $results $cell alone $vdd]
+        set described [liberty_setup $cell]
+        set arcs [arcs_at $results $cell $described $vdd]
         dict for {key arc} [::verilog::delays $library $cell] {
             lassign $key pin input edge
             set own [lmap record $arcs {
@@ -937,12 +947,12 @@ proc ::transitions::comparisons {results library} {
             }
             lassign [largest $own delay_ns ::transitions::order_label] delay
             lassign [within $delay [dict get $arc delay] $delay_limit] error met
-            lappend result [list delay $cell alone "$pin last, Z $edge" $delay [dict get $arc delay] $error $met]
+            lappend result [list delay $cell $described "$pin last, Z $edge" $delay [dict get $arc delay] $error $met]
 
             lassign [largest $own internal_fj ::transitions::order_label] energy
             set reference [liberty_energy $library $cell $pin $edge]
             lassign [within $energy $reference $energy_limit] error met
-            lappend result [list internal $cell alone "$pin last, Z $edge" $energy $reference $error $met]
+            lappend result [list internal $cell $described "$pin last, Z $edge" $energy $reference $error $met]
         }
     }
     return $result

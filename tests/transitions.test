@@ -608,6 +608,15 @@ test transitions-compare-together-left-out {the Liberty arc is held to the last-
     }
 } -result {0.20398 0.19602 0.20402 0.19598}
 
+test transitions-liberty-setup {the shared leaf is compared with its neighbours holding, every other cell alone, and a foot rated for one leaf alone} -body {
+    set table $::cells::table
+    set result [lmap cell {olka_c2sk_1 olka_c2_wk_1 olka_c2_maj_1} {::transitions::liberty_setup $cell}]
+    dict set ::cells::table olka_skfoot_4 rating 1
+    lappend result [::transitions::liberty_setup olka_c2sk_1]
+    set ::cells::table $table
+    set result
+} -result {shared alone alone alone}
+
 test transitions-compare-ac2-no-b-fall {olka_ac2_wk_1 is compared on its three arcs, with no B last fall} -body {
     list [compared $ac2_results delay] [compared $ac2_results internal]
 } -result {{{olka_ac2_wk_1 {A last, Z rise} 1} {olka_ac2_wk_1 {A last, Z fall} 1} {olka_ac2_wk_1 {B last, Z rise} 1}} {{olka_ac2_wk_1 {A last, Z rise} 1} {olka_ac2_wk_1 {A last, Z fall} 1} {olka_ac2_wk_1 {B last, Z rise} 1}}}

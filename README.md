@@ -48,10 +48,7 @@ These figures are from `signoff sim signoff/olka.toml foot` and `foot4` on the e
 
 ## Planned cells
 
-The other cells of the plan (olka_c2_cfb_1, olka_c2r_wk_1, olka_c3_maj_1 and the drive-2 of the keeper study's winner) are listed in signoff/pending until they are drawn. Two rules for the shared-foot leaf come from stand-in runs of a second review (study/standin, rows R10 and R11 of the design review):
-
-- The write currents, lowest write supply and Liberty delays of olka_c2sk_1 are measured with four leaves on one olka_skfoot_4 and the three neighbours driven to the old state. Neighbours that hold the old state tie `Q` (or `P`) to the rail through their own keepers and bypass the long foot, so one leaf alone on the foot makes the write look easier than it is. Leaves per foot is judged at 0.45 V as well as at 1.2 and 0.6 V.
-- ctree8_sk gets a transient row at every corner in which three leaves switch into the largest load while the fourth holds, for both polarities, judged on `Z`. The hold row's bound of `x_` within 10% of its rail applies to settled states only, because the holding leaf's `x_` moved 28 to 39% of VDD during this transient while its `Z` stayed put. In the stand-in runs the holding `Z` moved at most 1.8% at 0.3 pF, so the keeper gates stay on `Z`; an inverter inside the leaf driving them is the remedy if the drawn cells show less margin.
+The other cells of the plan (olka_c2_cfb_1, olka_c2r_wk_1, olka_c3_maj_1 and the drive-2 of the keeper study's winner) are listed in signoff/pending until they are drawn. ctree8_sk gets a transient row at every corner in which three leaves switch into the largest load while the fourth holds, for both polarities, judged on `Z` (rows R10 and R11 of the design review). The hold row's bound of `x_` within 10% of its rail applies to settled states only, because the holding leaf's `x_` moves 30 to 38% of VDD during this transient while its `Z` stays put (the disturb run below). The keeper gates stay on `Z`. An inverter inside the leaf driving them is the remedy if the tree shows less margin.
 
 ## The row
 
@@ -104,7 +101,7 @@ In the run of `make report` on 2026-12-22, with the feet chosen below, 90 of 96 
 
 ## Foot length
 
-Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper devices at `x_` stay minimum. `make feet` runs the invariant Monte Carlo above (200 samples of mos_tt_mismatch, seeds from 1, all four supplies) at every K from 1 to 20, on copies of the extracted netlists in which only the feet's `l` changes. A condition counts from the smallest K from which it is met at every larger K, and a cell's K is the largest of these. A condition that is not met at K = 20 is a miss at every K. It does not set K and stays listed. `tclsh study/feet.tcl choose` fails when a cell is drawn at another K than it chooses, and CI runs it after the sweep.
+Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper devices at `x_` stay minimum. `make feet` runs the invariant Monte Carlo above (200 samples of mos_tt_mismatch, seeds from 1, all four supplies) at every K from 1 to 20, on copies of the extracted netlists in which only the feet's `l` changes. A condition counts from the smallest K from which it is met at every larger K, and a cell's K is the largest of these. A condition that is not met at K = 20 is a miss at every K. It does not set K and stays listed. `tclsh study/feet.tcl choose` fails when a cell is drawn at another K than it chooses. CI runs the invariant only at each cell's window from its drawn K - 1 to 20 (`make feet-window`). Since a condition counts from the smallest K from which every larger K passes, the window chooses the larger of the full sweep's K and its own first K, so it fails exactly when the full sweep would choose another K. WINDOW_README
 
 | cell | chosen K | foot | set by | width |
 |---|---|---|---|---|
@@ -125,6 +122,20 @@ The cost against K = 10, from the committed LEF and typical Liberty (delay at th
 | olka_c2sk_1 with its foot | foot 9.07 to 7.26 um2 (-20%) | 345.1 to 250.8 pW (-27%) | 0.1818 to 0.1848 ns (+1.7%) |
 
 The feet cost leakage because their gates are always on and tunnel, so their leakage grows with their length. `make study` measures their gate current once on its own, with each foot's gate on its own source, and charges it at VDD. At typ the feet's gates take 407 of 510 to 551 pW of olka_c2_wk_1 (74 to 80%), 361 of 461 to 505 pW of olka_ac2_wk_1 (71 to 78%), and 128 of 231 to 272 pW of the shared leaf with one foot (47 to 55%). As a second simulation, each foot alone at the cell's bias gives the same power within 2%. The keeper report, section "Foot length", gives the sweep tables, the cost per state and these figures per state.
+
+## Leaves per foot
+
+`make study` puts 1 to 8 extracted olka_c2sk_1 leaves on one extracted olka_skfoot_4 (study/leaves.tcl). At each count the leaf under test must meet every invariant condition while its neighbours hold the old state (200 samples of mos_tt_mismatch, both forms), and the leaf that switches last, after its neighbours have switched, may be at most 10% slower than one leaf alone (A last, 0.0966 ns, 23.4 fF). Leaves per foot is the largest count up to which every count passes both. In the run of the keeper report:
+
+| supply | leaves per foot | by the invariant alone | by the last leaf's delay alone |
+|---|---|---|---|
+| 1.2 V | 8, the largest count run | 8 | 8 |
+| 0.6 V | 2 | 2 | 8 |
+| 0.45 V | none | none | 8 |
+
+The foot is rated for four leaves, the figure at 1.2 V capped at four, and `make study` fails when tcl/cells.tcl gives another rating. At 0.6 and 0.45 V the figure is below four: a foot with four leaves misses the invariant conditions that signoff/pending lists for olka_c2sk_1. The last leaf's delay grows little (1.8% with four leaves and 4.4% with eight at 1.2 V), but the first leaf to switch, against neighbours that still hold the old state, falls 32% slower with four leaves than alone. A second opinion simulates the tree again at one leaf, at the figure and at one more, in decks built apart from the study's, and `make study` fails when a delay is more than 2% off or a write current more than 10% from the Monte Carlo median. The same run holds one leaf while its three neighbours switch into 0.3 pF at every corner: the holding `Z` moves at most 1.8% of VDD and `Q` peaks at 0.37 to 0.53 V. The keeper report (section "Leaves per foot") gives every margin, delay and energy against the count.
+
+`make needs`, outside CI, asks what the leaf itself would need to meet every condition at 0.6 and 0.45 V with three neighbours holding (section "What the leaf would need" of the keeper report). With both keeper devices at 2.86 um it meets all 16 conditions, at twice the leakage (520 against 251 pW with its foot). Wider stacks give no answer up to 8 times the drawn width, because the pull-up hold at 0.45 V in linear form stays negative.
 
 ## Delay and energy against the kit
 
