@@ -142,13 +142,14 @@ proc ::characterise::netlists {options cell} {
 }
 
 # One deck for each side state of an arc, over slews and loads in seconds
-# and farads, each as {folder deck arc side}
+# and farads, each as {folder deck arc side}. A leaf on a shared foot is
+# measured at the foot's rating, with its neighbours holding the old state.
 proc ::characterise::arc_runs {base cell corner netlists arc slews loads} {
     set runs {}
     foreach side [dict get $arc sides] {
         set label [join [lmap {name value} $side {string cat $name $value}] _]
         set folder [file join $base [join [list [dict get $arc pin] [dict get $arc input] {*}$label] _]]
-        set deck [::spice::arc_deck $cell $corner $netlists $arc $side $slews $loads]
+        set deck [::spice::arc_deck $cell $corner $netlists $arc $side $slews $loads 1]
         lappend runs [dict create folder $folder deck $deck arc $arc side $side]
     }
     return $runs
@@ -179,7 +180,7 @@ proc ::characterise::plan {options corner cells} {
             set folder [file join $base ${pin}_capacitance]
             if {[::cells::has_logic $cell]} {
                 set vector [::cells::off_vector $cell $pin]
-                set deck [::spice::pin_deck $cell $corner $netlists $pin $vector [lindex $::liberty::slews_si 0]]
+                set deck [::spice::pin_deck $cell $corner $netlists $pin $vector [lindex $::liberty::slews_si 0] 1]
                 lappend runs [dict create folder $folder deck $deck kind pin cell $cell pin $pin vector $vector]
             } else {
                 set deck [::spice::admittance_deck $cell $corner $netlists $pin]
@@ -188,7 +189,7 @@ proc ::characterise::plan {options corner cells} {
         }
 
         set folder [file join $base leakage]
-        lappend runs [dict create folder $folder deck [::spice::leakage_deck $cell $corner $netlists] kind leakage cell $cell]
+        lappend runs [dict create folder $folder deck [::spice::leakage_deck $cell $corner $netlists {} 1] kind leakage cell $cell]
     }
     return $runs
 }

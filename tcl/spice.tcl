@@ -171,8 +171,9 @@ proc ::spice::header {title corner netlists} {
 # The cell as X1 and its fixture as XF. Fixture ports on a node in open are
 # left on a node of their own. With probe, zero-volt sources Vleaf_NODE sit
 # between the cell and each node it shares with the fixture, so that the
-# cell's own currents can be read apart from the fixture's.
-proc ::spice::instance {cell {open {}} {probe 0}} {
+# cell's own currents can be read apart from the fixture's. With neighbours,
+# the fixture is the cell's full surroundings at its rating instead of XF.
+proc ::spice::instance {cell {open {}} {probe 0} {neighbours 0}} {
     set ports [dict get [::cells::function $cell] ports]
     set fixture [::cells::fixture $cell]
     if {$fixture eq ""} {
@@ -187,8 +188,79 @@ proc ::spice::instance {cell {open {}} {probe 0}} {
         }
     }
     set text "X1 $ports $cell\n$text"
-    set nodes [lmap node $nodes {expr {$node in $open ? "free_$node" : $node}}]
-    append text "XF $nodes [dict get $fixture cell]\n"
+    if {$neighbours} {
+        return "$text[surroundings $cell $open]"
+    }
+    append text "XF [free_nodes $nodes $open] [dict get $fixture cell]\n"
+    return $text
+}
+
+proc ::spice::free_nodes {nodes open} {
+    return [lmap node $nodes {expr {$node in $open ? "free_$node" : $node}}]
+}
+
+# Surroundings of a cell with a fixture, as signoff's fixture gives them too:
+# the foot, and rating - 1 neighbours on the same nodes. The neighbours'
+# inputs follow the cell's output through a VCVS, so they hold its old state
+# before each edge and load the output with nothing. Their VDD is a VCVS copy
+# of VDD, which draws no current from it, so the cell's supply counts the
+# cell and its foot only. Both sources return to VSS, so the neighbours'
+# current closes there and never passes the deck's VSS source either. Nodes
+# in open become free_NODE for foot and neighbours alike. A cell with no
+# fixture has none.
+proc ::spice::surroundings {cell {open {}}} {
+    set fixture [::cells::fixture $cell]
+    if {$fixture eq ""} {
+        return ""
+    }
+    set rating [::cells::rating $cell]
+    set function [::cells::logic $cell]
+    set inputs [dict get $function inputs]
+    set output [dict get $function output]
+    set ports [dict get $function ports]
+    foreach supply {VDD VSS} {
+        if {$supply ni $ports} {
+            error "cell $cell has no $supply, so its neighbours have no supply"
+        }
+    }
+
+    # neighbours with every input at the output's level must stay there
+    foreach old {0 1} {
+        set vector [dict create]
+        foreach name $inputs {
+            dict set vector $name $old
+        }
+        if {[::cells::standing $cell $vector] ne $old} {
+            error "cell $cell does not hold $output at $old with every input at $old, so its neighbours cannot follow $output"
+        }
+    }
+
+    foreach node $open {
+        if {$node ni [::cells::inouts $cell]} {
+            error "cell $cell has no inout $node to leave its surroundings off"
+        }
+    }
+
+    set text "xfoot [free_nodes [dict get $fixture nodes] $open] [dict get $fixture cell]\n"
+    if {$rating == 1} {
+        return $text
+    }
+    append text "Eneighbour_vdd neighbour_vdd VSS VDD VSS 1\n"
+    append text "Eneighbour_in neighbour_in VSS $output VSS 1\n"
+    for {set i 1} {$i < $rating} {incr i} {
+        set nodes [lmap port $ports {
+            if {$port in $inputs} {
+                string cat neighbour_in
+            } elseif {$port eq $output} {
+                string cat neighbour_z$i
+            } elseif {$port eq "VDD"} {
+                string cat neighbour_vdd
+            } else {
+                set port
+            }
+        }]
+        append text "xneighbour$i [free_nodes $nodes $open] $cell\n"
+    }
     return $text
 }
 
@@ -226,8 +298,9 @@ proc ::spice::step {load} {
 }
 
 # Arc deck: one input edge with the output at the other rail, swept over the
-# grid inside one process. Times in the deck are in seconds.
-proc ::spice::arc_deck {cell corner netlists arc side slews loads} {
+# grid inside one process. Times in the deck are in seconds. With neighbours,
+# the cell sits in its full surroundings (see instance).
+proc ::spice::arc_deck {cell corner netlists arc side slews loads {neighbours 0}} {
     variable tag
     set vdd [dict get $corner vdd]
     set pin [dict get $arc pin]
@@ -247,7 +320,7 @@ proc ::spice::arc_deck {cell corner netlists arc side slews loads} {
         append text [pwl $name $levels $vdd [expr {$name eq $pin ? "edge" : ""}]]
     }
     append text "CL [dict get $function output] 0 {load}\n"
-    append text [instance $cell]
+    append text [instance $cell {} 0 $neighbours]
 
     set half [number [expr {$vdd / 2}]]
     set low [number [expr {$vdd * 0.2}]]
@@ -339,7 +412,8 @@ proc ::spice::state_node {cell netlists} {
 # them at. With a fixture, the cell's own currents are read through probes
 # as well. Extra may give more source lines (sources) and
 # more figures to echo at every state (probes, as name expression pairs).
-proc ::spice::leakage_deck {cell corner netlists {extra {}}} {
+# With neighbours, the cell sits in its full surroundings.
+proc ::spice::leakage_deck {cell corner netlists {extra {}} {neighbours 0}} {
     variable tag
     set vdd [dict get $corner vdd]
     set function [::cells::function $cell]
@@ -367,7 +441,7 @@ proc ::spice::leakage_deck {cell corner netlists {extra {}}} {
             append text ".nodeset v($output)={held} v(x1.$node)={[number $vdd]-held}\n"
         }
     }
-    append text [instance $cell {} 1]
+    append text [instance $cell {} 1 $neighbours]
     append text ".control\nset num_threads=1\nset numdgt=9\n"
     set point 0
     foreach state $states {
@@ -407,8 +481,11 @@ proc ::spice::leakage_deck {cell corner netlists {extra {}}} {
 
 # Inout charge deck: the inputs hold vector, and a source alone drives the pin
 # from 0 to VDD and back at the given slew. The fixture's device on that pin
-# is left off it; the fixture stays on every other pin.
-proc ::spice::pin_deck {cell corner netlists pin vector slew} {
+# is left off it; the fixture stays on every other pin. Neighbours leave the
+# pin as well, on the foot's free node. Their inputs follow Z, so their own
+# device on the pin is off too, but the source would still charge their
+# junctions, and in a tree each leaf's own figure already counts those.
+proc ::spice::pin_deck {cell corner netlists pin vector slew {neighbours 0}} {
     variable tag
     variable pin_start
     variable pin_window
@@ -436,7 +513,7 @@ proc ::spice::pin_deck {cell corner netlists pin vector slew} {
         [number $fall] [number $vdd] "{[number $fall]+slew/0.6}" 0]
     append text "V$pin $pin 0 PWL([join $points { }])\n"
     append text ".nodeset v($output)=[number [expr {$held * $vdd}]]\n"
-    append text [instance $cell [list $pin]]
+    append text [instance $cell [list $pin] 0 $neighbours]
 
     set source v[string tolower $pin]
     append text ".control\nset num_threads=1\nset numdgt=9\n"
