@@ -28,10 +28,10 @@ module olka_c2sk_1 (A, B, P, Q, Z);
   olka_c2sk_1_udp state (Z, A, B);
 
   specify
-    if (!B) (A => Z) = 0.184843;
-    if (B) (A => Z) = 0.168974;
-    if (!A) (B => Z) = 0.178293;
-    if (A) (B => Z) = 0.162706;
+    if (!B) (A => Z) = 0.244534;
+    if (B) (A => Z) = 0.178444;
+    if (!A) (B => Z) = 0.238992;
+    if (A) (B => Z) = 0.173863;
   endspecify
 endmodule
 `endcelldefine
