@@ -161,11 +161,12 @@ Where the part is not built yet, the last column names the step of
        ``make study`` (CI) gives the leaf's delay and energy with three
        neighbours holding the old state beside those of a leaf alone on one
        foot; the worst fall at 1.2 V is about 30% slower with the
-       neighbours. Not covered yet: the
-       Liberty delays of olka_c2sk_1 are still measured with one leaf on the
-       foot (listed as
-       ``study:leaves_per_foot:neighbours_driven``), and so are signoff's
-       logic and arcs through its fixture. Step 4: the invariant of
+       neighbours. The Liberty of olka_c2sk_1 and signoff's logic and arcs
+       on it now use the leaf at the foot's rating with the neighbours
+       holding the old state (see R15). At typ the A to Z fall at the
+       Verilog point went from 0.185 to 0.245 ns. Not covered yet: the
+       lowest write supply with driven neighbours (listed as
+       ``study:leaves_per_foot:neighbours_driven``). Step 4: the invariant of
        olka_c2sk_1 with driven neighbours. Step 5: leaves per foot at 1.2,
        0.6 and 0.45 V.
    * - R12
@@ -222,11 +223,21 @@ Where the part is not built yet, the last column names the step of
      - The neighbours' inputs follow Z through voltage-controlled sources, and
        the neighbours run from supply sources of their own inside the fixture.
        ("OLKA architecture, Characterisation")
-     - Step 5(b): signoff's arcs on the leaf at its rating, and a short run
-       showing that the leaf's leakage and energy leave the neighbours out.
-       Not built yet: the leaf's Liberty and its fixture in signoff still
-       have one leaf on one foot (``study:leaves_per_foot:neighbours_driven``
-       in signoff/pending).
+     - tests/characterise.test: surroundings-rating-4 and
+       surroundings-rating-2 (the lines at two ratings), surroundings-sources
+       (inputs and supply of every neighbour on a VCVS), fixture-in-decks
+       (every deck of the leaf holds them), toml-fixture (signoff's fixture
+       is the same text), and ngspice-neighbour-supply (on a stand-in leaf
+       with 1 Gohm across its supply, the leaf's VDD carries 1.2 nA with and
+       without neighbours and the neighbours' own supply 3.6 nA). The arcs
+       and logic of ``signoff run`` on both configurations run the leaf in
+       these surroundings. A short run of the characteriser's decks on the
+       extracted cells at typ gave the leaf's own leakage per state within
+       0.01 pW of that with the foot alone, while the neighbours' supply took
+       158 to 435 pW. The neighbours' supply took 13.2 fJ (Z rise) and
+       34.7 fJ (Z fall) of the A arcs at the Verilog point, and neighbours
+       that follow Z rather than stay at the old state added 1.4 and 0.9 fJ
+       to the leaf's internal energy of 7.9 and 21.5 fJ through the foot.
    * - R16
      - The delay second opinion asked for a B to Z fall of olka_ac2_wk_1,
        which has no such arc, so a missing input would fail the check.

@@ -203,11 +203,11 @@ proc ::spice::free_nodes {nodes open} {
 # the foot, and rating - 1 neighbours on the same nodes. The neighbours'
 # inputs follow the cell's output through a VCVS, so they hold its old state
 # before each edge and load the output with nothing. Their VDD is a VCVS copy
-# of VDD, which draws no current from it, so the cell's supply counts the
-# cell and its foot only. Both sources return to VSS, so the neighbours'
-# current closes there and never passes the deck's VSS source either. Nodes
-# in open become free_NODE for foot and neighbours alike. A cell with no
-# fixture has none.
+# of VDD, which draws no current from it, so the neighbours' supply current
+# never reaches the cell's VDD. Both sources return to VSS, so that current
+# closes there and never passes the deck's VSS source either. Nodes in open
+# become free_NODE for foot and neighbours alike. A cell with no fixture has
+# none.
 proc ::spice::surroundings {cell {open {}}} {
     set fixture [::cells::fixture $cell]
     if {$fixture eq ""} {
