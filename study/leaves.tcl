@@ -54,7 +54,7 @@ proc ::leaves::setup {count mode} {
     if {$count == 1} {
         return alone
     }
-    return shared
+    return driven
 }
 
 proc ::leaves::events {} {
@@ -99,7 +99,7 @@ proc ::leaves::plan {options} {
         foreach mode [count_modes $count] {
             set setup [setup $count $mode]
             set wanted [expr {$mode eq "last" ? "new" : "old"}]
-            set steps [::transitions::sequence $cell $events [expr {$setup eq "shared"}] $wanted]
+            set steps [::transitions::sequence $cell $events [::transitions::driven $setup] $wanted]
             foreach vdd $supplies {
                 set gap [::transitions::gap $vdd]
                 set folder [file join $work transient [format n%d_%s_%s_V $count $mode $vdd]]
@@ -139,7 +139,7 @@ proc ::leaves::delay_records {transient results missing} {
                 error "$folder: ngspice gave no $figure for step $k"
             }
         }
-        if {$setup eq "shared"} {
+        if {[::transitions::driven $setup]} {
             if {![dict exists $results $k neighbour]} {
                 error "$folder: ngspice gave no neighbour output for step $k"
             }

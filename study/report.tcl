@@ -576,14 +576,15 @@ Delay runs from the last input's 50% to Z's 50%. Energy is the charge from VDD o
 times VDD, less the leakage current at the window's end over the same window. The load's C V^2 is drawn
 from VDD only when Z rises, so a Z fall has one figure.
 
-The shared leaf is simulated twice. With $neighbours neighbouring leaves on its olka_skfoot_4, the
-neighbours' inputs hold the leaf's old state during each event, so their keepers tie `P` or `Q` to the rail
-(review row R11); between events they move to the leaf's new state. They run from a supply of their own, so
-the energy is that of the leaf and its foot. Alone on one foot it is the circuit that its Liberty describes.
-Its area per C-element adds the foot divided by the foot's rating of $rating leaves, leaves per foot at
-1.2 V capped at four (section "Leaves per foot"). Its leakage with neighbours is the Liberty's (which
-holds one foot) less $others/$rating of olka_skfoot_4's. Its invariant is measured with the neighbours, so both
-of its columns give the same margin.
+The shared leaf is simulated twice. In its shared column it sits in the surroundings of its Liberty:
+$neighbours neighbouring leaves on its olka_skfoot_4, whose inputs follow Z through voltage-controlled sources.
+Before each event they hold the leaf's old state, so their keepers tie `P` or `Q` to the rail (review rows
+R11 and R15). They run from a supply of their own, so the energy is that of the leaf and its foot. Alone
+on one foot it has no neighbours. Its area per C-element adds the foot divided by the foot's rating of
+$rating leaves, leaves per foot at 1.2 V capped at four (section "Leaves per foot"). Both of its leakage
+figures start from the Liberty's, which counts the leaf and one whole foot with the neighbours beside it.
+The shared column takes $others/$rating of olka_skfoot_4's off, an estimate that no simulation checks. Its
+invariant is measured with the neighbours, so both of its columns give the same margin.
 
 The reference row is `Z = nand2(nand2(A, B), o21ai(A, B, Z))` of sg13g2_nand2_1, sg13g2_nand2_1 and
 sg13g2_o21ai_1 (study/kit_c2.spice). Each kit cell is extracted from the kit's GDS by `signoff extract`,
@@ -689,7 +690,8 @@ supply, are printed and never judged.
     set library [::liberty::read_file [dict get $options lib]]
     lappend lines "### Second opinions" ""
     lappend lines "`tclsh study/transitions.tcl check` runs in `make study` and fails it when one of these is past\
-        its limit. Each delay of the cell alone is compared with its Liberty arc at the same slew and load\
+        its limit. Each delay of the cell in the setup that its Liberty describes (alone, and the shared leaf in its\
+        Liberty's surroundings) is compared with its Liberty arc at the same slew and load\
         ([format %g [expr {100 * $transitions::delay_limit}]]%), and so is the energy less C V^2 with the Liberty's internal_power\
         ([format %g [expr {100 * $transitions::energy_limit}]]%). Where an arc has several side states, the slowest is taken, as\
         the Liberty takes it. Every Z rise is also run at [dict get $run second_load] pF, and the difference in\

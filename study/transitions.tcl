@@ -231,12 +231,19 @@ proc ::transitions::liberty_setup {cell} {
     return alone
 }
 
-# Setups: alone, and for a cell with a fixture also with neighbours on it
+# Setups: alone, and for a cell with a fixture also shared, in the
+# surroundings of its Liberty (neighbours that follow Z). The leaves study
+# also runs driven, with neighbours on a source of their own.
 proc ::transitions::setups {cell} {
     if {[::cells::fixture $cell] eq ""} {
         return alone
     }
     return {alone shared}
+}
+
+# A setup whose neighbours move on their own source between events
+proc ::transitions::driven {setup} {
+    return [expr {$setup eq "driven"}]
 }
 
 # Events
@@ -418,7 +425,9 @@ proc ::transitions::neighbours {cell} {
 }
 
 # One transient over every step, each step's window from its edge to the next.
-# Neighbours run from their own supply, so that the energy is the leaf's and its foot's.
+# Neighbours run from their own supply, so that the energy is the leaf's and
+# its foot's: in the shared setup those of the Liberty's surroundings, in the
+# driven one neighbours whose inputs move on N.
 proc ::transitions::deck {cell setup netlists vdd load gap events steps {neighbours ""}} {
     variable process
     variable temp
@@ -430,7 +439,7 @@ proc ::transitions::deck {cell setup netlists vdd load gap events steps {neighbo
     set inputs [dict get $function inputs]
     set output [dict get $function output]
     set corner [dict create process $process temp $temp]
-    set shared [expr {$setup eq "shared"}]
+    set shared [driven $setup]
 
     set text [::spice::header "$cell $setup, arrival orders and energy at [::spice::number $vdd] V, load [::spice::number $load] pF, gap [::spice::number [expr {$gap * 1e9}]] ns" $corner $netlists]
     append text "VDD VDD 0 [::spice::number $vdd]\nVSS VSS 0 0\n"
@@ -438,7 +447,7 @@ proc ::transitions::deck {cell setup netlists vdd load gap events steps {neighbo
         append text [pwl $name $steps $gap $vdd [list ::transitions::input_level $name]]
     }
     append text "CL $output 0 [::spice::number [expr {$load * 1e-12}]]\n"
-    append text [::spice::instance $cell]
+    append text [::spice::instance $cell {} 0 [expr {$setup eq "shared"}]]
     if {$shared} {
         append text "VDDN VDDN 0 [::spice::number $vdd]\n"
         append text [pwl N $steps $gap $vdd ::transitions::neighbour_level]
@@ -512,7 +521,7 @@ proc ::transitions::plan {options cells} {
         set netlists [netlists [dict get $options netlists] $cell]
         set events [events $cell]
         foreach setup [setups $cell] {
-            set steps [sequence $cell $events [expr {$setup eq "shared"}]]
+            set steps [sequence $cell $events [driven $setup]]
             foreach vdd $supplies {
                 set variants [list [list $load [gap $vdd]]]
                 if {$vdd == $judged_supply} {

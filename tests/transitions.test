@@ -30,6 +30,15 @@ proc run_transitions {args} {
     return [list $code $output]
 }
 
+# Setups of the study and, for a cell with a fixture, the leaves study's driven one
+proc all_setups {cell} {
+    set setups [::transitions::setups $cell]
+    if {[::cells::fixture $cell] ne ""} {
+        lappend setups driven
+    }
+    return $setups
+}
+
 # Cells with logic, before any reference is registered
 set logic_cells [lmap cell [::cells::names] {
     if {![::cells::has_logic $cell]} continue
@@ -39,7 +48,7 @@ set logic_cells [lmap cell [::cells::names] {
 # A run as plan gives it, at 1.2 V, 0.0234 pF and 5 ns
 proc study_run {cell setup} {
     set events [::transitions::events $cell]
-    set steps [::transitions::sequence $cell $events [expr {$setup eq "shared"}]]
+    set steps [::transitions::sequence $cell $events [::transitions::driven $setup]]
     return [dict create kind transient folder $cell/$setup/1.2_V_0.0234_pF_5_ns deck "" cell $cell setup $setup \
         vdd 1.2 load 0.0234 gap 5e-9 events $events steps $steps]
 }
@@ -145,8 +154,8 @@ test transitions-sequence-every-event {every event comes exactly once, from its 
             lappend wrong "$cell has no event"
         }
         set inputs [dict get [::cells::logic $cell] inputs]
-        foreach setup [::transitions::setups $cell] {
-            set shared [expr {$setup eq "shared"}]
+        foreach setup [all_setups $cell] {
+            set shared [::transitions::driven $setup]
             set steps [::transitions::sequence $cell $events $shared]
             set counts [lrepeat [llength $events] 0]
             if {[lindex $steps 0 3] ne ""} {
@@ -187,8 +196,8 @@ test transitions-sequence-moves {each step moves one input, the neighbours, or e
     foreach cell $logic_cells {
         set events [::transitions::events $cell]
         set inputs [dict get [::cells::logic $cell] inputs]
-        foreach setup [::transitions::setups $cell] {
-            set steps [::transitions::sequence $cell $events [expr {$setup eq "shared"}]]
+        foreach setup [all_setups $cell] {
+            set steps [::transitions::sequence $cell $events [::transitions::driven $setup]]
             lassign [lindex $steps 0] vector output
             if {[::cells::standing $cell $vector] ne $output} {
                 lappend wrong "$cell $setup starts from [dict values $vector], which does not force Z to $output"
@@ -201,7 +210,7 @@ test transitions-sequence-moves {each step moves one input, the neighbours, or e
                     set name}]]
                 set together [expr {$index ne "" && [dict get [lindex $events $index] order] eq "together"}]
                 set wanted [expr {$together ? [llength $inputs] : 1}]
-                if {$moved + ($level ne $neighbours) != $wanted || ($level ne $neighbours && $setup ne "shared")} {
+                if {$moved + ($level ne $neighbours) != $wanted || ($level ne $neighbours && ![::transitions::driven $setup])} {
                     lappend wrong "$cell $setup step $k moves $moved inputs and neighbours $neighbours to $level"
                 }
                 if {$output != [::cells::next $cell $vector $held]} {
@@ -245,10 +254,18 @@ test transitions-deck-sources {each input steps at its step's time with the slew
     regexp -all -inline -line {^V[AB] .*$} $deck
 } -result {{VA A 0 PWL(0 0 5e-09 0 5.161e-09 1.2 1e-08 1.2 1.0161e-08 0 1.5e-08 0 1.5161e-08 1.2 2.5e-08 1.2 2.5161e-08 0 3e-08 0 3.0161e-08 1.2 4e-08 1.2 4.0161e-08 0)} {VB B 0 PWL(0 0 5e-09 0 5.161e-09 1.2 2e-08 1.2 2.0161e-08 0 3.5e-08 0 3.5161e-08 1.2 4.5e-08 1.2 4.5161e-08 0 5e-08 0 5.0161e-08 1.2)}}
 
-test transitions-deck-shared {the shared setup puts three neighbours on the foot, their inputs on N and their supply apart} -body {
+test transitions-deck-shared {the shared setup holds the leaf in the surroundings of its Liberty, with no source of its own for the neighbours} -body {
     set run [study_run olka_c2sk_1 shared]
     set deck [::transitions::deck olka_c2sk_1 shared [list [case transitions_c2sk.spice] [case transitions_skfoot.spice]] \
         1.2 0.0234 5e-9 [dict get $run events] [dict get $run steps]]
+    list [expr {[string first [::spice::surroundings olka_c2sk_1] $deck] >= 0}] [regexp -all -line {^XF } $deck] \
+        [regexp -all -line {^V(N|DDN) } $deck] [regexp -all -line {^meas tran neighbour_} $deck]
+} -result {1 0 0 0}
+
+test transitions-deck-driven {the driven setup puts three neighbours on the foot, their inputs on N and their supply apart} -body {
+    set run [study_run olka_c2sk_1 driven]
+    set deck [::transitions::deck olka_c2sk_1 driven [list [case transitions_c2sk.spice] [case transitions_skfoot.spice]] \
+        1.2 0.0234 5e-9 [dict get $run events] [dict get $run steps] 3]
     list [regexp -all -inline -line {^X.*$} $deck] [regexp -all -inline -line {^VDDN .*$} $deck] \
         [regexp -all -inline -line {^VN .*$} $deck]
 } -result {{{X1 A B P Q Z VDD VSS olka_c2sk_1} {XF P Q VDD VSS olka_skfoot_4} {XN1 N N P Q Z_1 VDDN VSS olka_c2sk_1} {XN2 N N P Q Z_2 VDDN VSS olka_c2sk_1} {XN3 N N P Q Z_3 VDDN VSS olka_c2sk_1}} {{VDDN VDDN 0 1.2}} {{VN N 0 PWL(0 0 1e-08 0 1.0161e-08 1.2 2e-08 1.2 2.0161e-08 0 3.5e-08 0 3.5161e-08 1.2 5e-08 1.2 5.0161e-08 0 6.5e-08 0 6.5161e-08 1.2)}}}
