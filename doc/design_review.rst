@@ -6,7 +6,9 @@ This table tracks every finding against the plan, from the first round
 and from the review of the plan change before step 5 ("Design review of the
 OLKA plan", section "Review of the plan change before step 5", rows R14 to
 R19). Rows R12 and R13 were found while the feet were sized (issue 10), and
-row R20 comes from the repairs of the second review (issue 14).
+row R20 comes from the repairs of the second review (issue 14). Row R21
+comes from the review of the leaves-per-foot rule, given only the
+requirement and the plan.
 Each row says how the case fails, how serious it is, what we changed in
 "OLKA architecture" (or why nothing changed), and which test or run covers it.
 Where the part is not built yet, the last column names the step of
@@ -326,3 +328,30 @@ Where the part is not built yet, the last column names the step of
        (signoff/olka_models.toml) in CI, which compares one centre of every
        table. tests/characterise.test (grid-kit-points reads the kit's own
        Liberty), tests/grid.test and tests/models.test.
+   * - R21
+     - Leaves per foot was "the largest N for which both conditions hold".
+       With the invariant passing at 1, 2 and 4 to 8 leaves and missing at 3,
+       that gives 8 and a rating of four, although the second foot of
+       ctree8_sk carries exactly three leaves. With a miss at 4 alone, the
+       cap would rate the foot at the failing count. A review of the change,
+       given only the requirement and the plan, also found that the
+       neighbours at the old state are the worst case for a write but the
+       best for a hold: with three neighbours in the same state the keeper
+       Ion of the pull-up hold at 1.2 V is 24.4 uA against 5.88 uA for one
+       leaf.
+     - serious
+     - Leaves per foot is the largest N up to which every count passes both
+       conditions, "none" where one leaf fails, and the limit by each
+       condition alone follows the same rule, so the figure is the smaller
+       of the two. Counts that pass above a failing one are named in the
+       report. Neighbours in the other state leave the leaf's keeper on its
+       foot alone, so the hold of every count is bounded by the hold at one
+       leaf, which the study runs.
+     - tests/leaves.test: leaves-figure-pass-fail-pass (a count above a
+       failing one is not taken), leaves-passing-above (such counts are
+       named), leaves-figure-none. A one-off nominal operating point of the
+       split leaf on the extracted cells (2026-12-23, not committed) gave
+       the keeper Ion with three or seven neighbours in the other state
+       within 0.1% of one leaf's at 1.2, 0.6 and 0.45 V on both sides. At
+       one leaf every hold condition is met but the pull-up hold at 0.45 V
+       in linear form, a listed miss.

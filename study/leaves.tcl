@@ -529,6 +529,17 @@ proc ::leaves::count_meets_delay {results vdd limit count} {
     return [expr {[lindex [growth $results $count $vdd] 0] <= $limit}]
 }
 
+# Counts that pass both limits above the figure, which the figure leaves out
+proc ::leaves::passing_above {results vdd} {
+    set limit [dict get $results run growth_limit]
+    set figure [dict get [figure $results $vdd] figure]
+    return [lmap count [dict get $results run counts] {
+        if {$count <= $figure || ![count_meets_invariant $results $vdd $count]
+                || ![count_meets_delay $results $vdd $limit $count]} continue
+        set count
+    }]
+}
+
 # A count as the report prints it
 proc ::leaves::shown {count {largest ""}} {
     if {$count == 0} {
@@ -1017,6 +1028,10 @@ completion tree's latency. Leaves per foot at a supply is the largest N up to wh
 both, and "none" where one leaf already fails. A count that passes above a failing one is not taken,
 because a foot may carry fewer leaves than its figure.
 
+The neighbours hold the state that the write must overturn, which is the worst case for a write and the
+best for a hold. Neighbours in the other state leave the leaf's keeper on its foot alone, so the hold
+of every count is bounded by the hold at one leaf in the tables below (review row R21).
+
 The leaf that switches first, while its neighbours still hold, is much slower on a Z fall. Its delay is
 given beside the last leaf's and judges nothing. It is the case that the leaf's Liberty describes, since a
 timing tool must assume it. The neighbours run from a supply of their own, so the energy is that of the
@@ -1030,6 +1045,12 @@ leaf and its foot, the load's C V^2 included on a Z rise.
             [shown [dict get $figure invariant] $largest] [shown [dict get $figure delay] $largest]]]
         if {[dict get $figure figure] < $rating} {
             lappend below "[shown [dict get $figure figure]] at $vdd V"
+        }
+    }
+    foreach vdd [dict get $run supplies] {
+        set above [passing_above $results $vdd]
+        if {[llength $above]} {
+            lappend lines "" "At $vdd V the counts [join $above {, }] pass both limits above a count that fails, and the figure leaves them out."
         }
     }
     set judged [dict get [figure $results $judged_supply] figure]
