@@ -480,7 +480,7 @@ proc ::foot_gate::main {arguments} {
     set library [expr {$liberty eq "none" ? "" : [::liberty::read_file $liberty]}]
     set cells [dict get $options cells]
 
-    # the cell as the Liberty has it, and with the feet's gates moved
+    # the cell in its Liberty's surroundings, and with the feet's gates moved
     set runs {}
     set found {}
     foreach cell $cells {
@@ -491,9 +491,9 @@ proc ::foot_gate::main {arguments} {
         puts "foot_gate: $cell feet [join [lmap foot [dict get $moved feet] {
             string cat [dict get $foot cell]/[dict get $foot device] " ([dict get $foot type], gate on [dict get $foot supply])"
         }] {, }]"
-        ::spice::prepare [file join $base total] [::spice::leakage_deck $cell $corner $netlists]
+        ::spice::prepare [file join $base total] [::spice::leakage_deck $cell $corner $netlists {} 1]
         ::spice::prepare [file join $base gate] [::spice::leakage_deck $cell $corner [dict get $moved netlists] \
-            [extra [dict get $moved feet] $vdd]]
+            [extra [dict get $moved feet] $vdd] 1]
         lappend runs [file join $base total] [file join $base gate]
     }
     set started [clock milliseconds]

@@ -1057,10 +1057,14 @@ leaf and its foot, the load's C V^2 included on a Z rise.
     lappend lines "" "The foot's rating is the figure at $judged_supply V capped at $cap, so $foot is rated for $rating leaves\
         (tcl/cells.tcl, which `make study` holds to this figure). Area per C-element divides the foot by $rating."
     if {$judged > $cap} {
-        lappend lines "At $judged_supply V the foot carries [shown $judged $largest] leaves, so the cap sets the rating."
+        if {$judged == $largest} {
+            lappend lines "At $judged_supply V the foot carries all $largest leaves of the largest count run, so the cap sets the rating."
+        } else {
+            lappend lines "At $judged_supply V the foot carries $judged leaves, so the cap sets the rating."
+        }
     }
     if {[llength $below]} {
-        lappend lines "The rating of $rating is above the figure at the lower supplies ([join $below {, }]): four leaves\
+        lappend lines "The rating of $rating is above the figure at the lower supplies ([join $below {, }]): $rating leaves\
             on one foot at these supplies miss the invariant conditions that signoff/pending lists for $cell."
     }
 
@@ -1101,10 +1105,11 @@ leaf and its foot, the load's C V^2 included on a Z rise.
 
     # disturb
     set rating_count [::cells::rating $cell]
+    set neighbour_count [expr {$rating_count - 1}]
     lappend lines "" "### A leaf holding while its neighbours switch" ""
     lappend lines {*}[split [string trim [subst -nocommands {
 With $rating_count leaves on one foot, every leaf starts at the same level of Z. The leaf under test then holds
-(A = 1, B = 0) into $::leaves::holding_load pF, and 1 ns later its [expr {$rating_count - 1}] neighbours switch together into $::leaves::disturb_load pF each,
+(A = 1, B = 0) into $::leaves::holding_load pF, and 1 ns later its $neighbour_count neighbours switch together into $::leaves::disturb_load pF each,
 with an input edge of $::leaves::disturb_slew ns. Their keepers stay on until their loaded Z has moved, and pull the shared
 foot node (Q when Z is held high, P when it is held low) towards the holding leaf's threshold. The
 table gives the largest move of the holding leaf's Z and `x_` from their rails over 10 ns, as a share

@@ -482,7 +482,7 @@ proc ::report::side_figures {options results verdicts cell setup} {
     dict set figures {energy of an ignored edge, worst (fJ)} [list $value [judge::figure $value] [join $orders {; }]]
 
     # leakage
-    if {$reference} {
+    if {$reference || ($fixture ne "" && $setup eq "alone")} {
         set found [lmap record [dict get $results leakage] {
             if {[dict get $record cell] ne $cell} continue
             dict get $record pw
@@ -491,8 +491,12 @@ proc ::report::side_figures {options results verdicts cell setup} {
             error "[dict get $results path]: [llength $found] leakage lines of $cell"
         }
         set leakage [lindex $found 0]
-        set kit [transitions::reference_leakage [cost::library [dict get $options kitlib]] [dict get $options netlists] $cell]
-        dict set figures {mean leakage (pW)} [list $leakage [judge::figure $leakage] "kit Liberty [judge::figure $kit]"]
+        if {$reference} {
+            set kit [transitions::reference_leakage [cost::library [dict get $options kitlib]] [dict get $options netlists] $cell]
+            dict set figures {mean leakage (pW)} [list $leakage [judge::figure $leakage] "kit Liberty [judge::figure $kit]"]
+        } else {
+            dict set figures {mean leakage (pW)} [list $leakage [judge::figure $leakage]]
+        }
     } else {
         set library [cost::library [dict get $options lib]]
         set leakage [dict get [cost::leakage $library $cell] -]
@@ -581,9 +585,10 @@ $neighbours neighbouring leaves on its olka_skfoot_4, whose inputs follow Z thro
 Before each event they hold the leaf's old state, so their keepers tie `P` or `Q` to the rail (review rows
 R11 and R15). They run from a supply of their own, so the energy is that of the leaf and its foot. Alone
 on one foot it has no neighbours. Its area per C-element adds the foot divided by the foot's rating of
-$rating leaves, leaves per foot at 1.2 V capped at four (section "Leaves per foot"). Both of its leakage
-figures start from the Liberty's, which counts the leaf and one whole foot with the neighbours beside it.
-The shared column takes $others/$rating of olka_skfoot_4's off, an estimate that no simulation checks. Its
+$rating leaves, leaves per foot at 1.2 V capped at four (section "Leaves per foot"). Its leakage
+alone is simulated on one foot as the Liberty's is, but without the neighbours. The shared column starts from
+the Liberty's, which counts the leaf and one whole foot with the neighbours beside it, and takes
+$others/$rating of olka_skfoot_4's off, an estimate that no simulation checks. Its
 invariant is measured with the neighbours, so both of its columns give the same margin.
 
 The reference row is `Z = nand2(nand2(A, B), o21ai(A, B, Z))` of sg13g2_nand2_1, sg13g2_nand2_1 and
@@ -593,7 +598,7 @@ cells are not modelled. Its area is the sum of the three LEF SIZEs of the kit. I
 the way our Liberty's is, and the sum over its cells of the kit Liberty's leakage in each state is given
 beside it. Our areas are the LEF SIZE, which tests/row.test holds equal to the drawn boundary (189/4) of
 each GDS to the nanometre. The figure in parentheses is the ratio to the reference row. A figure of one edge is the
-largest over its arrival orders. Leakage of our cells is the Liberty's mean over the stable states. The delays at the lower supplies, with the inputs swinging to the
+largest over its arrival orders. Leakage of our other cells is the Liberty's mean over the stable states. The delays at the lower supplies, with the inputs swinging to the
 supply, are printed and never judged.
     }]] \n]
 
@@ -837,7 +842,9 @@ proc ::report::cost_lines {options cells chosen} {
         figures are read from the LEF and [file tail [dict get $options lib]] as they stand beside this report.\
         Delays are the worst arc at slew 0.0966 ns and load 0.0234 pF, the second point of the kit's grid, as in the Verilog models.\
         The shared leaf is priced with its foot: its Liberty leakage includes one olka_skfoot_4, and its area\
-        change is that of olka_skfoot_4, which up to four leaves share." ""
+        change is that of olka_skfoot_4, which up to [::cells::rating olka_c2sk_1] leaves share. Its K = 10 figures are of the leaf\
+        alone on one foot, and the chosen ones are of its Liberty at the foot's rating, with the neighbours\
+        holding beside it, so its change of leakage and delay is that of the foot and the neighbours together." ""
     lappend lines [row {cell K figure {K = 10} chosen change}] [row {--- --- --- --- --- ---}]
     foreach cell $cells {
         set holder [expr {[dict exists $foot_cells $cell] ? [dict get $foot_cells $cell] : $cell}]
@@ -874,11 +881,12 @@ proc ::report::gate_lines {options} {
     lappend lines "Each foot has its gate tied on, so its gate tunnelling current flows in every state. We\
         measure it once on the drawn cells at typ, with each foot's gate moved to its own source at the same\
         level, and charge it at VDD, since the current comes from VDD through the PMOS foot as well. The total\
-        is the Liberty's leakage of the state. Run: `[dict get $results command]`." ""
-    lappend lines [row {cell state {total (pW)} {feet's gates (pW)} share}] [row {--- --- --- --- ---}]
+        is that of the characteriser's leakage deck, with the shared leaf in its Liberty's surroundings, and\
+        the Liberty's figure of the state stands beside it. Run: `[dict get $results command]`." ""
+    lappend lines [row {cell state {total (pW)} {Liberty (pW)} {feet's gates (pW)} share}] [row {--- --- --- --- --- ---}]
     foreach state [dict get $results states] {
-        lassign $state cell label total feet share
-        lappend lines [row [list $cell $label $total $feet [format %.0f%% [expr {100 * $share}]]]]
+        lassign $state cell label total feet share liberty
+        lappend lines [row [list $cell $label $total $liberty $feet [format %.0f%% [expr {100 * $share}]]]]
     }
     lappend lines "" "As a second simulation, each foot alone at the cell's bias must give the same power within 2%.\
         The same device at half and double its length is given against its power scaled by gate area. It is\

@@ -539,8 +539,9 @@ proc ::transitions::plan {options cells} {
             }
         }
 
-        # a reference has no Liberty of ours, so its leakage is simulated as ours was
-        if {[is_reference $cell]} {
+        # a reference has no Liberty of ours, so its leakage is simulated as ours was;
+        # a cell with a fixture is simulated alone on its foot, which its Liberty is not
+        if {[is_reference $cell] || [::cells::fixture $cell] ne ""} {
             set corner [dict create process $process temp $temp vdd $judged_supply name $process]
             lappend runs [dict create kind leakage folder [file join [dict get $options work] $cell leakage] \
                 deck [::spice::leakage_deck $cell $corner $netlists] cell $cell corner $corner]

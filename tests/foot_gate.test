@@ -301,9 +301,10 @@ test foot_gate-run-keeps-earlier {a run on a garbled netlist fails and leaves th
 
 # Whole run on the stand-ins
 
-test foot_gate-run {the totals are the Liberty's, both cells match in DC, and every foot agrees with its isolated device} -body {
+test foot_gate-run {the private cell's totals are the Liberty's, the shared leaf's deck is the characteriser's, and every foot agrees with its isolated device} -body {
     set out [file join $scratch run results.txt]
-    lassign [run_foot_gate -netlists $standins -work [file join $scratch run work] -out $out -jobs 2 \
+    set work [file join $scratch run work]
+    lassign [run_foot_gate -netlists $standins -work $work -out $out -jobs 2 \
         -liberty [case foot_gate_typ.lib] olka_c2_wk_1 olka_c2sk_1] code output
     if {$code} {
         error $output
@@ -313,15 +314,16 @@ test foot_gate-run {the totals are the Liberty's, both cells match in DC, and ev
     set off {}
     foreach row $states {
         lassign $row cell state total feet share liberty
-        if {abs($total - $liberty) > 1e-5 * $liberty || $share <= 0 || $share >= 1} {
+        if {$share <= 0 || $share >= 1 || ($cell eq "olka_c2_wk_1" && abs($total - $liberty) > 1e-5 * $liberty)} {
             lappend off $row
         }
     }
-    set private [lmap row [lrange $states 0 5] {lrange $row 1 end}]
-    set shared [lmap row [lrange $states 6 end] {lrange $row 1 end}]
+    set characterised [::spice::leakage_deck olka_c2sk_1 $corner [::characterise::netlists [dict create netlists $standins] olka_c2sk_1] {} 1]
+    set written [::spice::read_text [file join $work olka_c2sk_1 total deck.cir]]
     list [string match "tclsh study/foot_gate.tcl *" [dict get $results command]] [llength $states] $off \
-        [expr {$private eq $shared}] [lmap foot [dict get $results feet] {list [lindex $foot 1] [lindex $foot end]}]
-} -result {1 12 {} 1 {{X3 agree} {X6 agree} {olka_skfoot_4/X0 agree} {olka_skfoot_4/X1 agree}}}
+        [expr {$written eq $characterised}] [llength [regexp -all -inline -line {^xneighbour\d } $written]] \
+        [lmap foot [dict get $results feet] {list [lindex $foot 1] [lindex $foot end]}]
+} -result {1 12 {} 1 3 {{X3 agree} {X6 agree} {olka_skfoot_4/X0 agree} {olka_skfoot_4/X1 agree}}}
 
 file delete -force $scratch
 cleanupTests

@@ -729,6 +729,18 @@ test transitions-plan-reference {the reference runs at each supply with the gap 
     }
 } -result {{transient {work kit_c2 alone 1.2_V_0.0234_pF_5_ns}} {transient {work kit_c2 alone 1.2_V_0.0648_pF_5_ns}} {transient {work kit_c2 alone 1.2_V_0.0234_pF_10_ns}} {transient {work kit_c2 alone 0.9_V_0.0234_pF_10_ns}} {transient {work kit_c2 alone 0.9_V_0.0234_pF_20_ns}} {transient {work kit_c2 alone 0.6_V_0.0234_pF_40_ns}} {transient {work kit_c2 alone 0.6_V_0.0234_pF_80_ns}} {transient {work kit_c2 alone 0.45_V_0.0234_pF_200_ns}} {transient {work kit_c2 alone 0.45_V_0.0234_pF_400_ns}} {leakage {work kit_c2 leakage}}}
 
+test transitions-plan-fixture-leakage {the shared leaf also runs once for leakage, alone on one foot without its neighbours} -body {
+    set folder [file join [file dirname [scratch]] transitions_fixture_plan]
+    file mkdir $folder
+    file copy -force [case transitions_c2sk.spice] [file join $folder olka_c2sk_1.spice]
+    file copy -force [case transitions_skfoot.spice] [file join $folder olka_skfoot_4.spice]
+    set runs [::transitions::plan [dict create netlists $folder work work] olka_c2sk_1]
+    set leakage [lsearch -all -inline -index 0 [lmap run $runs {list [dict get $run kind] $run}] leakage]
+    set deck [dict get [lindex $leakage 0 1] deck]
+    list [llength $leakage] [file split [dict get [lindex $leakage 0 1] folder]] \
+        [llength [regexp -all -inline -line {^xneighbour\d } $deck]] [regexp -line {^XF P Q VDD VSS olka_skfoot_4$} $deck]
+} -result {1 {work olka_c2sk_1 leakage} 0 1}
+
 # Options
 
 test transitions-options-check {check takes its results and Liberty} -body {

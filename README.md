@@ -130,9 +130,11 @@ The cost against K = 10, from the committed LEF and typical Liberty (delay at th
 |---|---|---|---|
 | olka_c2_wk_1 | 16.33 to 21.77 um2 (+33%) | 345.1 to 529.5 pW (+53%) | 0.1857 to 0.1918 ns (+3.3%) |
 | olka_ac2_wk_1 | 16.33 to 19.96 um2 (+22%) | 344.6 to 483.2 pW (+40%) | 0.1672 to 0.1720 ns (+2.9%) |
-| olka_c2sk_1 with its foot | foot 9.07 to 7.26 um2 (-20%) | 345.1 to 250.8 pW (-27%) | 0.1818 to 0.1848 ns (+1.7%) |
+| olka_c2sk_1 with its foot | foot 9.07 to 7.26 um2 (-20%) | 345.1 to 236.5 pW (-31%) | 0.1818 to 0.2445 ns (+34%) |
 
-The feet cost leakage because their gates are always on and tunnel, so their leakage grows with their length. `make study` measures their gate current once on its own, with each foot's gate on its own source, and charges it at VDD. At typ the feet's gates take 407 of 510 to 551 pW of olka_c2_wk_1 (74 to 80%), 361 of 461 to 505 pW of olka_ac2_wk_1 (71 to 78%), and 128 of 231 to 272 pW of the shared leaf with one foot (47 to 55%). As a second simulation, each foot alone at the cell's bias gives the same power within 2%. The keeper report, section "Foot length", gives the sweep tables, the cost per state and these figures per state.
+The shared leaf's K = 10 figures are of the leaf alone on one foot, and its chosen ones of its Liberty at the foot's rating, so its row mixes the foot's length with the neighbours. With one foot at K = 6 (lib/ at a0959b2) they were 250.8 pW and 0.1848 ns (+1.7%).
+
+The feet cost leakage because their gates are always on and tunnel, so their leakage grows with their length. `make study` measures their gate current once on its own, with each foot's gate on its own source, and charges it at VDD. At typ the feet's gates take 407 of 510 to 551 pW of olka_c2_wk_1 (74 to 80%), 361 of 461 to 505 pW of olka_ac2_wk_1 (71 to 78%), and 128 of 203 to 273 pW of the shared leaf in its Liberty's surroundings (47 to 63%). As a second simulation, each foot alone at the cell's bias gives the same power within 2%. The keeper report, section "Foot length", gives the sweep tables, the cost per state and these figures per state.
 
 ## Leaves per foot
 
@@ -159,11 +161,11 @@ These figures are from the run of `make report` named in the keeper report (sect
 | olka_c2_wk_1 | 21.8 um2 (0.92) | 0.199 ns (0.74) | 8.38 fJ (0.91) | 14.8 fJ (0.60) | 530 pW (1.87) |
 | olka_c2_maj_1 | 18.1 um2 (0.77) | 0.217 ns (0.80) | 8.61 fJ (0.93) | 20.0 fJ (0.81) | 212 pW (0.75) |
 | olka_ac2_wk_1 | 20.0 um2 (0.85) | 0.183 ns (0.68) | 8.42 fJ (0.91) | 13.5 fJ (0.55) | 483 pW (1.70) |
-| olka_c2sk_1, four leaves on one foot | 14.5 um2 (0.62) | 0.251 ns (0.93) | 6.45 fJ (0.70) | 21.6 fJ (0.88) | 155 pW (0.55) |
+| olka_c2sk_1, four leaves on one foot | 14.5 um2 (0.62) | 0.252 ns (0.94) | 7.87 fJ (0.85) | 22.3 fJ (0.91) | 141 pW (0.50) |
 | olka_c2sk_1, alone on one foot | 20.0 um2 (0.85) | 0.193 ns (0.72) | 7.07 fJ (0.77) | 13.8 fJ (0.56) | 251 pW (0.88) |
 | kit_c2 (kit cells) | 23.6 um2 | 0.270 ns | 9.23 fJ | 24.6 fJ | 284 pW |
 
-The worst order is both inputs together in every cell. The kit-built C-element falls in 0.26 to 0.27 ns and rises in 0.17 to 0.18 ns, so its fall sets its worst delay. With its neighbours holding the old state, the shared leaf's fall is 30% slower than alone (row R11 of the design review). Its Liberty now describes the leaf at the foot's rating, and gives 0.245 ns for the A to Z fall at this slew and load, against 0.243 ns for A last with four leaves above. The area per C-element of the shared leaf divides the foot by the plan's rating of four, because leaves per foot is not measured yet. The leakage of our cells is the Liberty's, which includes the feet's gate current. For the shared leaf with neighbours it is the Liberty's (which holds one foot) less three quarters of olka_skfoot_4's, an estimate that no simulation checks. `tclsh study/transitions.tcl check` fails `make study` when a delay of a cell alone is more than 2% from its Liberty arc, when its energy less C V^2 is more than 5% from the Liberty's internal_power, or when the energy of a Z rise at 64.8 fF less that at 23.4 fF is more than 5% from (C2 - C1) V^2. In that run the worst were -1.00%, -1.83% and +1.03%. The check compares the shared leaf alone on one foot, which its Liberty no longer describes. Run again on the same results against the Liberty of `make views` at the rating, the leaf alone is 5 to 25% faster and takes 10 to 40% less internal energy than the Liberty, so those eight comparisons fail.
+The worst order is both inputs together in every cell. The kit-built C-element falls in 0.26 to 0.27 ns and rises in 0.17 to 0.18 ns, so its fall sets its worst delay. With its three neighbours holding the old state, the shared leaf's fall is 30% slower than alone (row R11 of the design review). That is the setup its Liberty describes, which gives 0.245 ns for the A to Z fall at this slew and load. The area per C-element of the shared leaf divides the foot by its rating of four leaves, the measured figure at 1.2 V capped at four, which is above the figure at 0.6 and 0.45 V (section "Leaves per foot" above). The leakage of our other cells is the Liberty's, which includes the feet's gate current. The shared leaf alone is simulated on one foot as its Liberty is, but without the neighbours. For the shared leaf with neighbours it is the Liberty's (which holds one foot) less three quarters of olka_skfoot_4's, an estimate that no simulation checks. `tclsh study/transitions.tcl check` fails `make study` when a delay of a cell in the setup that its Liberty describes (alone, and the shared leaf with its neighbours) is more than 2% from its Liberty arc, when its energy less C V^2 is more than 5% from the Liberty's internal_power, or when the energy of a Z rise at 64.8 fF less that at 23.4 fF is more than 5% from (C2 - C1) V^2. In that run the worst were -1.00%, -1.83% and +1.03%. The shared leaf with its neighbours was within +0.11% in delay and -1.00% in energy.
 
 ## Building and testing
 
