@@ -293,7 +293,11 @@ Where the part is not built yet, the last column names the step of
        K - 1 to 20, and ``make feet`` keeps the full sweep for the report.
        tests/feet.test window-every-drawn shows on five stand-in tables that
        the window and the full sweep agree at every drawn K from 1 to 21.
-       WINDOW_COST
+       Measured on the build of CI's clean clone of commit 26fb883 (8
+       cores): the window took 189 s and 19.4 core-minutes, the full sweep
+       251 s and 26.2 core-minutes, so the window costs 74% of the sweep,
+       above the budget's 14 of 22 core-minutes. The budget is not met and
+       the window stays as the cheapest check that chooses as the sweep does.
    * - R19
      - The lowest supply is not monotone in VDD. Under mismatch, seed 19 of
        olka_c2_wk_1 fails its pull-up write from 0.11 to 0.35 V and passes at

@@ -108,11 +108,11 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 `make study` measures the keeper invariant of every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it. study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin.
 
-In the run of `make report` on 2026-12-22, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI. Its one run after the feet were sized (2026-12-22) missed no tt condition but the six listed ones, and 13 conditions at ss, all at 0.6 or 0.45 V, so study:mc1000 stays open. The pending keys carry no sample count, so a miss that only the 1000-sample run finds could not be listed while the 200-sample run meets it.
+In the run of `make report` on 2026-12-23, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI. Its one run after the feet were sized (2026-12-22) missed no tt condition but the six listed ones, and 13 conditions at ss, all at 0.6 or 0.45 V, so study:mc1000 stays open. The pending keys carry no sample count, so a miss that only the 1000-sample run finds could not be listed while the 200-sample run meets it.
 
 ## Foot length
 
-Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper devices at `x_` stay minimum. `make feet` runs the invariant Monte Carlo above (200 samples of mos_tt_mismatch, seeds from 1, all four supplies) at every K from 1 to 20, on copies of the extracted netlists in which only the feet's `l` changes. A condition counts from the smallest K from which it is met at every larger K, and a cell's K is the largest of these. A condition that is not met at K = 20 is a miss at every K. It does not set K and stays listed. `tclsh study/feet.tcl choose` fails when a cell is drawn at another K than it chooses. CI runs the invariant only at each cell's window from its drawn K - 1 to 20 (`make feet-window`). Since a condition counts from the smallest K from which every larger K passes, the window chooses the larger of the full sweep's K and its own first K, so it fails exactly when the full sweep would choose another K. WINDOW_README
+Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper devices at `x_` stay minimum. `make feet` runs the invariant Monte Carlo above (200 samples of mos_tt_mismatch, seeds from 1, all four supplies) at every K from 1 to 20, on copies of the extracted netlists in which only the feet's `l` changes. A condition counts from the smallest K from which it is met at every larger K, and a cell's K is the largest of these. A condition that is not met at K = 20 is a miss at every K. It does not set K and stays listed. `tclsh study/feet.tcl choose` fails when a cell is drawn at another K than it chooses. CI runs the invariant only at each cell's window from its drawn K - 1 to 20 (`make feet-window`). Since a condition counts from the smallest K from which every larger K passes, the window chooses the larger of the full sweep's K and its own first K, so it fails exactly when the full sweep would choose another K. On the build of CI's clean clone of commit 26fb883 (8 cores, 2026-12-23), `make feet-window` took 189 s and 19.4 core-minutes of user and system time, and `make feet` 251 s and 26.2 core-minutes, so the window costs 74% of the full sweep rather than the 14 of 22 core-minutes that the plan budgets (row R18 of the design review). The window is 26 of the sweep's 60 runs, and 16 of the 26 are the shared leaf's K = 5 to 20, four leaves in each deck.
 
 | cell | chosen K | foot | set by | width |
 |---|---|---|---|---|
