@@ -491,12 +491,12 @@ proc ::report::side_figures {options results verdicts cell setup} {
             error "[dict get $results path]: [llength $found] leakage lines of $cell"
         }
         set leakage [lindex $found 0]
+        set figure [list $leakage [judge::figure $leakage]]
         if {$reference} {
             set kit [transitions::reference_leakage [cost::library [dict get $options kitlib]] [dict get $options netlists] $cell]
-            dict set figures {mean leakage (pW)} [list $leakage [judge::figure $leakage] "kit Liberty [judge::figure $kit]"]
-        } else {
-            dict set figures {mean leakage (pW)} [list $leakage [judge::figure $leakage]]
+            lappend figure "kit Liberty [judge::figure $kit]"
         }
+        dict set figures {mean leakage (pW)} $figure
     } else {
         set library [cost::library [dict get $options lib]]
         set leakage [dict get [cost::leakage $library $cell] -]
