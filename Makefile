@@ -34,6 +34,8 @@ TRANSITIONS   := build/study/transitions/results.txt
 LEAVES        := build/study/leaves/results.txt
 LEAVES_CHECK  := build/study/leaves/opinion.txt
 NEEDS         := build/study/needs/results.txt
+SUPPLY        := build/study/supply/results.txt
+SUPPLY_CHECK  := build/study/supply/opinion.txt
 
 .PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet feet-window needs report mc1000 signoff signoff-models test unit clean
 .DELETE_ON_ERROR:
@@ -128,12 +130,18 @@ $(TRANSITIONS): $(EXTRACTED) $(KIT_EXTRACTED) study/transitions.tcl study/kit_c2
 $(LEAVES): $(STUDY_DEPS) study/leaves.tcl study/judge.tcl study/transitions.tcl tcl/records.tcl
 	tclsh study/leaves.tcl run -netlists build/extracted -samples 200 -jobs $(JOBS) -work build/study/leaves/work -out $@
 
-study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt $(TRANSITIONS) $(LEAVES)
+# Lowest write and hold supply of every cell and the kit-built C-element: a scan from 1.32 V in
+# 50 mV steps, then a bisection of the first failing step
+$(SUPPLY): $(STUDY_DEPS) $(KIT_EXTRACTED) study/supply.tcl study/transitions.tcl study/kit_c2.spice tcl/records.tcl
+	tclsh study/supply.tcl run -netlists build/extracted -samples 200 -jobs $(JOBS) -work build/study/supply/work -out $@ $(CELLS)
+
+study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt $(TRANSITIONS) $(LEAVES) $(SUPPLY)
 	tclsh study/judge.tcl -results $(STUDY_DIR)/results.txt
 	tclsh study/second_opinion.tcl -work $(STUDY_DIR)/second -results $(STUDY_DIR)/results.txt
 	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out build/study/foot_gate/results.txt $(STUDY_CELLS)
 	tclsh study/transitions.tcl check -results $(TRANSITIONS) -lib lib/$(LIB_typ).lib
 	tclsh study/leaves.tcl check -results $(LEAVES) -netlists build/extracted -jobs $(JOBS) -work build/study/leaves/opinion -out $(LEAVES_CHECK)
+	tclsh study/supply.tcl check -results $(SUPPLY) -netlists build/extracted -jobs $(JOBS) -work build/study/supply/opinion -out $(SUPPLY_CHECK)
 
 # Foot length: the invariant at K = 1 to 20 on copies of the extracted netlists, then the
 # choice of K against the drawn feet
@@ -163,15 +171,21 @@ needs: $(NEEDS)
 report: study feet needs
 	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
 	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -transitions $(TRANSITIONS) \
-	    -leaves $(LEAVES) -opinions $(LEAVES_CHECK) -needs $(NEEDS) -out doc/keeper_report.md
+	    -leaves $(LEAVES) -opinions $(LEAVES_CHECK) -needs $(NEEDS) -supply $(SUPPLY) -supplycheck $(SUPPLY_CHECK) \
+	    -out doc/keeper_report.md
 
-# 1000 samples at the typical and slow corners, outside CI
-mc1000: $(STUDY_DEPS)
-	tclsh study/invariant.tcl -samples 1000 -jobs $(JOBS) -work build/study/mc1000/tt -out build/study/mc1000/tt.txt $(STUDY_CELLS)
-	tclsh study/invariant.tcl -samples 1000 -section mos_ss_mismatch -jobs $(JOBS) -work build/study/mc1000/ss -out build/study/mc1000/ss.txt $(STUDY_CELLS)
+# 1000 samples at the typical and slow corners, outside CI: the invariant, judged against the
+# rows under study:mc1000, and the supply searches
+MC1000 := build/study/mc1000
+
+mc1000: $(STUDY_DEPS) $(KIT_EXTRACTED) study/supply.tcl study/judge.tcl
+	tclsh study/invariant.tcl -samples 1000 -jobs $(JOBS) -work $(MC1000)/tt -out $(MC1000)/tt.txt $(STUDY_CELLS)
+	tclsh study/invariant.tcl -samples 1000 -section mos_ss_mismatch -jobs $(JOBS) -work $(MC1000)/ss -out $(MC1000)/ss.txt $(STUDY_CELLS)
+	tclsh study/supply.tcl run -netlists build/extracted -samples 1000 -jobs $(JOBS) -work $(MC1000)/supply_tt -out $(MC1000)/supply_tt.txt $(CELLS)
+	tclsh study/supply.tcl run -netlists build/extracted -samples 1000 -section mos_ss_mismatch -jobs $(JOBS) -work $(MC1000)/supply_ss -out $(MC1000)/supply_ss.txt $(CELLS)
 	status=0; \
-	tclsh study/judge.tcl -results build/study/mc1000/tt.txt || status=1; \
-	tclsh study/judge.tcl -results build/study/mc1000/ss.txt || status=1; \
+	tclsh study/judge.tcl -results $(MC1000)/tt.txt -prefix study:mc1000: || status=1; \
+	tclsh study/judge.tcl -results $(MC1000)/ss.txt -prefix study:mc1000: || status=1; \
 	exit $$status
 
 signoff: views block

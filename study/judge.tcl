@@ -6,7 +6,7 @@ source [file join $root tcl pending.tcl]
 source [file join $root tcl records.tcl]
 
 namespace eval ::judge {
-    variable usage "usage: tclsh study/judge.tcl ?-results FILE? ?-pending FILE? ?-cells {CELL ...}?"
+    variable usage "usage: tclsh study/judge.tcl ?-results FILE? ?-pending FILE? ?-cells {CELL ...}? ?-prefix study:NAME:?"
     variable sides {pullup pulldown}
     variable conditions {write hold}
     variable forms {linear ln}
@@ -342,16 +342,20 @@ proc ::judge::passed {judged} {
 
 proc ::judge::options {arguments} {
     variable usage
+    variable prefix
     set options [dict create results [file join $::root build study invariant results.txt] \
-        pending [file join $::root signoff pending] cells {}]
+        pending [file join $::root signoff pending] cells {} prefix $prefix]
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         set key [string range $word 1 end]
-        if {![string match -* $word] || $key ni {results pending cells} || [llength $arguments] == 0} {
+        if {![string match -* $word] || $key ni {results pending cells prefix} || [llength $arguments] == 0} {
             error "bad argument $word\n$usage"
         }
         set arguments [lassign $arguments value]
         dict set options $key $value
+    }
+    if {![regexp {^study:[a-z0-9_]+:$} [dict get $options prefix]]} {
+        error "-prefix must be a row of the study with its colon, such as study:mc1000:, not \"[dict get $options prefix]\""
     }
     return $options
 }
@@ -368,7 +372,10 @@ proc ::judge::load {options} {
 }
 
 proc ::judge::main {arguments} {
-    lassign [load [options $arguments]] results rows cells
+    variable prefix
+    set options [options $arguments]
+    set prefix [dict get $options prefix]
+    lassign [load $options] results rows cells
     set judged [judge $results $rows $cells]
     puts [join [report_lines $judged] \n]
     return [passed $judged]

@@ -10,9 +10,10 @@ source [file join $root study foot_gate.tcl]
 source [file join $root study transitions.tcl]
 source [file join $root study leaves.tcl]
 source [file join $root study needs.tcl]
+source [file join $root study supply.tcl]
 
 namespace eval ::report {
-    variable usage "usage: tclsh study/report.tcl ?-results FILE? ?-stat FILE? ?-pending FILE? ?-cells {CELL ...}? ?-sweep FILE -reference FILE -lef DIR -lib FILE -gate FILE? ?-transitions FILE -netlists DIR -kitlib FILE -kitlef FILE? ?-leaves FILE -opinions FILE? ?-needs FILE? ?-out FILE?"
+    variable usage "usage: tclsh study/report.tcl ?-results FILE? ?-stat FILE? ?-pending FILE? ?-cells {CELL ...}? ?-sweep FILE -reference FILE -lef DIR -lib FILE -gate FILE? ?-transitions FILE -netlists DIR -kitlib FILE -kitlef FILE? ?-leaves FILE -opinions FILE? ?-needs FILE? ?-supply FILE -supplycheck FILE? ?-out FILE?"
 
     # the cell that holds each keeper cell's feet, where it is another
     variable foot_cells {olka_c2sk_1 olka_skfoot_4}
@@ -259,6 +260,10 @@ proc ::report::document {options command} {
     }
     if {[dict get $options needs] ne ""} {
         lappend lines {*}[needs::report_lines [dict get $options needs]] ""
+    }
+    if {[dict get $options supply] ne ""} {
+        lappend lines {*}[supply::section [dict get $options supply] [dict get $options supplycheck] \
+            [dict get $options transitions]] ""
     }
     lappend lines "## Keeper invariant" ""
 
@@ -909,13 +914,13 @@ proc ::report::options {arguments} {
     set options [dict create results [file join $::root build study invariant results.txt] stat "" \
         pending [file join $::root signoff pending] cells {} out [file join $::root doc keeper_report.md] \
         sweep "" reference [file join $::root study cost_k10.txt] lef [file join $::root lef] \
-        lib [file join $::root lib olka_typ_1p20V_25C.lib] gate "" transitions "" leaves "" opinions "" needs "" \
+        lib [file join $::root lib olka_typ_1p20V_25C.lib] gate "" transitions "" leaves "" opinions "" needs "" supply "" supplycheck "" \
         netlists [file join $::root build extracted] \
         kitlib [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib] kitlef [file join $kit lef sg13g2_stdcell.lef]]
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         set key [string range $word 1 end]
-        if {![string match -* $word] || $key ni {results stat pending cells out sweep reference lef lib gate transitions netlists kitlib kitlef leaves opinions needs} || [llength $arguments] == 0} {
+        if {![string match -* $word] || $key ni {results stat pending cells out sweep reference lef lib gate transitions netlists kitlib kitlef leaves opinions needs supply supplycheck} || [llength $arguments] == 0} {
             error "bad argument $word\n$usage"
         }
         set arguments [lassign $arguments value]

@@ -33,7 +33,7 @@ namespace eval ::transitions {
 
     # Circuits of kit cells, each with the function of one of our cells
     variable references {
-        kit_c2 {like olka_c2_wk_1 netlist study/kit_c2.spice}
+        kit_c2 {like olka_c2_wk_1 netlist study/kit_c2.spice state keep}
     }
 
     # second opinions, as relative errors

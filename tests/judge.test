@@ -124,6 +124,27 @@ test judge-other-cell {rows of cells that are not judged are ignored} -body {
     lmap row [dict get $judged stale] {lindex $row 0}
 } -result {study:invariant:olka_c2_wk_1/tt/0.45/pullup/write/ln}
 
+# Rows of the 1000-sample run
+
+test judge-prefix-listed {misses listed under study:mc1000 pass when the judge is given that prefix} -body {
+    set result [run_judge judge_below.txt judge_pending_mc1000 -prefix study:mc1000:]
+    list [lindex $result 0] [summary_line [lindex $result 1]]
+} -result {0 {invariant: 8 conditions, 4 met, 4 listed misses, 0 unlisted misses, 0 stale rows}}
+
+test judge-prefix-other {misses listed under study:invariant are unlisted for the 1000-sample run, and its rows are not stale there} -body {
+    set result [run_judge judge_below.txt judge_pending_all -prefix study:mc1000:]
+    list [lindex $result 0] [summary_line [lindex $result 1]]
+} -result {1 {invariant: 8 conditions, 4 met, 0 listed misses, 4 unlisted misses, 0 stale rows}}
+
+test judge-prefix-default {the 200-sample judge does not read rows under study:mc1000} -body {
+    set result [run_judge judge_below.txt judge_pending_mc1000]
+    list [lindex $result 0] [summary_line [lindex $result 1]]
+} -result {1 {invariant: 8 conditions, 4 met, 0 listed misses, 4 unlisted misses, 0 stale rows}}
+
+test judge-prefix-garbled {a prefix without its colon fails} -body {
+    judge_fails judge_good.txt -prefix study:mc1000
+} -result {1 judge: -prefix must be a row of the study with its colon, such as study:mc1000:, not "study:mc1000"}
+
 # Inputs that must fail
 
 test judge-missing {a missing results file fails} -body {
