@@ -93,8 +93,14 @@ Where the part is not built yet, the last column names the step of
        ends are tried first, and an unbracketed search prints "above" or
        "below" with no number. Delay is reported per supply and never judges.
        ("OLKA architecture, The keeper study")
-     - Step 5: unit cases that pass and that fail at both ends, and
-       olka_c2_maj_1 at 0.45 V.
+     - Writes and holds are judged in DC, and delay stands beside them. The
+       bisection between the two ends was replaced by the scan of row R19:
+       50 mV steps down from 1.32 V, then a bisection of the first failing
+       step to 2.4 mV. tests/supply.test search-below and search-above
+       print no number for a search that passes everywhere and one that
+       fails at 1.32 V. In the run of ``make study`` at commit ecfe383 the
+       majority gate writes in every sample from 0.116 V and holds at 125 C
+       from 0.206 V, so it passes at 0.45 V.
    * - R7
      - With A = B = 1 and ``RESET_B`` low, a reset PMOS alone gives 41 uA
        against 91 uA of the main stack at 1.2 V, so ``Z`` stays high.
@@ -307,9 +313,18 @@ Where the part is not built yet, the last column names the step of
      - The search scans down from 1.32 V in 50 mV steps to the first failing
        supply, then bisects to 2.4 mV above it, and the report states the
        50 mV resolution. ("OLKA architecture, The keeper study")
-     - Step 5(c): a unit case that fails in a band and passes below it, and
-       the 1 mV sweep of the second opinion. Not built yet
-       (``study:lowest_supply`` in signoff/pending).
+     - tests/supply.test search-band: seed 19 fails from 0.11 to 0.35 V
+       and passes at 0.10 V and at 1.32 V, and the search reports the top of
+       the band within 2.4 mV. The run of ``make study`` at commit ecfe383
+       shows the case on the drawn cells: 8 samples of olka_c2_wk_1 fail
+       their write in the scan and pass again at 0.10 V (seed 26 fails from
+       0.32 down to 0.17 V and passes at 0.12 and 0.10 V), and the shared
+       leaf has 6 such samples alone and 7 with its neighbours. The 1 mV
+       sweep of the second opinion, with a real ``.nodeset`` on ``x_`` and
+       ``Z``, agreed with all 20 bracketed searches of that run. The
+       bisection runs only the samples that failed at the bracket's lower
+       end, so a band narrower than 50 mV in another sample can be missed,
+       as the plan accepts.
    * - R20
      - On the kit's 7 x 7 grid our tables were far off between grid points. An
        independent ngspice run at 1.9 ns and 12 fF found -6.1% and -6.3% at

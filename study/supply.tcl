@@ -26,8 +26,11 @@ namespace eval ::supply {
     # resistance that lets the state node go after it was held
     variable release 1e15
 
+    # decades over which a held node is let go, one a point
+    variable decades 15
+
     # ngspice is restarted after this many samples
-    variable chunk 50
+    variable chunk 100
 
     variable figures_file figures.txt
     variable words {run search}
@@ -128,9 +131,10 @@ proc ::supply::scan_supplies {} {
 # its seed. A nominal deck draws nothing. Each operating point starts from
 # the old state as a nodeset would: a DC sweep of Rforce holds the state
 # node at its old level through 1 ohm, then lets it go at 1e15 ohm from that
-# solution. A .nodeset would need a reset for every supply and old level,
-# and a nodeset on one node alone let gmin stepping find the other state of
-# olka_c2_wk_1 (seed 8, hold at 1.07 V, 125 C).
+# solution. A .nodeset would need a reset for every supply and old level.
+# Gmin and source stepping start again from 0 V and forget the old state, so
+# they are off (see prepare); a point that does not converge gives fewer
+# than two points and is let go again a decade at a time (see settle).
 proc ::supply::deck {subject netlists state section test old seeds supplies nominal} {
     variable temps
     variable release
@@ -195,7 +199,10 @@ proc ::supply::deck {subject netlists state section test old seeds supplies nomi
                 append text "  alter vn dc = [::spice::number [expr {$level * $vdd}]]\n"
             }
             append text "  alter vforce dc = [::spice::number [expr {(1 - $old) * $vdd}]]\n"
-            append text "  dc rforce 1 $release [expr {$release - 1}]\n  let level = v(x1.$state)\[1\]\n"
+            append text "  dc rforce 1 $release [expr {$release - 1}]\n"
+            append text "  let points = length(v(x1.$state))\n"
+            append text "  echo $::spice::tag \$seed points_$index \$&points >> $figures_file\n"
+            append text "  let level = v(x1.$state)\[1\]\n"
             append text "  echo $::spice::tag \$seed level_$index \$&level >> $figures_file\n  destroy all\n"
             incr index
         }
@@ -204,28 +211,33 @@ proc ::supply::deck {subject netlists state section test old seeds supplies nomi
     return $text
 }
 
-# The figures of one deck as seed -> supply -> {deviation label}, the worst
-# operation of each supply. Every seed and operation must be there.
+# The figures of one deck as {figures again}: figures is seed -> supply ->
+# {deviation label}, the worst operation of each supply, and again the
+# {seed supply} pairs at which an operation did not converge. Every seed must
+# be there and every line must read.
 proc ::supply::figures {text cell test old seeds supplies folder} {
     set operations [operations $cell $test $old]
-    set figures {}
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
         if {[string trim $line] eq ""} continue
-        if {![regexp "^$::spice::tag (\\d+) (seed|level_\\d+) (\\S+)\\s*\$" $line -> seed name value]
+        if {[regexp "^$::spice::tag (\\d+) (seed|points_\\d+|level_\\d+)\\s*\$" $line -> seed name]} {
+            set value ""
+        } elseif {![regexp "^$::spice::tag (\\d+) (seed|points_\\d+|level_\\d+) (\\S+)\\s*\$" $line -> seed name value]
                 || ![string is double -strict $value] || $value != $value} {
             error "$folder: line $number cannot be read: [string trim $line]"
         }
-        if {[dict exists $figures $seed $name]} {
+        if {[dict exists $lines $seed $name]} {
             error "$folder: line $number repeats $name of seed $seed"
         }
-        dict set figures $seed $name $value
+        dict set lines $seed $name $value
     }
 
-    set result {}
+    set figures {}
+    set again {}
     foreach seed $seeds {
-        if {![dict exists $figures $seed seed]} {
+        if {![dict exists $lines $seed seed] || [dict get $lines $seed seed] ne $seed} {
             error "$folder: seed $seed is missing from the output"
         }
         set index 0
@@ -233,26 +245,192 @@ proc ::supply::figures {text cell test old seeds supplies folder} {
             set worst ""
             foreach operation $operations {
                 lassign $operation label vector target
-                if {![dict exists $figures $seed level_$index]} {
-                    error "$folder: seed $seed has no operating point at $vdd V, $test $label from Z = $old"
+                set points [expr {[dict exists $lines $seed points_$index] ? [dict get $lines $seed points_$index] : ""}]
+                set level [expr {[dict exists $lines $seed level_$index] ? [dict get $lines $seed level_$index] : ""}]
+                if {$points ne "2" || $level eq ""} {
+                    set worst ""
+                    incr index [expr {[llength $operations] - [lsearch -exact $operations $operation]}]
+                    break
                 }
-                set deviation [deviation [dict get $figures $seed level_$index] $target $vdd]
+                set deviation [deviation $level $target $vdd]
                 if {$worst eq "" || $deviation > [lindex $worst 0]} {
                     set worst [list $deviation "$test $label from Z = $old"]
                 }
                 incr index
             }
-            dict set result $seed $vdd $worst
+            if {$worst eq ""} {
+                lappend again [list $seed $vdd]
+            } else {
+                dict set figures $seed $vdd $worst
+            }
         }
     }
-    return $result
+    return [list $figures $again]
 }
 
-# ngspice's own output: a run that reports an error has no figures to trust
-proc ::supply::check_output {text folder} {
-    if {[catch {::spice::parse $text 0 {}} message]} {
+# ngspice's own output: a failure it reports is one of the points that
+# did not converge, which run again, or fails the deck
+proc ::supply::check_output {text folder again} {
+    if {[llength $again] == 0 && [catch {::spice::parse $text 0 {}} message]} {
         error "$folder: $message"
     }
+}
+
+# Run folder with gmin and source stepping off and no transient operating point
+proc ::supply::prepare {folder deck} {
+    ::spice::prepare $folder $deck
+    set file [open [file join $folder .spiceinit] a]
+    puts $file "optran 1 0 0 0 1n 0"
+    close $file
+}
+
+# Letting go a decade at a time
+
+# Items of a continuation deck are {seed supply old index}: operation index
+# of old level old. Each item holds the state node at its old level through
+# 1 S and lowers the conductance a decade a point over 15 decades, each point
+# solved from the one before. Gmin and source stepping stay on here: on the
+# first point the node is still held, and a later point that needs them has
+# lost the old state, whose branch ended, so the point is solved again on the
+# branch that is left. With reset_each the sample is drawn again before every
+# item, else once per seed.
+proc ::supply::settle_deck {subject netlists state section test items nominal reset_each} {
+    variable temps
+    variable decades
+    variable figures_file
+    lassign $subject cell setup
+    set function [::cells::logic $cell]
+    set inputs [dict get $function inputs]
+    set ports [dict get $function ports]
+    set output [dict get $function output]
+    set neighbours [neighbours $cell $setup]
+    set library [dict get [::spice::models] library]
+
+    set text "* $cell $setup, $test let go a decade at a time, $section\n"
+    append text ".lib \"$library\" $section\n"
+    foreach netlist $netlists {
+        append text ".include \"[file normalize $netlist]\"\n"
+    }
+    append text ".temp [dict get $temps $test]\n"
+    append text "VDD VDD 0 1\nVSS VSS 0 0\n"
+    foreach name $inputs {
+        append text "V$name $name 0 0\n"
+    }
+    append text "X1 [join $ports { }] $cell\n"
+    if {[::cells::fixture $cell] ne "" && ![::transitions::is_reference $cell]} {
+        set fixture [::cells::fixture $cell]
+        if {$neighbours} {
+            append text "VN N 0 0\n"
+        }
+        for {set i 1} {$i <= $neighbours} {incr i} {
+            set nodes [lmap port $ports {
+                expr {$port in $inputs ? "N" : ($port eq $output ? "Z_$i" : $port)}
+            }]
+            append text "XN$i [join $nodes { }] $cell\n"
+        }
+        append text "XF [join [dict get $fixture nodes] { }] [dict get $fixture cell]\n"
+    }
+    append text "Vforce force 0 0\nVrelease release 0 0\n"
+    append text "Bforce x1.$state force I=(V(x1.$state)-V(force))*exp(-V(release))\n"
+
+    set step [::spice::number [expr {log(10)}]]
+    set stop [::spice::number [expr {($decades + 0.5) * log(10)}]]
+    append text ".control\nset num_threads=1\n"
+    set index 0
+    set drawn ""
+    foreach item $items {
+        lassign $item seed vdd old number
+        if {$reset_each || $seed ne $drawn} {
+            if {!$nominal} {
+                append text "setseed $seed\n"
+            }
+            append text "reset\n"
+            set drawn $seed
+        }
+        lassign [lindex [operations $cell $test $old] $number] label vector target level
+        append text "alter vdd dc = [::spice::number $vdd]\n"
+        foreach name $inputs {
+            append text "alter v[string tolower $name] dc = [::spice::number [expr {[dict get $vector $name] * $vdd}]]\n"
+        }
+        if {$neighbours} {
+            append text "alter vn dc = [::spice::number [expr {$level * $vdd}]]\n"
+        }
+        append text "alter vforce dc = [::spice::number [expr {(1 - $old) * $vdd}]]\n"
+        append text "dc vrelease 0 $stop $step\n"
+        append text "let points = length(v(x1.$state))\n"
+        append text "echo $::spice::tag $index points \$&points >> $figures_file\n"
+        append text "let level = v(x1.$state)\[$decades\]\n"
+        append text "echo $::spice::tag $index level \$&level >> $figures_file\n"
+        append text "destroy all\n"
+        incr index
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Levels of a continuation deck, one per item; an item that did not reach
+# the last decade fails
+proc ::supply::settle_levels {text items folder} {
+    variable decades
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[regexp "^$::spice::tag (\\d+) (points|level)\\s*\$" $line -> index name]} {
+            continue
+        }
+        if {![regexp "^$::spice::tag (\\d+) (points|level) (\\S+)\\s*\$" $line -> index name value]
+                || ![string is double -strict $value] || $value != $value} {
+            error "$folder: line $number cannot be read: [string trim $line]"
+        }
+        if {[dict exists $lines $index $name]} {
+            error "$folder: line $number repeats $name of item $index"
+        }
+        dict set lines $index $name $value
+    }
+    set levels {}
+    set index 0
+    foreach item $items {
+        lassign $item seed vdd
+        if {![dict exists $lines $index points] || ![dict exists $lines $index level]
+                || [dict get $lines $index points] != $decades + 1} {
+            error "$folder: item $index (seed $seed at $vdd V) did not converge at every decade"
+        }
+        lappend levels [dict get $lines $index level]
+        incr index
+    }
+    return $levels
+}
+
+# Levels of every entry's items, each entry a dict of folder subject netlists
+# state section test items nominal reset_each. Returns folder -> levels.
+proc ::supply::settle {entries jobs} {
+    variable figures_file
+    set folders {}
+    foreach entry $entries {
+        dict with entry {}
+        set path [file join $folder settle]
+        ::spice::prepare $path [settle_deck $subject $netlists $state $section $test $items $nominal $reset_each]
+        file delete [file join $path $figures_file]
+        lappend folders $path
+    }
+    set outputs [::spice::run_all $folders $jobs]
+    set result {}
+    foreach entry $entries {
+        dict with entry {}
+        set path [file join $folder settle]
+        set figures [file join $path $figures_file]
+        if {![file readable $figures]} {
+            error "$path: ngspice wrote no $figures_file"
+        }
+        set levels [settle_levels [::spice::read_text $figures] $items $path]
+        if {[catch {::spice::parse [regsub -all -line {^.*(gmin stepping failed|singular matrix).*$} [dict get $outputs $path] ""] 0 {}} message]} {
+            error "$path: $message"
+        }
+        dict set result $folder $levels
+    }
+    return $result
 }
 
 # Search
@@ -413,7 +591,7 @@ proc ::supply::round {options searches work number} {
                     [format seeds_%04d_%04d [lindex $seeds 0] [lindex $seeds end]]]
                 set deck [deck [list $cell $setup] [dict get $search netlists] [dict get $search state] \
                     $section $test $old $seeds [dict get $search supplies] [expr {$model eq "nominal"}]]
-                ::spice::prepare $folder $deck
+                prepare $folder $deck
                 file delete [file join $folder $figures_file]
                 lappend runs [dict create folder $folder key $key old $old seeds $seeds]
             }
@@ -421,18 +599,52 @@ proc ::supply::round {options searches work number} {
     }
     set outputs [::spice::run_all [lmap run $runs {dict get $run folder}] $jobs]
 
-    set gathered {}
+    # points that did not converge are let go again a decade at a time
+    set parsed {}
+    set entries {}
     foreach run $runs {
         dict with run {}
         lassign $key cell setup test model
-        check_output [dict get $outputs $folder] $folder
+        set search [dict get $searches $key]
         set path [file join $folder $figures_file]
         if {![file readable $path]} {
             error "$folder: ngspice wrote no $figures_file"
         }
-        set figures [figures [::spice::read_text $path] $cell $test $old $seeds \
-            [dict get $searches $key supplies] $folder]
+        lassign [figures [::spice::read_text $path] $cell $test $old $seeds [dict get $search supplies] $folder] figures pairs
+        check_output [dict get $outputs $folder] $folder $pairs
+        dict set parsed $folder $figures
+        if {[llength $pairs] == 0} continue
+        set items {}
+        foreach pair $pairs {
+            lassign $pair seed vdd
+            for {set number 0} {$number < [llength [operations $cell $test $old]]} {incr number} {
+                lappend items [list $seed $vdd $old $number]
+            }
+        }
+        lappend entries [dict create folder $folder subject [list $cell $setup] netlists [dict get $search netlists] \
+            state [dict get $search state] section [dict get $search section] test $test items $items \
+            nominal [expr {$model eq "nominal"}] reset_each 0]
+    }
+    set levels [settle $entries $jobs]
+    set points 0
+    foreach entry $entries {
+        set folder [dict get $entry folder]
+        set test [dict get $entry test]
+        foreach item [dict get $entry items] level [dict get $levels $folder] {
+            lassign $item seed vdd old number
+            lassign [lindex [operations [lindex [dict get $entry subject] 0] $test $old] $number] label vector target
+            set figure [list [deviation $level $target $vdd] "$test $label from Z = $old"]
+            if {![dict exists $parsed $folder $seed $vdd] || [lindex $figure 0] > [lindex [dict get $parsed $folder $seed $vdd] 0]} {
+                dict set parsed $folder $seed $vdd $figure
+            }
+            incr points
+        }
+    }
 
+    set gathered {}
+    foreach run $runs {
+        dict with run {}
+        set figures [dict get $parsed $folder]
         # a sample's verdict at a supply is its worse old level
         dict for {seed supplies} $figures {
             dict for {vdd figure} $supplies {
@@ -446,7 +658,7 @@ proc ::supply::round {options searches work number} {
     foreach key $active {
         dict set searches $key [advance [dict get $searches $key] [dict get $gathered $key]]
     }
-    return [list $searches [llength $runs]]
+    return [list $searches [llength $runs] $points]
 }
 
 proc ::supply::run_main {options} {
@@ -482,9 +694,11 @@ proc ::supply::run_main {options} {
 
     set started [clock milliseconds]
     set total 0
+    set redone 0
     for {set number 1} {[llength [dict filter $searches script {key search} {expr {[dict get $search phase] ne "done"}}]]} {incr number} {
-        lassign [round $options $searches $work $number] searches count
+        lassign [round $options $searches $work $number] searches count again
         incr total $count
+        incr redone $again
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
@@ -514,13 +728,13 @@ proc ::supply::run_main {options} {
     variable temps
     set out [dict get $options out]
     set run [dict create section $section process $process samples $samples first_seed 1 temps $temps \
-        top $top floor $floor step $step resolution $resolution within $within \
+        top $top floor $floor step $step resolution $resolution within $within redone $redone \
         subjects [lmap subject $subjects {join $subject /}]]
     set command "tclsh study/supply.tcl run -netlists [dict get $options netlists] -samples $samples -section $section -out $out [join [dict get $options cells] { }]"
     file mkdir [file dirname $out]
     ::spice::write $out.part [results_text $command $run $records {Lowest supplies in V; a deviation is the state node's distance from its rail as a share of VDD}]
     file rename -force $out.part $out
-    puts "supply: $total ngspice runs in [expr {$number - 1}] rounds, [llength $subjects] subjects, $samples samples in [format %.1f $seconds] s, wrote $out"
+    puts "supply: $total ngspice runs in [expr {$number - 1}] rounds, $redone points let go a decade at a time, [llength $subjects] subjects, $samples samples in [format %.1f $seconds] s, wrote $out"
 }
 
 # Results file
@@ -539,7 +753,7 @@ proc ::supply::results_text {command run records note} {
 
 proc ::supply::keys {word} {
     return [dict get {
-        run {section process samples first_seed temps top floor step resolution within subjects}
+        run {section process samples first_seed temps top floor step resolution within redone subjects}
         search {cell setup test model section neighbours outcome figure failing worst_seed worst_deviation worst_at worst_label rounds scan_counts band_seeds}
         opinion {cell setup test model seed failing figure supplies verdicts change agree}
     } $word]
@@ -552,7 +766,7 @@ proc ::supply::check_record {word body where} {
         error "$where: the $word line has keys [dict keys $body], not [join $wanted { }]"
     }
     if {$word eq "run"} {
-        foreach key {samples top floor step resolution within} {
+        foreach key {samples top floor step resolution within redone} {
             if {![::transitions::finite [dict get $body $key]]} {
                 error "$where: $key is not a number: [dict get $body $key]"
             }
@@ -657,97 +871,6 @@ proc ::supply::sweep_supplies {failing figure} {
     return $supplies
 }
 
-# The sweep deck sets the nodeset on both the state node and Z at their
-# old levels for each supply, with a reset per point, so it shares neither
-# the search's deck nor its nodeset
-proc ::supply::sweep_deck {subject netlists state section test seed supplies nominal} {
-    variable temps
-    lassign $subject cell setup
-    set function [::cells::logic $cell]
-    set inputs [dict get $function inputs]
-    set ports [dict get $function ports]
-    set output [string tolower [dict get $function output]]
-    set neighbours [neighbours $cell $setup]
-    set library [dict get [::spice::models] library]
-
-    set text "* $cell $setup, $test sweep of seed $seed, $section\n"
-    append text ".lib \"$library\" $section\n"
-    foreach netlist $netlists {
-        append text ".include \"[file normalize $netlist]\"\n"
-    }
-    append text ".temp [dict get $temps $test]\n"
-    set params [concat supply=1 old_z=0 old_state=0 level_n=0 [lmap name $inputs {string cat level_$name=0}]]
-    append text ".param [join $params { }]\n"
-    append text "VDD VDD 0 {supply}\nVSS VSS 0 0\n"
-    foreach name $inputs {
-        append text "V$name $name 0 {level_$name}\n"
-    }
-    append text "Xcell [join $ports { }] $cell\n"
-    if {$neighbours || ([::cells::fixture $cell] ne "" && ![::transitions::is_reference $cell])} {
-        set fixture [::cells::fixture $cell]
-        append text "Vneighbour_in neighbour_in 0 {level_n}\n"
-        for {set i 1} {$i <= $neighbours} {incr i} {
-            set nodes [lmap port $ports {
-                expr {$port in $inputs ? "neighbour_in" : ($port eq [dict get $function output] ? "neighbour_z$i" : $port)}
-            }]
-            append text "Xneighbour$i [join $nodes { }] $cell\n"
-        }
-        append text "Xfoot [join [dict get $fixture nodes] { }] [dict get $fixture cell]\n"
-    }
-    append text ".nodeset v($output)={old_z} v(xcell.$state)={old_state}\n"
-    append text ".control\nset num_threads=1\n"
-    set point 0
-    foreach vdd $supplies {
-        foreach old {0 1} {
-            foreach operation [operations $cell $test $old] {
-                lassign $operation label vector target level
-                append text "alterparam supply=[::spice::number $vdd]\n"
-                append text "alterparam old_z=[::spice::number [expr {$old * $vdd}]]\n"
-                append text "alterparam old_state=[::spice::number [expr {(1 - $old) * $vdd}]]\n"
-                append text "alterparam level_n=[::spice::number [expr {$level * $vdd}]]\n"
-                foreach name $inputs {
-                    append text "alterparam level_$name=[::spice::number [expr {[dict get $vector $name] * $vdd}]]\n"
-                }
-                if {!$nominal} {
-                    append text "setseed $seed\n"
-                }
-                append text "reset\nop\nlet level = v(xcell.$state)\necho $::spice::tag $point level \$&level\ndestroy all\n"
-                incr point
-            }
-        }
-    }
-    append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-# Verdict of every supply of a sweep: 1 where every operation is within the limit
-proc ::supply::sweep_verdicts {text cell test supplies} {
-    set names level
-    set count 0
-    foreach vdd $supplies {
-        foreach old {0 1} {
-            incr count [llength [operations $cell $test $old]]
-        }
-    }
-    set results [::spice::parse $text $count $names]
-    set verdicts {}
-    set point 0
-    foreach vdd $supplies {
-        set passed 1
-        foreach old {0 1} {
-            foreach operation [operations $cell $test $old] {
-                set target [lindex $operation 2]
-                if {![met [deviation [dict get $results $point level] $target $vdd]]} {
-                    set passed 0
-                }
-                incr point
-            }
-        }
-        lappend verdicts $passed
-    }
-    return $verdicts
-}
-
 # The sweep agrees when it fails at the bracket's foot and passes at its top;
 # the change is the lowest supply from which every point up to the top passes
 proc ::supply::agreement {supplies verdicts} {
@@ -773,7 +896,8 @@ proc ::supply::check_main {options} {
             ::transitions::register $cell
         }
     }
-    set runs {}
+    set entries {}
+    set sweeps {}
     dict for {key search} [dict get $results searches] {
         if {[dict get $search outcome] ne "figure"} continue
         lassign $key cell setup test model
@@ -782,21 +906,37 @@ proc ::supply::check_main {options} {
         set supplies [sweep_supplies [dict get $search failing] [dict get $search figure]]
         set folder [file join $work $cell $setup $test $model]
         set netlists [netlists [dict create netlists [dict get $options netlists]] $cell $folder]
-        set state [state_node $cell $netlists]
-        ::spice::prepare $folder [sweep_deck [list $cell $setup] $netlists $state [dict get $search section] \
-            $test $seed $supplies $nominal]
-        lappend runs [dict create folder $folder key $key seed $seed supplies $supplies search $search]
+        set items {}
+        foreach vdd $supplies {
+            foreach old {0 1} {
+                for {set number 0} {$number < [llength [operations $cell $test $old]]} {incr number} {
+                    lappend items [list $seed $vdd $old $number]
+                }
+            }
+        }
+        lappend entries [dict create folder $folder subject [list $cell $setup] netlists $netlists \
+            state [state_node $cell $netlists] section [dict get $search section] test $test items $items \
+            nominal $nominal reset_each 1]
+        lappend sweeps [dict create folder $folder key $key seed $seed supplies $supplies search $search items $items]
     }
-    set outputs [::spice::run_all [lmap run $runs {dict get $run folder}] [dict get $options jobs]]
+    set levels [settle $entries [dict get $options jobs]]
 
     set records {}
     set disagreements 0
-    foreach run $runs {
-        dict with run {}
+    foreach sweep $sweeps {
+        dict with sweep {}
         lassign $key cell setup test model
-        if {[catch {sweep_verdicts [dict get $outputs $folder] $cell $test $supplies} verdicts]} {
-            error "$folder: $verdicts"
+        set passed {}
+        foreach item $items level [dict get $levels $folder] {
+            lassign $item seed_used vdd old number
+            set target [lindex [operations $cell $test $old] $number 2]
+            if {![met [deviation $level $target $vdd]]} {
+                dict set passed $vdd 0
+            } elseif {![dict exists $passed $vdd]} {
+                dict set passed $vdd 1
+            }
         }
+        set verdicts [lmap vdd $supplies {dict get $passed $vdd}]
         lassign [agreement $supplies $verdicts] agree change
         puts [format "supply: %-14s %-7s %-5s %-9s seed %-4s %s to %s V in 1 mV: %s, change at %s V, %s" \
             $cell $setup $test $model $seed [dict get $search failing] [dict get $search figure] \
@@ -815,7 +955,7 @@ proc ::supply::check_main {options} {
     ::spice::write $out.part [results_text "tclsh study/supply.tcl check -results [dict get $options results] -out $out" \
         $run $records {Sweeps in 1 mV steps over the last bracket of each search, on its worst sample}]
     file rename -force $out.part $out
-    puts "supply: [llength $runs] sweeps, $disagreements disagree, wrote $out"
+    puts "supply: [llength $sweeps] sweeps, $disagreements disagree, wrote $out"
     if {$disagreements} {
         error "$disagreements sweeps disagree with the search"
     }
@@ -895,7 +1035,10 @@ A cell's lowest write supply is the lowest VDD from which every one of $samples 
 both ways at every supply up to $top V, at $process $write_temp C. Its lowest hold supply is the same for
 keeping each state in every input pattern that holds, at $process $hold_temp C. Both are judged in DC. Each
 operating point starts from the old state, with the state node (`x_`, or `keep` of the kit-built C-element)
-held at its old level through 1 ohm, which a DC sweep then lets go to 1e15 ohm. A write applies every input
+held at its old level through 1 ohm, which a DC sweep then lets go to 1e15 ohm in one step. Gmin and
+source stepping, which would start again from 0 V, are off. A point that does not converge that way
+($redone points in this run) is let go again a decade at a time, each decade solved from the one before,
+from 1 S to 1e-15 S. A .nodeset would need a reset of ngspice for every supply. A write applies every input
 vector that forces the new state, and is met when the state node ends within $within_percent% of VDD from its
 new rail. A hold is met when it ends within $within_percent% of its own rail. The seeds are the invariant's, so
 each sample is the same silicon in both studies. The shared leaf runs at its rating with its neighbours'
@@ -949,9 +1092,9 @@ column has the neighbours of the Liberty, which follow Z.
     }
 
     lappend lines "### Second opinion" ""
-    lappend lines "A linear sweep in 1 mV steps over the last bracket of each search, on its worst sample, with a\
-        `.nodeset` on both the state node and Z at their old levels and a reset at every point, must fail at the\
-        bracket's foot and pass at its top. It runs in `make study` and fails it when it disagrees." ""
+    lappend lines "A linear sweep in 1 mV steps over the last bracket of each search, on its worst sample, must fail\
+        at the bracket's foot and pass at its top. Every point is drawn again from its seed and let go a decade at\
+        a time, so none shares a solution with the search. It runs in `make study` and fails it when it disagrees." ""
     set head {cell test model seed {bracket (V)} {verdicts, 1 mV steps} {change (V)} agrees}
     lappend lines [row $head] [row [lrepeat [llength $head] ---]]
     dict for {key opinion} $opinions {

@@ -122,25 +122,67 @@ proc figures_text {lines} {
 }
 
 test figures-read {a deck's figures give each seed's worst operation at each supply} -body {
-    set text [figures_text {{7 seed 7} {7 level_0 0.45} {7 level_1 0.3}}]
+    set text [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.45} {7 points_1 2} {7 level_1 0.3}}]
     supply::figures $text olka_c2_wk_1 hold 0 {7} {0.5} folder
-} -result {7 {0.5 {0.4 {hold A1B0 from Z = 0}}}}
+} -result {{7 {0.5 {0.4 {hold A1B0 from Z = 0}}}} {}}
 
 test figures-garbled {a garbled line fails} -body {
-    supply::figures [figures_text {{7 seed 7} {7 level_0 0.0x5}}] olka_c2_wk_1 write 0 {7} {0.5} folder
-} -returnCodes error -result {folder: line 2 cannot be read: olka_result 7 level_0 0.0x5}
+    supply::figures [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.0x5}}] olka_c2_wk_1 write 0 {7} {0.5} folder
+} -returnCodes error -result {folder: line 3 cannot be read: olka_result 7 level_0 0.0x5}
 
 test figures-missing-seed {a seed missing from a deck's figures fails} -body {
-    supply::figures [figures_text {{7 seed 7} {7 level_0 0.01}}] olka_c2_wk_1 write 0 {7 8} {0.5} folder
+    supply::figures [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.01}}] olka_c2_wk_1 write 0 {7 8} {0.5} folder
 } -returnCodes error -result {folder: seed 8 is missing from the output}
 
-test figures-no-convergence {an operating point that did not converge fails} -body {
-    supply::figures [figures_text {{7 seed 7} {7 level_0 0.01}}] olka_c2_wk_1 hold 0 {7} {0.5} folder
-} -returnCodes error -result {folder: seed 7 has no operating point at 0.5 V, hold A1B0 from Z = 0}
+test figures-no-convergence {a point let go that did not converge is run again from a nodeset, never read} -body {
+    set text [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.49} {7 points_1 1} {7 level_1}
+        {7 points_2 2} {7 level_2 0.48} {7 points_3 2} {7 level_3 0.24}}]
+    supply::figures $text olka_c2_wk_1 hold 0 {7} {0.5 0.48} folder
+} -result {{7 {0.48 {0.5 {hold A1B0 from Z = 0}}}} {{7 0.5}}}
 
-test output-failed {ngspice reporting a failed analysis fails the deck} -body {
-    supply::check_output "Note: Starting dynamic gmin stepping\nWarning: source stepping failed\n" folder
-} -returnCodes error -result {folder: ngspice line 2: Warning: source stepping failed}
+test figures-no-operating-point {a point with no line at all is run again from a nodeset} -body {
+    set text [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.01}}]
+    supply::figures $text olka_c2_wk_1 write 0 {7} {0.5 0.4} folder
+} -result {{7 {0.5 {0.02 {write A1B1 from Z = 0}}}} {{7 0.4}}}
+
+test output-clean {a deck whose points all converged and that reports no failure passes} -body {
+    supply::check_output "Doing analysis at TEMP = 25.000000\nNo. of Data Rows : 2\n" folder {}
+} -result {}
+
+test output-failed {a failure that ngspice reports, with no point to run again, fails the deck} -body {
+    supply::check_output "Error: no such vector v(x1.x)\n" folder {}
+} -returnCodes error -result {folder: ngspice line 1: Error: no such vector v(x1.x)}
+
+test output-again {the failures of points that continue again do not fail the deck} -body {
+    supply::check_output "Error: The operating point could not be simulated successfully.\n" folder {{7 0.5}}
+} -result {}
+
+test settle-levels {a continuation gives each item's level at the last decade} -body {
+    supply::settle_levels [figures_text {{0 points 16} {0 level 0.491} {1 points 16} {1 level 0.001}}] \
+        {{7 0.5 0 0} {7 0.5 1 0}} folder
+} -result {0.491 0.001}
+
+test settle-short {an item that stopped before the last decade fails} -body {
+    supply::settle_levels [figures_text {{0 points 16} {0 level 0.49} {1 points 15} {1 level}}] \
+        {{7 0.5 0 0} {8 0.5 0 0}} folder
+} -returnCodes error -result {folder: item 1 (seed 8 at 0.5 V) did not converge at every decade}
+
+test settle-missing {an item missing from the output fails} -body {
+    supply::settle_levels [figures_text {{0 points 16} {0 level 0.49}}] {{7 0.5 0 0} {8 0.5 0 0}} folder
+} -returnCodes error -result {folder: item 1 (seed 8 at 0.5 V) did not converge at every decade}
+
+test settle-garbled {a garbled continuation line fails} -body {
+    supply::settle_levels [figures_text {{0 points 16} {0 level 0,49}}] {{7 0.5 0 0}} folder
+} -returnCodes error -result {folder: line 2 cannot be read: olka_result 0 level 0,49}
+
+test settle-deck {a continuation deck holds the state node at its old level and lets it go over 15 decades} -body {
+    set deck [supply::settle_deck {olka_c2sk_1 shared} {leaf.spice foot.spice} x mos_tt_mismatch hold \
+        {{4 0.5 0 1} {4 0.4 1 0} {5 0.5 0 0}} 0 0]
+    list [regexp -line {^Bforce x1.x force I=\(V\(x1.x\)-V\(force\)\)\*exp\(-V\(release\)\)$} $deck] \
+        [llength [regexp -all -inline -line {^reset$} $deck]] [regexp -all -inline -line {^alter vforce dc = .*$} $deck] \
+        [llength [regexp -all -inline -line {^dc vrelease 0 35.6901 2.30259$} $deck]] [regexp -line {^\.temp 125$} $deck] \
+        [regexp -line {^let level = v\(x1.x\)\[15\]$} $deck]
+} -result {1 2 {{alter vforce dc = 0.5} {alter vforce dc = 0} {alter vforce dc = 0.5}} 3 1 1}
 
 # Operations and decks
 
@@ -157,8 +199,8 @@ test deck-shared {the shared leaf's deck has its neighbours at the old level and
     list [regexp -line {^XN3 N N P Q Z_3 VDD VSS olka_c2sk_1$} $deck] [regexp -line {^XN4 } $deck] \
         [regexp -line {^Rforce force x1.x 1$} $deck] [regexp -line {^  alter vforce dc = 0$} $deck] \
         [regexp -line {^  alter vn dc = 0.5$} $deck] [regexp -line {^  setseed \$seed$} $deck] \
-        [regexp -line {^\.temp 25$} $deck]
-} -result {1 0 1 1 1 1 1}
+        [regexp -line {^\.temp 25$} $deck] [regexp -line {^  let points = length\(v\(x1\.x\)\)$} $deck]
+} -result {1 0 1 1 1 1 1 1}
 
 test deck-nominal {a nominal deck draws nothing and a hold runs hot} -body {
     set deck [supply::deck {olka_c2_wk_1 alone} {cell.spice} x mos_tt hold 0 {0} {0.5 0.4} 1]
@@ -171,7 +213,7 @@ test deck-nominal {a nominal deck draws nothing and a hold runs hot} -body {
 proc results_file {name lines} {
     set path [file join $::scratch $name]
     set text "# Generated by tclsh study/supply.tcl run stand-in\n# date 2026-12-23, commit stand-in\n"
-    append text "run {section mos_tt_mismatch process tt samples 200 first_seed 1 temps {write 25 hold 125} top 1.32 floor 0.10 step 0.05 resolution 0.0024 within 0.10 subjects olka_c2_wk_1/alone}\n"
+    append text "run {section mos_tt_mismatch process tt samples 200 first_seed 1 temps {write 25 hold 125} top 1.32 floor 0.10 step 0.05 resolution 0.0024 within 0.10 redone 0 subjects olka_c2_wk_1/alone}\n"
     append text [join $lines \n]\n
     ::spice::write $path $text
     return $path

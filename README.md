@@ -167,12 +167,33 @@ These figures are from the run of `make report` named in the keeper report (sect
 
 The worst order is both inputs together in every cell. The kit-built C-element falls in 0.26 to 0.27 ns and rises in 0.17 to 0.18 ns, so its fall sets its worst delay. With its three neighbours holding the old state, the shared leaf's fall is 30% slower than alone (row R11 of the design review). That is the setup its Liberty describes, which gives 0.245 ns for the A to Z fall at this slew and load. The area per C-element of the shared leaf divides the foot by its rating of four leaves, the measured figure at 1.2 V capped at four, which is above the figure at 0.6 and 0.45 V (section "Leaves per foot" above). The leakage of our other cells is the Liberty's, which includes the feet's gate current. The shared leaf alone is simulated on one foot as its Liberty is, but without the neighbours. For the shared leaf with neighbours it is the Liberty's (which holds one foot) less three quarters of olka_skfoot_4's, an estimate that no simulation checks. `tclsh study/transitions.tcl check` fails `make study` when a delay of a cell in the setup that its Liberty describes (alone, and the shared leaf with its neighbours) is more than 2% from its Liberty arc, when its energy less C V^2 is more than 5% from the Liberty's internal_power, or when the energy of a Z rise at 64.8 fF less that at 23.4 fF is more than 5% from (C2 - C1) V^2. In that run the worst were -1.00%, -1.83% and +1.03%. The shared leaf with its neighbours was within +0.11% in delay and -1.00% in energy.
 
+## Lowest supply
+
+`make study` also searches the lowest supply at which each cell still writes and holds (study/supply.tcl), on the extracted netlists in 200 samples of mos_tt_mismatch with the invariant's seeds, so that a sample is the same silicon in both studies. A write is judged at 25 C and a hold at 125 C, both as DC operating points. Each operating point starts from the old state: a DC sweep holds the state node at its old level through 1 ohm and then lets it go at 1e15 ohm, which is what a `.nodeset` does but needs no reset of ngspice for each supply. Gmin and source stepping are off there, because they start again from 0 V and forget the old state. A point that does not converge in that one step (2380 supply points of samples in the run below, most of them on the shared leaf with its neighbours) is let go again a decade at a time from 1 S to 1e-15 S, each decade solved from the one before. We tried running such points again from a `.nodeset` instead: ngspice then fell back to gmin stepping, which starts from 0 V, and seed 56 of the shared leaf lost its hold at 0.37 V, 125 C, although it holds there when let go a decade at a time and holds at 0.32 and 0.42 V. A write applies each input vector that forces the new state and is met when `x_` ends within 10% of VDD from its new rail. A hold applies each input vector that holds and is met when `x_` stays within 10% of its rail. The kit-built C-element has no `x_`, so its node `keep`, the output of its o21ai, is judged instead. It is the inverse of `Z` in every state.
+
+The verdict is not monotone in VDD (row R19 of the design review), so the search scans down from 1.32 V in 50 mV steps to 0.12 V and then 0.10 V, stops at the first supply at which any sample fails, and bisects between that supply and the one above it to 2.4 mV. The figure is the lowest supply from which every sample passes at every supply up to 1.32 V. The bisection runs only the samples that failed at the lower end of the bracket. A failing band narrower than 50 mV can be missed. A cell that fails at 1.32 V reads "above 1.32 V" and one that passes down to 0.10 V "below 0.10 V". The nominal figure is the same search on mos_tt. As a second opinion, a sweep in 1 mV steps over the last bracket, on the worst sample, each point drawn again from its seed and let go a decade at a time, must fail at the bracket's foot and pass at its top, or `make study` fails.
+
+These figures are from the run of `make study` at commit ecfe383 (2026-12-23), which the keeper report repeats in its section "Lowest supply":
+
+| cell | lowest write supply, 200 samples | worst seed | nominal | lowest hold supply, 200 samples | worst seed | nominal |
+|---|---|---|---|---|---|---|
+| olka_c2_wk_1 | 0.398 V | 54 | below 0.10 V | 0.237 V | 54 | 0.162 V |
+| olka_c2_maj_1 | 0.116 V | 39 | below 0.10 V | 0.206 V | 91 | 0.179 V |
+| olka_c2sk_1, alone on one foot | 0.397 V | 46 | below 0.10 V | 0.236 V | 128 | 0.159 V |
+| olka_c2sk_1, 3 neighbours holding | 0.415 V | 46 | below 0.10 V | 0.236 V | 128 | 0.161 V |
+| olka_ac2_wk_1 | 0.336 V | 54 | 0.105 V | 0.236 V | 91 | 0.162 V |
+| kit_c2 (kit cells) | 0.122 V | 164 | 0.104 V | 0.176 V | 113 | 0.154 V |
+
+The worst delay of the delay study is in the keeper report beside these figures and judges nothing. Every keeper cell writes in every sample only from 0.34 to 0.42 V, although its nominal write still works below 0.10 V. The worst sample's pull-up write (`x_` up, from Z = 1) loses to its keeper, as the invariant's pull-up write margins at 0.45 V (1.02 in ln form for olka_c2_wk_1) suggest. The majority gate and the kit-built C-element have no keeper to overcome and write down to 0.12 V. With three neighbours holding, the shared leaf needs 18 mV more than alone, because the neighbours bypass the foot (row R11). At 125 C every cell of ours holds down to 0.21 to 0.24 V and the kit-built C-element to 0.18 V. The non-monotone verdict is real in this run: 8 samples of olka_c2_wk_1 fail their write somewhere in the scan and pass again at 0.10 V (seed 26 fails at every supply of the scan from 0.32 down to 0.17 V, and passes at 0.37 V and again at 0.12 and 0.10 V), and the shared leaf has 6 such samples alone and 7 with its neighbours. In all 20 bracketed searches the 1 mV sweep agreed with the search.
+
 ## Building and testing
 
     make            every view: netlists, layouts, LEF, extraction, Liberty at three corners, Verilog
     make block      the routed block in build/blocks/olka_trees (needs FLOW_HOME)
-    make study      the keeper invariant (Monte Carlo, judge, second opinions, the feet's gate leakage), and the delay
-                    per arrival order and energy per transition of every cell beside the kit-built C-element
+    make study      the keeper invariant (Monte Carlo, judge, second opinions, the feet's gate leakage), the delay
+                    per arrival order and energy per transition of every cell beside the kit-built C-element, leaves
+                    per foot, and the lowest write and hold supply
+    make mc1000     the invariant and the supply search with 1000 samples at tt and ss, outside CI
     make feet       the foot-length sweep, K = 1 to 20, and the check of the drawn K against its choice
     make report     doc/keeper_report.md from the study's runs
     make grid       every Liberty table against ngspice at the centre of every grid cell, at three corners
