@@ -8,7 +8,8 @@ OLKA plan", section "Review of the plan change before step 5", rows R14 to
 R19). Rows R12 and R13 were found while the feet were sized (issue 10), and
 row R20 comes from the repairs of the second review (issue 14). Row R21
 comes from the review of the leaves-per-foot rule, given only the
-requirement and the plan.
+requirement and the plan. Row R22 was found while the supply search was
+built (issue 17).
 Each row says how the case fails, how serious it is, what we changed in
 "OLKA architecture" (or why nothing changed), and which test or run covers it.
 Where the part is not built yet, the last column names the step of
@@ -98,7 +99,7 @@ Where the part is not built yet, the last column names the step of
        50 mV steps down from 1.32 V, then a bisection of the first failing
        step to 2.4 mV. tests/supply.test search-below and search-above
        print no number for a search that passes everywhere and one that
-       fails at 1.32 V. In the run of ``make study`` at commit ecfe383 the
+       fails at 1.32 V. In the run of ``make study`` at commit 21485f0 the
        majority gate writes in every sample from 0.116 V and holds at 125 C
        from 0.206 V, so it passes at 0.45 V.
    * - R7
@@ -315,13 +316,14 @@ Where the part is not built yet, the last column names the step of
        50 mV resolution. ("OLKA architecture, The keeper study")
      - tests/supply.test search-band: seed 19 fails from 0.11 to 0.35 V
        and passes at 0.10 V and at 1.32 V, and the search reports the top of
-       the band within 2.4 mV. The run of ``make study`` at commit ecfe383
+       the band within 2.4 mV. The run of ``make study`` at commit 21485f0
        shows the case on the drawn cells: 8 samples of olka_c2_wk_1 fail
        their write in the scan and pass again at 0.10 V (seed 26 fails from
        0.32 down to 0.17 V and passes at 0.12 and 0.10 V), and the shared
        leaf has 6 such samples alone and 7 with its neighbours. The 1 mV
-       sweep of the second opinion, with a real ``.nodeset`` on ``x_`` and
-       ``Z``, agreed with all 20 bracketed searches of that run. The
+       sweep of the second opinion, each point drawn again and let go a
+       decade at a time, agreed with all 20 bracketed searches of that run.
+       The
        bisection runs only the samples that failed at the bracket's lower
        end, so a band narrower than 50 mV in another sample can be missed,
        as the plan accepts.
@@ -374,3 +376,26 @@ Where the part is not built yet, the last column names the step of
        within 0.1% of one leaf's at 1.2, 0.6 and 0.45 V on both sides. At
        one leaf every hold condition is met but the pull-up hold at 0.45 V
        in linear form, a listed miss.
+   * - R22
+     - An operating point started from a ``.nodeset`` does not keep the old
+       state when Newton's first attempt fails: ngspice then falls back to
+       gmin or source stepping, which set every node to 0 V first. Run that
+       way, seed 56 of olka_c2sk_1 with three neighbours lost its hold at
+       0.37 V, 125 C, although it holds at 0.32 and 0.42 V and holds at
+       0.37 V when let go slowly. A nodeset on one node alone let gmin
+       stepping find the other state of olka_c2_wk_1 (seed 8, hold at
+       1.07 V).
+     - serious
+     - The search holds the state node at its old level through 1 ohm and
+       lets it go in one DC sweep step, with gmin and source stepping off,
+       so that a point that does not converge says so. Such a point (2380 in
+       the run at commit 21485f0) is let go again a decade at a time, each
+       decade solved from the one before. The plan's wording, a ``.nodeset``
+       at the old state, is kept in meaning: every point starts from the old
+       state.
+     - tests/supply.test figures-no-convergence, figures-no-operating-point,
+       settle-short, settle-missing and deck-shared. The run of
+       ``make study`` at commit 21485f0 gave the same 24 figures as a run
+       with gmin stepping on, and its 1 mV second opinion, which lets every
+       point go a decade at a time after a fresh draw, agreed with all 20
+       bracketed searches.
