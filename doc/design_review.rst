@@ -99,7 +99,7 @@ Where the part is not built yet, the last column names the step of
        50 mV steps down from 1.32 V, then a bisection of the first failing
        step to 2.4 mV. tests/supply.test search-below and search-above
        print no number for a search that passes everywhere and one that
-       fails at 1.32 V. In the run of ``make study`` at commit 21485f0 the
+       fails at 1.32 V. In the run of ``make study`` at commit 3a4e352 the
        majority gate writes in every sample from 0.116 V and holds at 125 C
        from 0.206 V, so it passes at 0.45 V.
    * - R7
@@ -316,7 +316,7 @@ Where the part is not built yet, the last column names the step of
        50 mV resolution. ("OLKA architecture, The keeper study")
      - tests/supply.test search-band: seed 19 fails from 0.11 to 0.35 V
        and passes at 0.10 V and at 1.32 V, and the search reports the top of
-       the band within 2.4 mV. The run of ``make study`` at commit 21485f0
+       the band within 2.4 mV. The run of ``make study`` at commit 3a4e352
        shows the case on the drawn cells: 8 samples of olka_c2_wk_1 fail
        their write in the scan and pass again at 0.10 V (seed 26 fails from
        0.32 down to 0.17 V and passes at 0.12 and 0.10 V), and the shared
@@ -389,13 +389,13 @@ Where the part is not built yet, the last column names the step of
      - The search holds the state node at its old level through 1 ohm and
        lets it go in one DC sweep step, with gmin and source stepping off,
        so that a point that does not converge says so. Such a point (2380 in
-       the run at commit 21485f0) is let go again a decade at a time, each
+       the run at commit 3a4e352) is let go again a decade at a time, each
        decade solved from the one before. The plan's wording, a ``.nodeset``
        at the old state, is kept in meaning: every point starts from the old
        state.
      - tests/supply.test figures-no-convergence, figures-no-operating-point,
        settle-short, settle-missing and deck-shared. The run of
-       ``make study`` at commit 21485f0 gave the same 24 figures as a run
+       ``make study`` at commit 3a4e352 gave the same 24 figures as a run
        with gmin stepping on, and its 1 mV second opinion, which lets every
        point go a decade at a time after a fresh draw, agreed with all 20
        bracketed searches.

@@ -108,7 +108,7 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 `make study` measures the keeper invariant of every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it. study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin.
 
-In the run of `make report` on 2026-12-23, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI. Its one run after the feet were sized (2026-12-22) missed no tt condition but the six listed ones, and 13 conditions at ss, all at 0.6 or 0.45 V, so study:mc1000 stays open. The pending keys carry no sample count, so a miss that only the 1000-sample run finds could not be listed while the 200-sample run meets it.
+In the run of `make report` on 2026-12-23, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make study` does. Its run at commit 21485f0 (2026-12-23) missed the same six tt conditions as the 200-sample run and 13 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8), because the feet are sized at tt. All 19 are listed in signoff/pending.
 
 ## Foot length
 
@@ -169,11 +169,11 @@ The worst order is both inputs together in every cell. The kit-built C-element f
 
 ## Lowest supply
 
-`make study` also searches the lowest supply at which each cell still writes and holds (study/supply.tcl), on the extracted netlists in 200 samples of mos_tt_mismatch with the invariant's seeds, so that a sample is the same silicon in both studies. A write is judged at 25 C and a hold at 125 C, both as DC operating points. Each operating point starts from the old state: a DC sweep holds the state node at its old level through 1 ohm and then lets it go at 1e15 ohm, which is what a `.nodeset` does but needs no reset of ngspice for each supply. Gmin and source stepping are off there, because they start again from 0 V and forget the old state. A point that does not converge in that one step (2380 supply points of samples in the run below, most of them on the shared leaf with its neighbours) is let go again a decade at a time from 1 S to 1e-15 S, each decade solved from the one before. We tried running such points again from a `.nodeset` instead: ngspice then fell back to gmin stepping, which starts from 0 V, and seed 56 of the shared leaf lost its hold at 0.37 V, 125 C, although it holds there when let go a decade at a time and holds at 0.32 and 0.42 V. A write applies each input vector that forces the new state and is met when `x_` ends within 10% of VDD from its new rail. A hold applies each input vector that holds and is met when `x_` stays within 10% of its rail. The kit-built C-element has no `x_`, so its node `keep`, the output of its o21ai, is judged instead. It is the inverse of `Z` in every state.
+`make study` also searches the lowest supply at which each cell still writes and holds (study/supply.tcl), on the extracted netlists in 200 samples of mos_tt_mismatch with the invariant's seeds, so that a sample is the same silicon in both studies. A write is judged at 25 C and a hold at 125 C, both as DC operating points. Each operating point starts from the old state: a DC sweep holds the state node at its old level through 1 ohm and then lets it go at 1e15 ohm, which is what a `.nodeset` does but needs no reset of ngspice for each supply. Gmin and source stepping are off there, because they start again from 0 V and forget the old state. A point that does not converge in that one step (2380 points of samples and supplies in the run below, most of them on the shared leaf with its neighbours) is let go again a decade at a time from 1 S to 1e-15 S, each decade solved from the one before. We tried running such points again from a `.nodeset` instead: ngspice then fell back to gmin stepping, which starts from 0 V, and seed 56 of the shared leaf lost its hold at 0.37 V, 125 C, although it holds there when let go a decade at a time and holds at 0.32 and 0.42 V. A write applies each input vector that forces the new state and is met when `x_` ends within 10% of VDD from its new rail. A hold applies each input vector that holds and is met when `x_` stays within 10% of its rail. The kit-built C-element has no `x_`, so its node `keep`, the output of its o21ai, is judged instead. It is the inverse of `Z` in every state.
 
 The verdict is not monotone in VDD (row R19 of the design review), so the search scans down from 1.32 V in 50 mV steps to 0.12 V and then 0.10 V, stops at the first supply at which any sample fails, and bisects between that supply and the one above it to 2.4 mV. The figure is the lowest supply from which every sample passes at every supply up to 1.32 V. The bisection runs only the samples that failed at the lower end of the bracket. A failing band narrower than 50 mV can be missed. A cell that fails at 1.32 V reads "above 1.32 V" and one that passes down to 0.10 V "below 0.10 V". The nominal figure is the same search on mos_tt. As a second opinion, a sweep in 1 mV steps over the last bracket, on the worst sample, each point drawn again from its seed and let go a decade at a time, must fail at the bracket's foot and pass at its top, or `make study` fails.
 
-These figures are from the run of `make study` at commit ecfe383 (2026-12-23), which the keeper report repeats in its section "Lowest supply":
+These figures are from the run of `make study` at commit 3a4e352 (2026-12-23), which the keeper report repeats in its section "Lowest supply":
 
 | cell | lowest write supply, 200 samples | worst seed | nominal | lowest hold supply, 200 samples | worst seed | nominal |
 |---|---|---|---|---|---|---|
@@ -184,7 +184,20 @@ These figures are from the run of `make study` at commit ecfe383 (2026-12-23), w
 | olka_ac2_wk_1 | 0.336 V | 54 | 0.105 V | 0.236 V | 91 | 0.162 V |
 | kit_c2 (kit cells) | 0.122 V | 164 | 0.104 V | 0.176 V | 113 | 0.154 V |
 
-The worst delay of the delay study is in the keeper report beside these figures and judges nothing. Every keeper cell writes in every sample only from 0.34 to 0.42 V, although its nominal write still works below 0.10 V. The worst sample's pull-up write (`x_` up, from Z = 1) loses to its keeper, as the invariant's pull-up write margins at 0.45 V (1.02 in ln form for olka_c2_wk_1) suggest. The majority gate and the kit-built C-element have no keeper to overcome and write down to 0.12 V. With three neighbours holding, the shared leaf needs 18 mV more than alone, because the neighbours bypass the foot (row R11). At 125 C every cell of ours holds down to 0.21 to 0.24 V and the kit-built C-element to 0.18 V. The non-monotone verdict is real in this run: 8 samples of olka_c2_wk_1 fail their write somewhere in the scan and pass again at 0.10 V (seed 26 fails at every supply of the scan from 0.32 down to 0.17 V, and passes at 0.37 V and again at 0.12 and 0.10 V), and the shared leaf has 6 such samples alone and 7 with its neighbours. In all 20 bracketed searches the 1 mV sweep agreed with the search.
+The worst delay of the delay study is in the keeper report beside these figures and judges nothing. Every keeper cell writes in every sample only from 0.34 to 0.42 V, although its nominal write still works below 0.10 V. The worst sample's pull-up write (`x_` up, from Z = 1) loses to its keeper, as the invariant's pull-up write margins at 0.45 V (1.02 in ln form for olka_c2_wk_1) suggest. The majority gate and the kit-built C-element have no keeper to overcome and write down to 0.12 V. With three neighbours holding, the shared leaf needs 18 mV more than alone, because the neighbours bypass the foot (row R11). At 125 C every cell of ours holds down to 0.21 to 0.24 V and the kit-built C-element to 0.18 V. The non-monotone verdict is real in this run: 8 samples of olka_c2_wk_1 fail their write somewhere in the scan and pass again at 0.10 V (seed 26 fails at every supply of the scan from 0.32 down to 0.17 V, and passes at 0.37 V and again at 0.12 and 0.10 V), and the shared leaf has 6 such samples alone and 7 with its neighbours. In all 20 bracketed searches the 1 mV sweep agreed with the search. The first version of the search (commit ecfe383), which left gmin stepping on in its one-step decks, gave the same 24 figures.
+
+`make mc1000` runs the invariant and these searches with 1000 samples at tt and at ss (the write at 25 C and the hold at 125 C in both). Its run at commit 21485f0 (2026-12-23, 26 minutes on 8 cores, 171 core-minutes) gave:
+
+| cell | write, tt | write, ss | hold, tt | hold, ss |
+|---|---|---|---|---|
+| olka_c2_wk_1 | 0.398 V | 0.465 V | 0.240 V | 0.253 V |
+| olka_c2_maj_1 | 0.119 V | 0.116 V | 0.209 V | 0.204 V |
+| olka_c2sk_1, alone on one foot | 0.436 V | 0.498 V | 0.240 V | 0.259 V |
+| olka_c2sk_1, 3 neighbours holding | 0.514 V | 0.550 V | 0.240 V | 0.259 V |
+| olka_ac2_wk_1 | 0.336 V | 0.407 V | 0.236 V | 0.245 V |
+| kit_c2 (kit cells) | 0.126 V | 0.129 V | 0.181 V | 0.184 V |
+
+With 1000 samples the shared leaf with its neighbours writes only from 0.514 V at tt and 0.550 V at ss (seed 812), above the invariant's lowest supply of 0.45 V but below the 0.6 V that the plan's rule for the winner asks.
 
 ## Building and testing
 
