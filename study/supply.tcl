@@ -126,6 +126,44 @@ proc ::supply::scan_supplies {} {
 
 # Deck
 
+# The subject's circuit for a deck of one test: models, netlists, supply and
+# input sources, the cell as X1 and, on a foot, its neighbours and the foot
+proc ::supply::circuit {subject netlists section test vdd} {
+    variable temps
+    lassign $subject cell setup
+    set function [::cells::logic $cell]
+    set inputs [dict get $function inputs]
+    set ports [dict get $function ports]
+    set output [dict get $function output]
+    set neighbours [neighbours $cell $setup]
+
+    set text ".lib \"[dict get [::spice::models] library]\" $section\n"
+    foreach netlist $netlists {
+        append text ".include \"[file normalize $netlist]\"\n"
+    }
+    append text ".temp [dict get $temps $test]\n"
+    append text "VDD VDD 0 [::spice::number $vdd]\nVSS VSS 0 0\n"
+    foreach name $inputs {
+        append text "V$name $name 0 0\n"
+    }
+    append text "X1 [join $ports { }] $cell\n"
+    if {[::cells::fixture $cell] eq "" || [::transitions::is_reference $cell]} {
+        return $text
+    }
+    set fixture [::cells::fixture $cell]
+    if {$neighbours} {
+        append text "VN N 0 0\n"
+    }
+    for {set i 1} {$i <= $neighbours} {incr i} {
+        set nodes [lmap port $ports {
+            expr {$port in $inputs ? "N" : ($port eq $output ? "Z_$i" : $port)}
+        }]
+        append text "XN$i [join $nodes { }] $cell\n"
+    }
+    append text "XF [join [dict get $fixture nodes] { }] [dict get $fixture cell]\n"
+    return $text
+}
+
 # One deck runs one test from one old level over a list of seeds and
 # supplies, with one reset per sample, which draws its mismatch again from
 # its seed. A nominal deck draws nothing. Each operating point starts from
@@ -136,47 +174,14 @@ proc ::supply::scan_supplies {} {
 # they are off (see prepare); a point that does not converge gives fewer
 # than two points and is let go again a decade at a time (see settle).
 proc ::supply::deck {subject netlists state section test old seeds supplies nominal} {
-    variable temps
     variable release
     variable figures_file
     lassign $subject cell setup
-    set function [::cells::logic $cell]
-    set inputs [dict get $function inputs]
-    set ports [dict get $function ports]
-    set output [dict get $function output]
+    set inputs [dict get [::cells::logic $cell] inputs]
     set neighbours [neighbours $cell $setup]
-    set library [dict get [::spice::models] library]
 
     set text "* $cell $setup, $test from Z = $old, $section\n"
-    append text ".lib \"$library\" $section\n"
-    foreach netlist $netlists {
-        append text ".include \"[file normalize $netlist]\"\n"
-    }
-    append text ".temp [dict get $temps $test]\n"
-    append text "VDD VDD 0 [::spice::number [lindex $supplies 0]]\nVSS VSS 0 0\n"
-    foreach name $inputs {
-        append text "V$name $name 0 0\n"
-    }
-    append text "X1 [join $ports { }] $cell\n"
-    if {[::cells::fixture $cell] ne "" && ![::transitions::is_reference $cell]} {
-        set fixture [::cells::fixture $cell]
-        if {$neighbours} {
-            append text "VN N 0 0\n"
-        }
-        for {set i 1} {$i <= $neighbours} {incr i} {
-            set nodes [lmap port $ports {
-                if {$port in $inputs} {
-                    string cat N
-                } elseif {$port eq $output} {
-                    string cat Z_$i
-                } else {
-                    set port
-                }
-            }]
-            append text "XN$i [join $nodes { }] $cell\n"
-        }
-        append text "XF [join [dict get $fixture nodes] { }] [dict get $fixture cell]\n"
-    }
+    append text [circuit $subject $netlists $section $test [lindex $supplies 0]]
     append text "Vforce force 0 0\nRforce force x1.$state 1\n"
 
     append text ".control\nset num_threads=1\n"
@@ -295,41 +300,14 @@ proc ::supply::prepare {folder deck} {
 # branch that is left. With reset_each the sample is drawn again before every
 # item, else once per seed.
 proc ::supply::settle_deck {subject netlists state section test items nominal reset_each} {
-    variable temps
     variable decades
     variable figures_file
     lassign $subject cell setup
-    set function [::cells::logic $cell]
-    set inputs [dict get $function inputs]
-    set ports [dict get $function ports]
-    set output [dict get $function output]
+    set inputs [dict get [::cells::logic $cell] inputs]
     set neighbours [neighbours $cell $setup]
-    set library [dict get [::spice::models] library]
 
     set text "* $cell $setup, $test let go a decade at a time, $section\n"
-    append text ".lib \"$library\" $section\n"
-    foreach netlist $netlists {
-        append text ".include \"[file normalize $netlist]\"\n"
-    }
-    append text ".temp [dict get $temps $test]\n"
-    append text "VDD VDD 0 1\nVSS VSS 0 0\n"
-    foreach name $inputs {
-        append text "V$name $name 0 0\n"
-    }
-    append text "X1 [join $ports { }] $cell\n"
-    if {[::cells::fixture $cell] ne "" && ![::transitions::is_reference $cell]} {
-        set fixture [::cells::fixture $cell]
-        if {$neighbours} {
-            append text "VN N 0 0\n"
-        }
-        for {set i 1} {$i <= $neighbours} {incr i} {
-            set nodes [lmap port $ports {
-                expr {$port in $inputs ? "N" : ($port eq $output ? "Z_$i" : $port)}
-            }]
-            append text "XN$i [join $nodes { }] $cell\n"
-        }
-        append text "XF [join [dict get $fixture nodes] { }] [dict get $fixture cell]\n"
-    }
+    append text [circuit $subject $netlists $section $test 1]
     append text "Vforce force 0 0\nVrelease release 0 0\n"
     append text "Bforce x1.$state force I=(V(x1.$state)-V(force))*exp(-V(release))\n"
 
