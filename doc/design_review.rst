@@ -117,7 +117,12 @@ Where the part is not built yet, the last column names the step of
        before every ``reset`` and a restart every 200 samples. The budget is in
        core-minutes from measured costs. ("OLKA architecture, Budget")
      - The stage times that ``make test`` prints, and the clean-clone runs
-       under ``taskset -c 0,1``.
+       under ``taskset -c 0,1``. With the lowest-supply searches in
+       ``make study`` (14.6 core-minutes, measured on six cores), CI on a
+       clean clone of commit f21141c under ``taskset -c 0,1`` took 2350 s,
+       the study stage 1006 s of it. That is 50 s inside the 40-minute
+       bound, so the tree benches of step 7 do not fit without a cut
+       elsewhere.
    * - R9
      - The Pelgrom second opinion used the threshold term only and gave 1.2%
        of current for the foot at 1.2 V against 3.0% from Monte Carlo, so a
