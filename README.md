@@ -213,7 +213,7 @@ With 1000 samples the shared leaf with its neighbours writes only from 0.514 V a
     make signoff-models   the sign-off of kind "models", which compares the Liberty between grid points too
     make test       what CI runs: the views, the block, the study, the foot sweep, the unit tests and both sign-offs, each stage timed
 
-On a clean clone of commit f21141c with an empty HOME, `.ci/run` took 832 s on 8 cores and 2350 s under `taskset -c 0,1` (2026-12-23). The 2-core run is 50 s inside the 40-minute bound, and the lowest-supply searches take 1006 s of its study stage.
+On a clean clone of commit f21141c with an empty HOME, `.ci/run` took 832 s on 8 cores and 2350 s under `taskset -c 0,1` (2026-12-23). The 2-core run is 50 s inside the 40-minute bound. Its study stage took 1006 s, 530 s more than before the lowest-supply searches.
 
 `make commit-views` copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff compares the two in its `rebuilt` check.
 
