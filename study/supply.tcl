@@ -248,25 +248,25 @@ proc ::supply::figures {text cell test old seeds supplies folder} {
         set index 0
         foreach vdd $supplies {
             set worst ""
+            set converged 1
             foreach operation $operations {
                 lassign $operation label vector target
                 set points [expr {[dict exists $lines $seed points_$index] ? [dict get $lines $seed points_$index] : ""}]
                 set level [expr {[dict exists $lines $seed level_$index] ? [dict get $lines $seed level_$index] : ""}]
+                incr index
                 if {$points ne "2" || $level eq ""} {
-                    set worst ""
-                    incr index [expr {[llength $operations] - [lsearch -exact $operations $operation]}]
-                    break
+                    set converged 0
+                    continue
                 }
                 set deviation [deviation $level $target $vdd]
                 if {$worst eq "" || $deviation > [lindex $worst 0]} {
                     set worst [list $deviation "$test $label from Z = $old"]
                 }
-                incr index
             }
-            if {$worst eq ""} {
-                lappend again [list $seed $vdd]
-            } else {
+            if {$converged} {
                 dict set figures $seed $vdd $worst
+            } else {
+                lappend again [list $seed $vdd]
             }
         }
     }

@@ -134,13 +134,13 @@ test figures-missing-seed {a seed missing from a deck's figures fails} -body {
     supply::figures [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.01}}] olka_c2_wk_1 write 0 {7 8} {0.5} folder
 } -returnCodes error -result {folder: seed 8 is missing from the output}
 
-test figures-no-convergence {a point let go that did not converge is run again from a nodeset, never read} -body {
+test figures-no-convergence {a point let go that did not converge is let go again a decade at a time, never read} -body {
     set text [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.49} {7 points_1 1} {7 level_1}
         {7 points_2 2} {7 level_2 0.48} {7 points_3 2} {7 level_3 0.24}}]
     supply::figures $text olka_c2_wk_1 hold 0 {7} {0.5 0.48} folder
 } -result {{7 {0.48 {0.5 {hold A1B0 from Z = 0}}}} {{7 0.5}}}
 
-test figures-no-operating-point {a point with no line at all is run again from a nodeset} -body {
+test figures-no-operating-point {a point with no line at all is let go again a decade at a time} -body {
     set text [figures_text {{7 seed 7} {7 points_0 2} {7 level_0 0.01}}]
     supply::figures $text olka_c2_wk_1 write 0 {7} {0.5 0.4} folder
 } -result {{7 {0.5 {0.02 {write A1B1 from Z = 0}}}} {{7 0.4}}}
@@ -153,7 +153,7 @@ test output-failed {a failure that ngspice reports, with no point to run again, 
     supply::check_output "Error: no such vector v(x1.x)\n" folder {}
 } -returnCodes error -result {folder: ngspice line 1: Error: no such vector v(x1.x)}
 
-test output-again {the failures of points that continue again do not fail the deck} -body {
+test output-again {the failures of points that are let go again do not fail the deck} -body {
     supply::check_output "Error: The operating point could not be simulated successfully.\n" folder {{7 0.5}}
 } -result {}
 
