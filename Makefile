@@ -25,7 +25,21 @@ STUDY_CELLS := olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1
 STUDY_DIR   := build/study/invariant
 FEET_DIR    := build/study/feet
 FEET_WINDOW := build/study/feet_window
-STUDY_DEPS  := $(EXTRACTED) study/invariant.tcl bench/characterise.tcl tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl signoff/olka.limits.toml
+
+# What the study reads from the kit: the MOS models of every deck, and the views of the reference row
+KIT_ROOT    := $(PDK_ROOT)/ihp-sg13g2
+KIT_MODELS  := $(addprefix $(KIT_ROOT)/libs.tech/ngspice/models/,cornerMOSlv.lib sg13g2_moslv_mod.lib \
+               sg13g2_moslv_parm.lib sg13g2_moslv_mismatch.lib sg13g2_moslv_mod_mismatch.lib sg13g2_moslv_stat.lib)
+KIT_LIB     := $(KIT_ROOT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_LEF     := $(KIT_ROOT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+# Code of each study run, with everything it sources
+CHARACTERISE_CODE := bench/characterise.tcl tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl
+JUDGE_CODE        := study/judge.tcl tcl/pending.tcl tcl/plan.tcl tcl/records.tcl
+INVARIANT_CODE    := study/invariant.tcl $(CHARACTERISE_CODE)
+TRANSITIONS_CODE  := study/transitions.tcl study/kit_c2.spice bench/verilog.tcl tcl/records.tcl $(CHARACTERISE_CODE)
+FEET_CODE         := study/feet.tcl $(INVARIANT_CODE) $(JUDGE_CODE)
+STUDY_DEPS        := $(EXTRACTED) $(INVARIANT_CODE) signoff/olka.limits.toml $(KIT_MODELS)
 
 # Kit cells of the reference C-element, extracted from the kit's GDS
 KIT_PARTS     := sg13g2_nand2_1 sg13g2_o21ai_1
@@ -36,8 +50,18 @@ LEAVES_CHECK  := build/study/leaves/opinion.txt
 NEEDS         := build/study/needs/results.txt
 SUPPLY        := build/study/supply/results.txt
 SUPPLY_CHECK  := build/study/supply/opinion.txt
+FOOT_GATE     := build/study/foot_gate/results.txt
 
-.PHONY: all netlists layouts extract liberty verilog views commit-views grid block study feet feet-window needs report mc1000 signoff signoff-models test unit clean
+# make report runs every study run afresh, so that its start, commit and wall time are those of
+# the figures. study/report.tcl reads them from the environment and fails on an input changed since.
+ifneq ($(filter report,$(MAKECMDGOALS)),)
+FRESH := FORCE
+export REPORT_STARTED := $(shell date +%s)
+export REPORT_COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null)
+export REPORT_JOBS    := $(JOBS)
+endif
+
+.PHONY: all netlists layouts extract liberty verilog views commit-views grid block invariant study feet feet-window needs report report-check mc1000 signoff signoff-models test unit clean FORCE
 .DELETE_ON_ERROR:
 
 all: views
@@ -114,65 +138,81 @@ $(BLOCK_ODB): $(wildcard blocks/$(BLOCK)/*) $(GDS) $(CELLS:%=lef/%.lef) $(foreac
 	@grep -h "preserve:" $(BLOCK_DIR)/logs/ihp-sg13g2/$(BLOCK)/base/2_1_floorplan.log
 	@test -s $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.gds
 
-# Keeper invariant: 200 samples of the mismatch section, and 200 of the global one beside them
-$(STUDY_DIR)/results.txt: $(STUDY_DEPS)
+# Keeper invariant: 200 samples of the mismatch section, judged against signoff/pending. CI runs
+# this alone, and make report-check holds its margins to the report's.
+$(STUDY_DIR)/results.txt: $(STUDY_DEPS) $(FRESH)
 	tclsh study/invariant.tcl -samples 200 -jobs $(JOBS) -work $(STUDY_DIR)/work -out $@ $(STUDY_CELLS)
 
-$(STUDY_DIR)/stat.txt: $(STUDY_DEPS)
+invariant: $(STUDY_DIR)/results.txt $(JUDGE_CODE)
+	tclsh study/judge.tcl -results $(STUDY_DIR)/results.txt
+
+# The global section beside it, printed in the report and never judged (review row R24)
+$(STUDY_DIR)/stat.txt: $(STUDY_DEPS) $(FRESH)
 	tclsh study/invariant.tcl -samples 200 -section mos_tt_stat -jobs $(JOBS) -work $(STUDY_DIR)/work_stat -out $@ $(STUDY_CELLS)
 
 # Delay per arrival order and energy per transition of every cell with logic, and the kit-built C-element
-$(TRANSITIONS): $(EXTRACTED) $(KIT_EXTRACTED) study/transitions.tcl study/kit_c2.spice bench/characterise.tcl bench/verilog.tcl \
-                tcl/spice.tcl tcl/cells.tcl tcl/liberty.tcl tcl/records.tcl signoff/olka.limits.toml
+$(TRANSITIONS): $(EXTRACTED) $(KIT_EXTRACTED) $(TRANSITIONS_CODE) signoff/olka.limits.toml $(KIT_MODELS) $(FRESH)
 	tclsh study/transitions.tcl run -netlists build/extracted -jobs $(JOBS) -work build/study/transitions/work -out $@ $(CELLS)
 
 # Leaves per foot: the shared leaf with 1 to 8 leaves on one foot, invariant and delay
-$(LEAVES): $(STUDY_DEPS) study/leaves.tcl study/judge.tcl study/transitions.tcl tcl/records.tcl
+$(LEAVES): $(STUDY_DEPS) study/leaves.tcl $(JUDGE_CODE) $(TRANSITIONS_CODE) $(FRESH)
 	tclsh study/leaves.tcl run -netlists build/extracted -samples 200 -jobs $(JOBS) -work build/study/leaves/work -out $@
 
 # Lowest write and hold supply of every cell and the kit-built C-element: a scan from 1.32 V in
 # 50 mV steps, then a bisection of the first failing step
-$(SUPPLY): $(STUDY_DEPS) $(KIT_EXTRACTED) study/supply.tcl study/transitions.tcl study/kit_c2.spice tcl/records.tcl
+$(SUPPLY): $(STUDY_DEPS) $(KIT_EXTRACTED) study/supply.tcl $(TRANSITIONS_CODE) $(FRESH)
 	tclsh study/supply.tcl run -netlists build/extracted -samples 200 -jobs $(JOBS) -work build/study/supply/work -out $@ $(CELLS)
 
-study: $(STUDY_DIR)/results.txt $(STUDY_DIR)/stat.txt $(TRANSITIONS) $(LEAVES) $(SUPPLY)
-	tclsh study/judge.tcl -results $(STUDY_DIR)/results.txt
+# Every study run with its checks: the judge, the second opinions, the feet's gate leakage against
+# the Liberty, the delays and energies against the Liberty, leaves per foot and the supply search
+study: invariant $(STUDY_DIR)/stat.txt $(TRANSITIONS) $(LEAVES) $(SUPPLY) study/second_opinion.tcl \
+       build/spice/olka_c2_wk_1.spice study/foot_gate.tcl $(FEET_CODE) lib/$(LIB_typ).lib
 	tclsh study/second_opinion.tcl -work $(STUDY_DIR)/second -results $(STUDY_DIR)/results.txt
-	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out build/study/foot_gate/results.txt $(STUDY_CELLS)
+	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out $(FOOT_GATE) $(STUDY_CELLS)
 	tclsh study/transitions.tcl check -results $(TRANSITIONS) -lib lib/$(LIB_typ).lib
 	tclsh study/leaves.tcl check -results $(LEAVES) -netlists build/extracted -jobs $(JOBS) -work build/study/leaves/opinion -out $(LEAVES_CHECK)
 	tclsh study/supply.tcl check -results $(SUPPLY) -netlists build/extracted -jobs $(JOBS) -work build/study/supply/opinion -out $(SUPPLY_CHECK)
 
 # Foot length: the invariant at K = 1 to 20 on copies of the extracted netlists, then the
 # choice of K against the drawn feet
-$(FEET_DIR)/sweep.txt: $(STUDY_DEPS) study/feet.tcl study/judge.tcl
+$(FEET_DIR)/sweep.txt: $(STUDY_DEPS) $(FEET_CODE) $(FRESH)
 	tclsh study/feet.tcl sweep -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_DIR) -out $@ $(STUDY_CELLS)
 
 feet: $(FEET_DIR)/sweep.txt
 	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
 
-# The same check in CI on each cell's window from its drawn K - 1 to 20, which chooses the drawn K
-# exactly when the full sweep does
-$(FEET_WINDOW)/sweep.txt: $(STUDY_DEPS) study/feet.tcl study/judge.tcl
+# The same check on each cell's window from its drawn K - 1 to 20, which chooses the drawn K
+# exactly when the full sweep does: a quicker check while a cell is drawn
+$(FEET_WINDOW)/sweep.txt: $(STUDY_DEPS) $(FEET_CODE)
 	tclsh study/feet.tcl window -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_WINDOW) -out $@ $(STUDY_CELLS)
 
 feet-window: $(FEET_WINDOW)/sweep.txt
 	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
 
 # What the shared leaf would need at 0.6 and 0.45 V instead of a longer foot: longer keeper
-# devices or wider stacks, with their leakage and delay. Outside CI.
-$(NEEDS): $(STUDY_DEPS) study/needs.tcl study/feet.tcl study/judge.tcl study/transitions.tcl
+# devices or wider stacks, with their leakage and delay
+$(NEEDS): $(STUDY_DEPS) study/needs.tcl $(FEET_CODE) $(TRANSITIONS_CODE) $(FRESH)
 	tclsh study/needs.tcl run -samples 200 -jobs $(JOBS) -work build/study/needs/work -out $@ olka_c2sk_1
 
 needs: $(NEEDS)
 	tclsh study/needs.tcl section -results $(NEEDS) -out build/study/needs/section.md
 
-# The report is committed; it is written from the runs above
-report: study feet needs
+# The committed report, written only when every run and check above has passed. Its table of
+# inputs names every file below this target that is not itself built by the study.
+REPORT_CODE := study/report.tcl study/cost.tcl study/cost_k10.txt tcl/inputs.tcl
+REPORT_VIEWS := $(CELLS:%=lef/%.lef) lib/$(LIB_typ).lib $(KIT_LIB) $(KIT_LEF)
+
+report: study feet needs $(REPORT_CODE) $(REPORT_VIEWS)
 	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
-	    -sweep $(FEET_DIR)/sweep.txt -gate build/study/foot_gate/results.txt -transitions $(TRANSITIONS) \
+	    -sweep $(FEET_DIR)/sweep.txt -gate $(FOOT_GATE) -transitions $(TRANSITIONS) \
 	    -leaves $(LEAVES) -opinions $(LEAVES_CHECK) -needs $(NEEDS) -supply $(SUPPLY) -supplycheck $(SUPPLY_CHECK) \
-	    -out doc/keeper_report.md
+	    -kitlib $(KIT_LIB) -kitlef $(KIT_LEF) -inputs report -out doc/keeper_report.md
+
+# The committed report against this build: every input's hash, and the margins of CI's invariant run
+report-check: $(STUDY_DIR)/results.txt $(EXTRACTED) $(KIT_EXTRACTED)
+	tclsh study/current.tcl -report doc/keeper_report.md -results $(STUDY_DIR)/results.txt -target report
+
+FORCE:
 
 # 1000 samples at the typical and slow corners, outside CI: the invariant, judged against the
 # rows under study:mc1000, and the supply searches

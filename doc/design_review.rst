@@ -9,7 +9,10 @@ R19). Rows R12 and R13 were found while the feet were sized (issue 10), and
 row R20 comes from the repairs of the second review (issue 14). Row R21
 comes from the review of the leaves-per-foot rule, given only the
 requirement and the plan. Row R22 was found while the supply search was
-built (issue 17).
+built (issue 17). Rows R23 to R27 come from the review of the plan change
+before the trees ("Design review of the OLKA plan", section "Review of the
+plan change before the trees"), which moved the keeper study out of CI
+into ``make report`` (issue 27).
 Each row says how the case fails, how serious it is, what we changed in
 "OLKA architecture" (or why nothing changed), and which test or run covers it.
 Where the part is not built yet, the last column names the step of
@@ -57,7 +60,8 @@ Where the part is not built yet, the last column names the step of
        stays a listed miss with its margins.
        ("OLKA architecture, The keeper invariant")
      - The foot_short fault in ``signoff run`` (CI). The foot sweep of
-       ``make feet`` (CI) chose K = 18 (2.34 um) for olka_c2_wk_1, where every
+       ``make feet`` (in ``make report``) chose K = 18 (2.34 um) for
+       olka_c2_wk_1, where every
        condition is met, so every miss at K = 2 is unlisted. In the fault's run
        in ``signoff run`` the drawn 0.26 um feet give four unlisted misses at
        tt 0.45 V (pull-up write 0.762 linear and 0.446 ln, pull-up hold
@@ -82,7 +86,8 @@ Where the part is not built yet, the last column names the step of
        both forms are met. The report prints both with the extreme samples.
        ("OLKA architecture, The keeper invariant")
      - tests/judge.test (linear passes and ln fails, and the other way
-       round), and the 200-sample run of ``make study`` in CI: at 0.45 V the
+       round), and the 200-sample invariant run (``make invariant`` in CI,
+       and again in ``make report``): at 0.45 V the
        hold of olka_ac2_wk_1 and olka_c2sk_1 misses only in the linear form
        (ln margins 982 and 986), as this row predicted.
    * - R6
@@ -130,7 +135,8 @@ Where the part is not built yet, the last column names the step of
      - major
      - All four mismatch terms of the kit go in quadrature (3.1% against
        3.0%). ("OLKA architecture, Second opinions")
-     - study/second_opinion.tcl in ``make study`` (CI) and
+     - study/second_opinion.tcl in ``make study``, which ``make report``
+       runs, and
        tests/second_opinion.test: Monte Carlo over Pelgrom 0.956 (foot NMOS,
        1.2 V), 1.031 (foot PMOS, 1.2 V) and 1.004 (minimum keeper NMOS,
        0.45 V), each within the 30% bound. A doubled term is caught.
@@ -148,7 +154,8 @@ Where the part is not built yet, the last column names the step of
        row so the drawn cells are checked.
      - The finding came from stand-in runs at schematic level, and that
        stand-in study is retired. The disturb run of the leaves-per-foot study
-       (``make study``, in CI) now repeats the case on the extracted cells:
+       (``make study``, run by ``make report``) repeats the case on the
+       extracted cells:
        four leaves on one olka_skfoot_4, three switching into 0.3 pF with a
        0.0186 ns input edge while the fourth holds into 1 fF, at typ, slow and
        fast. The holding ``Z`` moves at most 1.8% of VDD (fast, held low) and
@@ -178,10 +185,10 @@ Where the part is not built yet, the last column names the step of
        that the neighbours lower it. The foot sweep shows that no foot length
        from K = 1 to 20 brings the shared leaf's writes at 0.45 V above a
        margin of 0.93, so these misses stay listed. The transition study of
-       ``make study`` (CI) gives the leaf's delay and energy with three
+       ``make report`` gives the leaf's delay and energy with three
        neighbours holding the old state beside those of a leaf alone on one
        foot; the worst fall at 1.2 V is about 30% slower with the
-       neighbours. The leaves-per-foot run of ``make study`` (CI) gives the
+       neighbours. The leaves-per-foot run of ``make report`` gives the
        invariant margins against the number of leaves on one foot: the
        pull-up write at 0.6 V falls from 1.84 (ln) with one leaf to 0.828
        with four and 0.627 with eight, and the write currents of every count
@@ -207,8 +214,8 @@ Where the part is not built yet, the last column names the step of
        only as firm as that estimate.
      - tests/invariant.test (invariant-order: the same results with the
        device lines reversed; fails when the sort is taken out), and the
-       feet stage of CI, which sweeps the drawn cells and fails when a cell is
-       drawn at another K than the sweep chooses.
+       full foot sweep of ``make report``, which fails when a cell is drawn
+       at another K than the sweep chooses.
    * - R13
      - The leakage deck held each state with a ``.nodeset`` on the output
        only. With K = 14 feet, ngspice found the other state of
@@ -236,7 +243,7 @@ Where the part is not built yet, the last column names the step of
        "none"), leaves-figure-delay-binds and leaves-figure-limit-edges (the
        last leaf's growth at 9.9% and 10.1%), leaves-figure-first-leaf-ignored
        (the first leaf's delay does not judge), leaves-rating (the figure
-       capped at four). The leaves-per-foot run of ``make study`` (CI), with
+       capped at four). The leaves-per-foot run of ``make report``, with
        1 to 8 leaves at 1.2, 0.6 and 0.45 V: 8 (the largest count run), 2 and
        none. The last leaf grows 1.8% at four leaves and 4.4% at eight at
        1.2 V, so the invariant binds at the lower supplies and the cap sets
@@ -301,8 +308,10 @@ Where the part is not built yet, the last column names the step of
      - minor
      - The window is budgeted at about 14 core-minutes and the second length
        is dropped. ("OLKA architecture, Budget")
-     - CI's feet stage runs ``make feet-window``, each cell from its drawn
-       K - 1 to 20, and ``make feet`` keeps the full sweep for the report.
+     - CI ran ``make feet-window``, each cell from its drawn K - 1 to 20,
+       until the study left CI (R24 and R25). ``make report`` now runs the
+       full sweep with its choice of K, and ``make feet-window`` stays as a
+       quicker check outside CI.
        tests/feet.test window-every-drawn shows on five stand-in tables that
        the window and the full sweep agree at every drawn K from 1 to 21.
        Measured on the build of CI's clean clone of commit 26fb883 (8
@@ -404,3 +413,68 @@ Where the part is not built yet, the last column names the step of
        with gmin stepping on, and its 1 mV second opinion, which lets every
        point go a decade at a time after a fresh draw, agreed with all 20
        bracketed searches.
+   * - R23
+     - The tree_hold bench held only the all-low, all-high and
+       one-subtree-switched states. In each of them every leaf has equal
+       inputs and a stack drives ``x_``. With ``P`` cut, ``x_`` is 1.200 V at
+       A = B = 0 and 0.908 V (24% off) only at A = 1, B = 0, so leaf_p_cut
+       passed every listed state.
+     - serious
+     - The held states are every prefix of the staggered input sequence,
+       rising and then falling, so that each C-element holds once with its
+       inputs apart at each level of ``Z``. ("OLKA architecture, Blocks")
+     - Issue 30: the leaf_p_cut fault with ``fails = "spec:tree_hold"``.
+       Until then the locked row ``olka:spec:tree_hold`` stays in
+       signoff/pending.
+   * - R24
+     - Judging the global Monte Carlo (mos_tt_stat) in ``make report`` would
+       block the report. It misses 16 conditions, 12 of them met in the
+       mismatch run (olka_c2_wk_1 0.45 V pull-up write, linear 0.198). Left
+       unlisted they fail ``make report``, and listed under the same keys
+       they would be stale rows for CI's mismatch judge, which would also
+       lose foot_short's expected unlisted miss.
+     - serious
+     - The global section is printed beside the mismatch run and never
+       judged. ("OLKA architecture, The study outside CI")
+     - ``make report`` runs study/judge.tcl on the mismatch results only
+       (``make invariant``), and study/report.tcl prints the global
+       margins in their own columns. CI's ``make report-check`` holds CI's
+       mismatch margins to the report's (tests/current.test
+       current-margin-equal, current-margin-report-above and
+       current-margin-report-below), and the foot_short fault in
+       ``signoff run`` still fails on its unlisted miss.
+   * - R25
+     - A datasheet built from study results and checked by ``[[rebuilt]]``
+       would make CI rebuild the study, about 1800 s on two cores at nine
+       cells, and bring CI to about 4000 s.
+     - major
+     - A view that needs a study figure reads it from the committed report,
+       whose inputs CI checks by hash. ("OLKA architecture, The study
+       outside CI")
+     - tests/current.test current-views-without-study: no file under
+       build/study is reached from ``make views``, ``make block``,
+       ``make signoff`` or ``make signoff-models``, and a views rule given
+       the supply results fails it. The datasheets of issue 22 will read the
+       report, and their ``[[rebuilt]]`` check runs in CI.
+   * - R26
+     - The tree table rests on inputs that the hashes do not name. A change
+       to blocks/olka_trees/config.mk moves wire length, SPEF and latency
+       without changing any hashed file, so CI would pass with an old tree
+       table, and report.json holds run times, so a hash of it always
+       differs.
+     - major
+     - CI compares the report's tree table, to the digits that it prints,
+       with its own block and signoff figures, and the hash table lists
+       blocks/ and the trees' schematics. ("OLKA architecture, Blocks")
+     - Issue 31: the report check with a case of one tree figure off in its
+       last printed digit. The report has no tree table yet.
+   * - R27
+     - tree_disturb loaded the wrong leaf. With 0.3 pF on the holder and
+       5 fF on the switching leaves the holder's ``x_`` moves 15.5 to 26.4%,
+       and with 0.3 pF on the switching leaves 34.1 to 36.0%, because their
+       slow ``Z`` keeps their keepers on against ``P`` or ``Q`` longer.
+     - minor
+     - The three switching leaves drive 0.3 pF and the holder keeps its tree
+       load. ("OLKA architecture, Blocks")
+     - Issue 30: tree_disturb at every corner. Until then the locked row
+       ``olka:spec:tree_disturb`` stays in signoff/pending.

@@ -1,4 +1,4 @@
-# make test: builds every view, runs the unit tests and signoff, each stage timed
+# make test: builds every view, runs the invariant, the report check, the unit tests and signoff, each stage timed
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -38,13 +38,13 @@ stage views [expr {$code == 0}] $seconds
 lassign [run make block] code output seconds
 stage block [expr {$code == 0}] $seconds
 
-# keeper invariant: Monte Carlo, judge and second opinions
-lassign [run make study] code output seconds
-stage study [expr {$code == 0}] $seconds
+# keeper invariant: 200 samples of the mismatch section, judged against signoff/pending
+lassign [run make invariant] code output seconds
+stage invariant [expr {$code == 0}] $seconds
 
-# foot length: the drawn K against the choice of its window of the sweep
-lassign [run make feet-window] code output seconds
-stage feet [expr {$code == 0}] $seconds
+# the committed keeper report against this build and this invariant run
+lassign [run make report-check] code output seconds
+stage report [expr {$code == 0}] $seconds
 
 # unit tests; they read the built GDS, so they come after the views
 lassign [run tclsh tests/all.tcl] code output seconds

@@ -1,0 +1,1 @@
+library (stand_in) { }

@@ -1,0 +1,2 @@
+# Stand-in study script for tests/current.test
+puts "run $argv"
