@@ -54,9 +54,11 @@ FOOT_GATE     := build/study/foot_gate/results.txt
 
 # make report runs every study run afresh, so that its start, commit and wall time are those of
 # the figures. study/report.tcl reads them from the environment and fails on an input changed since.
+# The start is stamped once the extracted netlists are built, because a fresh build makes them
+# during the run.
+REPORT_START := build/study/started
 ifneq ($(filter report,$(MAKECMDGOALS)),)
-FRESH := FORCE
-export REPORT_STARTED := $(shell date +%s)
+FRESH := $(REPORT_START)
 export REPORT_COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null)
 export REPORT_JOBS    := $(JOBS)
 endif
@@ -202,8 +204,12 @@ needs: $(NEEDS)
 REPORT_CODE := study/report.tcl study/cost.tcl study/cost_k10.txt tcl/inputs.tcl
 REPORT_VIEWS := $(CELLS:%=lef/%.lef) lib/$(LIB_typ).lib $(KIT_LIB) $(KIT_LEF)
 
+$(REPORT_START): $(EXTRACTED) $(KIT_EXTRACTED) FORCE
+	@mkdir -p $(@D)
+	date +%s > $@
+
 report: study feet needs $(REPORT_CODE) $(REPORT_VIEWS)
-	tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
+	REPORT_STARTED=$$(cat $(REPORT_START)) tclsh study/report.tcl -results $(STUDY_DIR)/results.txt -stat $(STUDY_DIR)/stat.txt \
 	    -sweep $(FEET_DIR)/sweep.txt -gate $(FOOT_GATE) -transitions $(TRANSITIONS) \
 	    -leaves $(LEAVES) -opinions $(LEAVES_CHECK) -needs $(NEEDS) -supply $(SUPPLY) -supplycheck $(SUPPLY_CHECK) \
 	    -kitlib $(KIT_LIB) -kitlef $(KIT_LEF) -inputs report -out doc/keeper_report.md

@@ -106,13 +106,13 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 ## The keeper invariant
 
-`make study` measures the keeper invariant of every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it. study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin.
+The keeper invariant is measured for every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it in `make report`. CI runs the mismatch run and its judge alone (`make invariant`). study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl, in `make report`, compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin. The global run is printed beside the mismatch run and never judged (row R24 of the design review).
 
-In the run of `make report` on 2026-12-23, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make study` does. Its run at commit 21485f0 (2026-12-23) missed the same six tt conditions as the 200-sample run and 13 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8), because the feet are sized at tt. All 19 are listed in signoff/pending.
+In the run of `make report` on 2026-12-23, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make invariant` does. Its run at commit 21485f0 (2026-12-23) missed the same six tt conditions as the 200-sample run and 13 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8), because the feet are sized at tt. All 19 are listed in signoff/pending.
 
 ## Foot length
 
-Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper devices at `x_` stay minimum. `make feet` runs the invariant Monte Carlo above (200 samples of mos_tt_mismatch, seeds from 1, all four supplies) at every K from 1 to 20, on copies of the extracted netlists in which only the feet's `l` changes. A condition counts from the smallest K from which it is met at every larger K, and a cell's K is the largest of these. A condition that is not met at K = 20 is a miss at every K. It does not set K and stays listed. `tclsh study/feet.tcl choose` fails when a cell is drawn at another K than it chooses. CI runs the invariant only at each cell's window from its drawn K - 1 to 20 (`make feet-window`). Since a condition counts from the smallest K from which every larger K passes, the window chooses the larger of the full sweep's K and its own first K, so it fails exactly when the full sweep would choose another K. On the build of CI's clean clone of commit 26fb883 (8 cores, 2026-12-23), `make feet-window` took 189 s and 19.4 core-minutes of user and system time, and `make feet` 251 s and 26.2 core-minutes, so the window costs 74% of the full sweep rather than the 14 of 22 core-minutes that the plan budgets (row R18 of the design review). The window is 26 of the sweep's 60 runs, and 16 of the 26 are the shared leaf's K = 5 to 20, four leaves in each deck.
+Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper devices at `x_` stay minimum. `make feet` runs the invariant Monte Carlo above (200 samples of mos_tt_mismatch, seeds from 1, all four supplies) at every K from 1 to 20, on copies of the extracted netlists in which only the feet's `l` changes. A condition counts from the smallest K from which it is met at every larger K, and a cell's K is the largest of these. A condition that is not met at K = 20 is a miss at every K. It does not set K and stays listed. `tclsh study/feet.tcl choose` fails when a cell is drawn at another K than it chooses, and `make report` runs it on the full sweep. `make feet-window` runs the invariant only at each cell's window from its drawn K - 1 to 20, as a quicker check while a cell is drawn. Since a condition counts from the smallest K from which every larger K passes, the window chooses the larger of the full sweep's K and its own first K, so it fails exactly when the full sweep would choose another K. CI ran the window until the study left CI. On the build of CI's clean clone of commit 26fb883 (8 cores, 2026-12-23), `make feet-window` took 189 s and 19.4 core-minutes of user and system time, and `make feet` 251 s and 26.2 core-minutes, so the window costs 74% of the full sweep rather than the 14 of 22 core-minutes that the plan budgets (row R18 of the design review). The window is 26 of the sweep's 60 runs, and 16 of the 26 are the shared leaf's K = 5 to 20, four leaves in each deck.
 
 | cell | chosen K | foot | set by | width |
 |---|---|---|---|---|
@@ -199,19 +199,47 @@ The worst delay of the delay study is in the keeper report beside these figures 
 
 With 1000 samples the shared leaf with its neighbours writes only from 0.514 V at tt and 0.550 V at ss (seed 812), above the invariant's lowest supply of 0.45 V but below the 0.6 V that the plan's rule for the winner asks.
 
+## The keeper report and CI
+
+The keeper study is a research run. Its inputs change only when a cell or the study's code changes, and every seed is fixed, so the same inputs give the same figures. CI therefore does not run it. `make report` runs every study run afresh with all of its checks and writes doc/keeper_report.md only when every one of them passes. A failed check leaves the committed report as it was.
+
+| check | runs in |
+|---|---|
+| invariant, 200 samples of mos_tt_mismatch at four supplies, and its judge against signoff/pending | CI (`make invariant`) and `make report` |
+| the global run (mos_tt_stat), printed beside it and never judged | `make report` |
+| Pelgrom and schematic second opinions of the invariant | `make report` |
+| the feet's gate leakage, and its totals against the Liberty | `make report` |
+| delay per order and energy against the Liberty (`transitions.tcl check`) | `make report` |
+| leaves per foot, its second opinion and the foot's rating (`leaves.tcl check`) | `make report` |
+| lowest supplies and their 1 mV second opinion (`supply.tcl check`) | `make report` |
+| the full foot sweep and its choice of the drawn K (`feet.tcl choose`) | `make report` |
+| what the shared leaf would need | `make report` |
+| the report's inputs and margins against the build (`make report-check`) | CI |
+
+The report opens with a table of its inputs: the SHA-256 of every file that `make report` depends on in the Makefile and that the study does not build itself. These are the extracted netlists of our cells and of the kit cells of the reference row, the schematic of olka_c2_wk_1 (the second opinion simulates it), the committed LEF and typical Liberty, the kit's MOS models, Liberty and LEF, and the study's code. A built file other than an extracted netlist is followed to its sources, because xschem writes the folder of the schematic into its netlist. The row `make -n report` hashes the study's own commands as make prints them with one job, so that a changed option of a study run is caught but the core count and the rules of the views are not. tcl/inputs.tcl finds the files by walking make's database (`make -pn report`) from `report`, so a file added to a study rule joins the table without a list to keep. The head also gives the commit the run started from, its date and its wall time, and `make report` fails when an input changed after the run started.
+
+`make report-check` runs in CI after the invariant. It recomputes every hash from the build and the work tree, fails on any difference, names each input that changed, is gone, was added or was dropped, and ends with the command that renews the report. It also holds every margin of CI's own invariant run to the report's section "Keeper invariant", to the digits that the report prints. A landing that changes a cell's layout or schematic, the committed LEF or typical Liberty, or any study code therefore also commits a report renewed with `make report`. A view that needs a study figure, such as a datasheet's lowest supply, must read it from the committed report, so that CI never runs the study (row R25 of the design review, held by tests/current.test).
+
+The table does not cover signoff/pending, whose reasons the report quotes for its listed misses (CI's judge holds the misses themselves to the list), nor the kit's compiled device models or the tools.
+
 ## Building and testing
 
     make            every view: netlists, layouts, LEF, extraction, Liberty at three corners, Verilog
     make block      the routed block in build/blocks/olka_trees (needs FLOW_HOME)
-    make study      the keeper invariant (Monte Carlo, judge, second opinions, the feet's gate leakage), the delay
-                    per arrival order and energy per transition of every cell beside the kit-built C-element, leaves
-                    per foot, and the lowest write and hold supply
-    make mc1000     the invariant and the supply search with 1000 samples at tt and ss, outside CI
+    make invariant  the keeper invariant, 200 samples of mos_tt_mismatch at four supplies, judged against signoff/pending
+    make study      the invariant with the global run beside it, its second opinions, the feet's gate leakage, the
+                    delay per arrival order and energy per transition of every cell beside the kit-built C-element,
+                    leaves per foot and the lowest write and hold supply, each with its checks
     make feet       the foot-length sweep, K = 1 to 20, and the check of the drawn K against its choice
-    make report     doc/keeper_report.md from the study's runs
+    make feet-window  the same check on each cell's window from its drawn K - 1, outside CI
+    make needs      what the shared leaf would need at 0.6 and 0.45 V
+    make report     study, feet and needs afresh, then doc/keeper_report.md with its table of inputs
+    make report-check   the committed report against this build: every input's hash and the invariant margins
+    make mc1000     the invariant and the supply search with 1000 samples at tt and ss, outside CI
     make grid       every Liberty table against ngspice at the centre of every grid cell, at three corners
     make signoff-models   the sign-off of kind "models", which compares the Liberty between grid points too
-    make test       what CI runs: the views, the block, the study, the foot sweep, the unit tests and both sign-offs, each stage timed
+    make test       what CI runs: the views, the block, the invariant, the report check, the unit tests and both
+                    sign-offs, each stage timed
 
 On a clean clone of commit f21141c with an empty HOME, `.ci/run` took 832 s on 8 cores and 2350 s under `taskset -c 0,1` (2026-12-23). The 2-core run is 50 s inside the 40-minute bound. Its study stage took 1006 s, 530 s more than before the lowest-supply searches.
 
@@ -260,7 +288,8 @@ signoff/olka.limits.toml and the locked pending list are copied from the shared 
 | package | source | used for |
 |---|---|---|
 | tcl 8.6, tcllib (tcltest) | Debian | bench scripts, characteriser, tests |
-| make, patch, git | Debian | build, planted faults |
+| make, patch, git | Debian | build, planted faults, the report's commit |
+| coreutils (sha256sum) | Debian | the hashes of the report's inputs |
 | Magic, Netgen, KLayout (with its Python module), xschem, ngspice, signoff | the machine's tool image | layout, LVS, DRC, schematics, simulation, sign-off |
 | OpenROAD, Yosys, OpenROAD flow scripts ($FLOW_HOME) | the machine's tool image | the routed block |
 
