@@ -125,9 +125,9 @@ Where the part is not built yet, the last column names the step of
        under ``taskset -c 0,1``. With the lowest-supply searches in
        ``make study`` (14.6 core-minutes, measured on six cores), CI on a
        clean clone of commit f21141c under ``taskset -c 0,1`` took 2350 s,
-       the study stage 1006 s of it. That is 50 s inside the 40-minute
-       bound, so the tree benches of step 7 do not fit without a cut
-       elsewhere.
+       the study stage 1006 s of it. Since the study moved to
+       ``make report``, CI on a clean clone of commit 1c858c4 took 964 s
+       under ``taskset -c 0,1`` (views 700 s of it) and 448 s on 8 cores.
    * - R9
      - The Pelgrom second opinion used the threshold term only and gave 1.2%
        of current for the foot at 1.2 V against 3.0% from Monte Carlo, so a

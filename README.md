@@ -241,7 +241,19 @@ The table does not cover signoff/pending, whose reasons the report quotes for it
     make test       what CI runs: the views, the block, the invariant, the report check, the unit tests and both
                     sign-offs, each stage timed
 
-On a clean clone of commit f21141c with an empty HOME, `.ci/run` took 832 s on 8 cores and 2350 s under `taskset -c 0,1` (2026-12-23). The 2-core run is 50 s inside the 40-minute bound. Its study stage took 1006 s, 530 s more than before the lowest-supply searches.
+On a clean clone of commit 1c858c4 with an empty HOME (2026-12-23), `.ci/run` took 448 s on 8 cores (36.5 core-minutes of user time) and 964 s under `taskset -c 0,1`. Before the study left CI, the same run of commit f21141c took 2350 s on two cores, 1006 s of it in the study stage.
+
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| views | 203 s | 700 s |
+| block | 88 s | 37 s |
+| invariant | 14 s | 35 s |
+| report check | 2 s | 2 s |
+| unit | 71 s | 67 s |
+| signoff | 59 s | 94 s |
+| models | 10 s | 29 s |
+
+`make report` took 773 s on 8 cores (81 core-minutes of user time) in the run that wrote the committed report, after the views were built.
 
 `make commit-views` copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff compares the two in its `rebuilt` check.
 
