@@ -1,6 +1,6 @@
 # OLKA cell library: views, sign-off and tests
 
-CELLS    := olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1
+CELLS    := olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1
 CORNERS  := typ slow fast
 LIB_typ  := olka_typ_1p20V_25C
 LIB_slow := olka_slow_1p08V_125C
@@ -21,7 +21,8 @@ BLOCK     := olka_trees
 BLOCK_DIR := build/blocks/$(BLOCK)
 BLOCK_ODB := $(BLOCK_DIR)/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb
 
-STUDY_CELLS := olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1
+STUDY_CELLS := olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2_cfb_1 olka_c2r_wk_1
+FEET_CELLS  := olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1
 STUDY_DIR   := build/study/invariant
 FEET_DIR    := build/study/feet
 FEET_WINDOW := build/study/feet_window
@@ -170,7 +171,7 @@ $(SUPPLY): $(STUDY_DEPS) $(KIT_EXTRACTED) study/supply.tcl $(TRANSITIONS_CODE) $
 study: invariant $(STUDY_DIR)/stat.txt $(TRANSITIONS) $(LEAVES) $(SUPPLY) study/second_opinion.tcl \
        build/spice/olka_c2_wk_1.spice study/foot_gate.tcl $(FEET_CODE) lib/$(LIB_typ).lib
 	tclsh study/second_opinion.tcl -work $(STUDY_DIR)/second -results $(STUDY_DIR)/results.txt
-	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out $(FOOT_GATE) $(STUDY_CELLS)
+	tclsh study/foot_gate.tcl -jobs $(JOBS) -work build/study/foot_gate/work -out $(FOOT_GATE) $(FEET_CELLS)
 	tclsh study/transitions.tcl check -results $(TRANSITIONS) -lib lib/$(LIB_typ).lib
 	tclsh study/leaves.tcl check -results $(LEAVES) -netlists build/extracted -jobs $(JOBS) -work build/study/leaves/opinion -out $(LEAVES_CHECK)
 	tclsh study/supply.tcl check -results $(SUPPLY) -netlists build/extracted -jobs $(JOBS) -work build/study/supply/opinion -out $(SUPPLY_CHECK)
@@ -178,18 +179,18 @@ study: invariant $(STUDY_DIR)/stat.txt $(TRANSITIONS) $(LEAVES) $(SUPPLY) study/
 # Foot length: the invariant at K = 1 to 20 on copies of the extracted netlists, then the
 # choice of K against the drawn feet
 $(FEET_DIR)/sweep.txt: $(STUDY_DEPS) $(FEET_CODE) $(FRESH)
-	tclsh study/feet.tcl sweep -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_DIR) -out $@ $(STUDY_CELLS)
+	tclsh study/feet.tcl sweep -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_DIR) -out $@ $(FEET_CELLS)
 
 feet: $(FEET_DIR)/sweep.txt
-	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
+	tclsh study/feet.tcl choose -sweep $< $(FEET_CELLS)
 
 # The same check on each cell's window from its drawn K - 1 to 20, which chooses the drawn K
 # exactly when the full sweep does: a quicker check while a cell is drawn
 $(FEET_WINDOW)/sweep.txt: $(STUDY_DEPS) $(FEET_CODE)
-	tclsh study/feet.tcl window -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_WINDOW) -out $@ $(STUDY_CELLS)
+	tclsh study/feet.tcl window -steps "1 20" -samples 200 -jobs $(JOBS) -work $(FEET_WINDOW) -out $@ $(FEET_CELLS)
 
 feet-window: $(FEET_WINDOW)/sweep.txt
-	tclsh study/feet.tcl choose -sweep $< $(STUDY_CELLS)
+	tclsh study/feet.tcl choose -sweep $< $(FEET_CELLS)
 
 # What the shared leaf would need at 0.6 and 0.45 V instead of a longer foot: longer keeper
 # devices or wider stacks, with their leakage and delay

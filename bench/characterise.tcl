@@ -190,6 +190,25 @@ proc ::characterise::plan {options corner cells} {
 
         set folder [file join $base leakage]
         lappend runs [dict create folder $folder deck [::spice::leakage_deck $cell $corner $netlists {} 1] kind leakage cell $cell]
+
+        # resets: the race of each release against an edge, and the least pulse
+        if {![::cells::has_logic $cell]} continue
+        foreach race [::cells::races $cell] {
+            foreach side [dict get $race sides] {
+                set label [join [lmap {name value} $side {string cat $name $value}] _]
+                set folder [file join $base [join [list [dict get $race reset] [dict get $race pin] [dict get $race input] {*}$label] _]]
+                set deck [::spice::race_deck $cell $corner $netlists $race $side $::liberty::constraint_slews_si]
+                lappend runs [dict create folder $folder deck $deck kind race cell $cell race $race side $side]
+            }
+        }
+        foreach pulse [::cells::pulses $cell] {
+            foreach side [dict get $pulse sides] {
+                set label [join [lmap {name value} $side {string cat $name $value}] _]
+                set folder [file join $base [join [list [dict get $pulse reset] pulse {*}$label] _]]
+                set deck [::spice::pulse_deck $cell $corner $netlists [dict get $pulse reset] $side $::liberty::constraint_slews_si]
+                lappend runs [dict create folder $folder deck $deck kind pulse cell $cell reset [dict get $pulse reset] side $side]
+            }
+        }
     }
     return $runs
 }
@@ -218,6 +237,29 @@ proc ::characterise::arc_figures {text corner arc folder} {
             energy [expr {$energy * 1e12}] capacitance [expr {$charge / $vdd * 1e12}]]
     }
     return $figures
+}
+
+# Least offsets of a constraint run in ns, one per point; a bracket that does
+# not hold fails, since the constraint lies outside it
+proc ::characterise::constraint_figures {text folder count} {
+    set results [::spice::parse $text $count {bracketed offset}]
+    set figures {}
+    for {set point 0} {$point < $count} {incr point} {
+        if {[dict get $results $point bracketed] != 1} {
+            error "$folder: the output does not change sides within the bracket at point $point"
+        }
+        lappend figures [expr {[dict get $results $point offset] * 1e9}]
+    }
+    return $figures
+}
+
+# Largest of each point over the side states
+proc ::characterise::worst_constraint {tables} {
+    set result [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        set result [lmap a $result b $table {expr {max($a, $b)}}]
+    }
+    return $result
 }
 
 # Leakage of each stable state in pW, every source counted, as
@@ -373,7 +415,37 @@ proc ::characterise::inout_text {cell capacitances} {
     return $text
 }
 
-proc ::characterise::cell_text {cell area arcs leakage {capacitances {}}} {
+# Constraints of a reset pin as Liberty timing groups. A race gives the
+# least time by which the release leads the pin's edge (recovery) and, as the
+# output's end level decides both, its negative as the time by which the
+# release may follow the edge (removal).
+proc ::characterise::constraint_text {cell pin constraints} {
+    set text ""
+    foreach entry $constraints {
+        if {[dict get $entry reset] ne $pin} continue
+        if {[dict get $entry kind] eq "pulse"} {
+            append text "      timing () \{\n        related_pin : \"$pin\";\n        timing_type : min_pulse_width;\n"
+            append text [::liberty::constraint_table fall_constraint $::liberty::pulse_template [list [dict get $entry values]] 8]
+            append text "      \}\n"
+            continue
+        }
+        set rows [dict get $entry values]
+        foreach type {recovery removal} {
+            set values [expr {$type eq "recovery" ? $rows : [lmap row $rows {lmap value $row {expr {-$value}}}]}]
+            append text "      timing () \{\n        related_pin : \"[dict get $entry pin]\";\n"
+            append text "        timing_type : ${type}_[dict get $entry input]ing;\n"
+            if {[dict get $entry when] ne ""} {
+                append text "        when : \"[dict get $entry when]\";\n"
+                append text "        sdf_cond : \"[verilog_condition [dict get $entry when]]\";\n"
+            }
+            append text [::liberty::constraint_table rise_constraint $::liberty::constraint_template $values 8]
+            append text "      \}\n"
+        }
+    }
+    return $text
+}
+
+proc ::characterise::cell_text {cell area arcs leakage {capacitances {}} {constraints {}}} {
     set function [::cells::function $cell]
     set inputs [dict get $function inputs]
     set output [dict get $function output]
@@ -411,8 +483,9 @@ proc ::characterise::cell_text {cell area arcs leakage {capacitances {}}} {
         set figures [dict get $entry figures]
         set edge [dict get $arc edge]
         set sense [expr {[dict get $arc input] eq $edge ? "positive_unate" : "negative_unate"}]
+        set type [expr {[dict get $arc pin] in [::cells::resets $cell] && $edge eq "fall" ? "clear" : "combinational"}]
         append text "      timing () \{\n        related_pin : \"[dict get $arc pin]\";\n"
-        append text "        timing_sense : $sense;\n        timing_type : combinational;\n"
+        append text "        timing_sense : $sense;\n        timing_type : $type;\n"
         if {[dict get $arc when] ne ""} {
             append text "        when : \"[dict get $arc when]\";\n"
             append text "        sdf_cond : \"[verilog_condition [dict get $arc when]]\";\n"
@@ -461,7 +534,9 @@ proc ::characterise::cell_text {cell area arcs leakage {capacitances {}}} {
             append text "      rise_capacitance : [$n [lindex $values 0]];\n"
             append text "      fall_capacitance : [$n [lindex $values 1]];\n"
         }
-        append text "      max_transition : [$n [lindex $::liberty::slews end]];\n    \}\n"
+        append text "      max_transition : [$n [lindex $::liberty::slews end]];\n"
+        append text [constraint_text $cell $pin $constraints]
+        append text "    \}\n"
     }
     append text [inout_text $cell $capacitances]
     append text "  \}\n"
@@ -500,6 +575,8 @@ proc ::characterise::main {arguments} {
     set arcs {}
     set leakage {}
     set capacitances {}
+    set races {}
+    set pulses {}
     foreach run $runs {
         set folder [dict get $run folder]
         set text [dict get $outputs $folder]
@@ -523,6 +600,15 @@ proc ::characterise::main {arguments} {
                 dict set capacitances $cell $pin $value
                 puts [format "characterise: %s %s capacitance %.4f fF, small signal at %s V" \
                     $cell $pin [expr {$value * 1e3}] [::spice::number [expr {[::cells::held_level $cell $pin] * [dict get $corner vdd]}]]]
+            }
+            race {
+                set race [dict get $run race]
+                set values [constraint_figures $text $folder [expr {[llength $::liberty::constraint_slews] ** 2}]]
+                dict lappend races [list $cell [dict get $race reset] [dict get $race pin] [dict get $race input]] $values
+            }
+            pulse {
+                set values [constraint_figures $text $folder [llength $::liberty::constraint_slews]]
+                dict lappend pulses [list $cell [dict get $run reset]] $values
             }
             arc {
                 set arc [dict get $run arc]
@@ -549,7 +635,8 @@ proc ::characterise::main {arguments} {
     }
     append header " [join $cells { }] */\n"
     set text $header
-    append text [::liberty::header $library $corner]
+    set constrained [llength [concat {*}[lmap cell $cells {::cells::resets $cell}]]]
+    append text [::liberty::header $library $corner $constrained]
     foreach cell $cells {
         set entries {}
         foreach arc [::cells::arcs $cell] {
@@ -558,7 +645,24 @@ proc ::characterise::main {arguments} {
             lappend entries [dict create arc $arc figures [worst $tables] capacitance $capacitance]
         }
         set pins [expr {[dict exists $capacitances $cell] ? [dict get $capacitances $cell] : {}}]
-        append text [cell_text $cell [dict get $areas $cell] $entries [dict get $leakage $cell] $pins]
+        set constraints {}
+        if {[::cells::has_logic $cell]} {
+            set count [llength $::liberty::constraint_slews]
+            foreach race [::cells::races $cell] {
+                set tables [dict get $races [list $cell [dict get $race reset] [dict get $race pin] [dict get $race input]]]
+                set values [worst_constraint $tables]
+                set rows {}
+                for {set first 0} {$first < [llength $values]} {incr first $count} {
+                    lappend rows [lrange $values $first [expr {$first + $count - 1}]]
+                }
+                lappend constraints [dict merge $race [dict create kind race values $rows]]
+            }
+            foreach pulse [::cells::pulses $cell] {
+                set values [worst_constraint [dict get $pulses [list $cell [dict get $pulse reset]]]]
+                lappend constraints [dict merge $pulse [dict create kind pulse values $values]]
+            }
+        }
+        append text [cell_text $cell [dict get $areas $cell] $entries [dict get $leakage $cell] $pins $constraints]
     }
     append text "\}\n"
 

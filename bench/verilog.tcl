@@ -111,6 +111,65 @@ proc ::verilog::delays {library cell} {
     return $result
 }
 
+# Timing checks of each reset from its Liberty pin, at the first point of
+# each table: {recovery removal pin edge when} per race and a pulse width
+proc ::verilog::checks {library cell} {
+    set group [::liberty::cell $library $cell]
+    set result {}
+    foreach reset [::cells::resets $cell] {
+        set pins [::liberty::groups $group pin $reset]
+        if {[llength $pins] != 1} {
+            error "Liberty: $cell has no pin $reset"
+        }
+        set limits {}
+        set width ""
+        foreach timing [::liberty::groups [lindex $pins 0] timing] {
+            set type [::liberty::attribute $timing timing_type ""]
+            set related [::liberty::attribute $timing related_pin ""]
+            if {$type eq "min_pulse_width"} {
+                set tables [::liberty::groups $timing fall_constraint]
+                if {[llength $tables] != 1} {
+                    error "Liberty: $cell has [llength $tables] fall_constraint tables for the pulse width of $reset"
+                }
+                set width [first_value [lindex $tables 0]]
+                continue
+            }
+            if {![regexp {^(recovery|removal)_(rising|falling)$} $type -> kind edge]} continue
+            set tables [::liberty::groups $timing rise_constraint]
+            if {[llength $tables] != 1} {
+                error "Liberty: $cell has [llength $tables] rise_constraint tables for $type of $reset against $related"
+            }
+            set key [list $related $edge [::liberty::attribute $timing when ""]]
+            dict set limits $key $kind [first_value [lindex $tables 0]]
+        }
+        foreach race [::cells::races $cell] {
+            if {[dict get $race reset] ne $reset} continue
+            set key [list [dict get $race pin] [dict get $race input]ing [dict get $race when]]
+            foreach kind {recovery removal} {
+                if {![dict exists $limits $key $kind]} {
+                    error "Liberty: $cell has no $kind of $reset against [dict get $race pin] [dict get $race input]ing"
+                }
+            }
+            lappend result [list recrem $reset [dict get $race pin] [dict get $race input] [dict get $race when] \
+                [dict get $limits $key recovery] [dict get $limits $key removal]]
+        }
+        if {$width eq ""} {
+            error "Liberty: $cell has no min_pulse_width on $reset"
+        }
+        lappend result [list width $reset $width]
+    }
+    return $result
+}
+
+proc ::verilog::first_value {group} {
+    set row [lindex [::liberty::attribute $group values] 0]
+    set first [string trim [lindex [split $row ,] 0]]
+    if {![string is double -strict $first]} {
+        error "Liberty: [dict get $group kind] has \"$first\" first in values"
+    }
+    return $first
+}
+
 proc ::verilog::condition {side} {
     set literals {}
     dict for {name value} $side {
@@ -150,7 +209,7 @@ proc ::verilog::paths {cell delays} {
     return $lines
 }
 
-proc ::verilog::text {cell delays command} {
+proc ::verilog::text {cell delays command {checks {}}} {
     set function [::cells::function $cell]
     set inputs [dict get $function inputs]
     set output [dict get $function output]
@@ -183,6 +242,17 @@ proc ::verilog::text {cell delays command} {
     foreach line [paths $cell $delays] {
         append text "    $line\n"
     }
+    foreach check $checks {
+        if {[lindex $check 0] eq "width"} {
+            lassign $check - reset width
+            append text "    \$width(negedge $reset, $width);\n"
+            continue
+        }
+        lassign $check - reset pin input when recovery removal
+        set edge [expr {$input eq "fall" ? "negedge" : "posedge"}]
+        set condition [expr {$when eq "" ? "" : " &&& ([string map {& " && " | " || " ! "!"} $when])"}]
+        append text "    \$recrem(posedge $reset, $edge $pin$condition, $recovery, $removal);\n"
+    }
     append text "  endspecify\nendmodule\n`endcelldefine\n"
     return $text
 }
@@ -194,7 +264,7 @@ proc ::verilog::main {arguments} {
     set command "tclsh bench/verilog.tcl -lib [dict get $options lib] -out [dict get $options out] [join $cells { }]"
     set texts {}
     foreach cell $cells {
-        dict set texts $cell [text $cell [delays $library $cell] $command]
+        dict set texts $cell [text $cell [delays $library $cell] $command [checks $library $cell]]
     }
     file mkdir [dict get $options out]
     dict for {cell text} $texts {

@@ -113,7 +113,9 @@ Where the part is not built yet, the last column names the step of
      - major
      - An NMOS gated by ``RESET_B`` is placed in series with the main pull-down
        stack, beside the reset PMOS. ("OLKA architecture, The cells")
-     - Step 6: signoff logic on olka_c2r_wk_1 at the slow corner.
+     - signoff logic on olka_c2r_wk_1 at every corner in CI, and the clear
+       arc with A = B = 1 in tests/reset.test, which fails on a stand-in with
+       the reset PMOS alone and settles with the series NMOS.
    * - R8
      - The first budget came to 109 minutes on 2 cores and left out the
        lowest-supply searches.

@@ -125,11 +125,16 @@ proc ::invariant::canonical {text} {
 }
 
 # A copy of the cell's subcircuit as CELL_split with the ports x xk xs zk
-# added. Devices with a channel terminal on x are moved off it: keepers (gate
-# on the output) to xk with their gate on zk, stacks (gate on an input) to xs.
+# added. Devices with a channel terminal on x are moved off it by branch: a
+# branch is every device reached through channels from x without crossing
+# x or a port. A branch with a device gated by the output is a keeper: its
+# devices on x go to xk, and its gates on the output to zk. Any other branch
+# with a device gated by an input is a stack, and its devices on x go to xs.
 # Devices with only their gate on x, such as the output inverter, stay.
-# Returns a dict of text, keepers and stacks (instance names).
-proc ::invariant::split_cell {text cell} {
+# With polarity, keepers that pull x up (a PMOS on x) go to a port xu of
+# their own instead, so that each keeper can be measured alone.
+# Returns a dict of text, keepers and stacks (instance names on x).
+proc ::invariant::split_cell {text cell {polarity 0}} {
     set function [::cells::logic $cell]
     set inputs [string tolower [dict get $function inputs]]
     set output [string tolower [dict get $function output]]
@@ -141,12 +146,14 @@ proc ::invariant::split_cell {text cell} {
     if {"x" in $nodes} {
         error "$cell has x as a port"
     }
-    set keepers {}
-    set stacks {}
+
+    # devices, and the MOS channels on each node
     set body {}
+    set devices {}
+    set channels {}
     foreach line [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] {
         if {![regexp -nocase {^\s*x} $line]} {
-            lappend body $line
+            lappend body [list line $line]
             if {![regexp {^\s*\*} $line]} {
                 lappend nodes {*}[string tolower [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $line] *=*]]
             }
@@ -163,58 +170,99 @@ proc ::invariant::split_cell {text cell} {
             if {"x" in $lower} {
                 error "$cell: $name on x is a $model, not a sg13_lv device"
             }
-            lappend body $line
+            lappend body [list line $line]
             continue
         }
         if {[llength $terminals] != 4} {
             error "$cell: $name has [llength $terminals] terminals; a $model has four"
         }
         lassign $lower drain gate source bulk
-        if {$drain ne "x" && $source ne "x"} {
-            if {$bulk eq "x"} {
-                error "$cell: $name has its bulk on x"
-            }
-            lappend body $line
-            continue
-        }
-        if {$gate eq $output} {
-            set node xk
-            lappend keepers $name
-        } elseif {$gate in $inputs} {
-            set node xs
-            lappend stacks $name
-        } else {
-            error "$cell: $name has x on its channel and its gate on [lindex $terminals 1], which is neither $output nor an input, so it is neither keeper nor stack"
-        }
-        if {$bulk eq "x"} {
+        if {"x" in [list $drain $source] && $bulk eq "x"} {
             error "$cell: $name has its bulk on x"
         }
-        set moved [lmap terminal $terminals {expr {[string tolower $terminal] eq "x" ? $node : $terminal}}]
-        if {$node eq "xk"} {
-            lset moved 1 zk
-        }
-        set index [lsearch -exact $words $model]
-        lappend body [join [list $name {*}$moved {*}[lrange $words $index end]] " "]
+        dict set devices $name [dict create words $words model $model terminals $terminals drain $drain gate $gate source $source]
+        dict lappend channels $drain $name
+        dict lappend channels $source $name
+        lappend body [list device $name]
     }
     if {"x" ni $nodes} {
         error "$cell has no node x"
     }
-    foreach node {xk xs zk} {
+    foreach node {xk xu xs zk} {
         if {$node in $nodes} {
             error "$cell already has a node $node"
         }
     }
+
+    # branches from x
+    set boundary [concat x [string tolower $ports]]
+    set role {}
+    set keepers {}
+    set stacks {}
+    set on_x [expr {[dict exists $channels x] ? [dict get $channels x] : {}}]
+    foreach first $on_x {
+        if {[dict exists $role $first]} continue
+        set branch [list $first]
+        set queue [list $first]
+        while {[llength $queue]} {
+            set queue [lassign $queue name]
+            foreach node [list [dict get $devices $name drain] [dict get $devices $name source]] {
+                if {$node in $boundary} continue
+                foreach next [dict get $channels $node] {
+                    if {$next ni $branch} {
+                        lappend branch $next
+                        lappend queue $next
+                    }
+                }
+            }
+        }
+        set gates [lmap name $branch {dict get $devices $name gate}]
+        if {$output in $gates} {
+            set kind keeper
+        } elseif {[llength [lmap gate $gates {expr {$gate in $inputs ? $gate : [continue]}}]]} {
+            set kind stack
+        } else {
+            error "$cell: $first has x on its channel and its branch ([join [lsort $branch] { }]) has no gate on [dict get $function output] or an input, so it is neither keeper nor stack"
+        }
+        foreach name $branch {
+            dict set role $name $kind
+        }
+    }
+    foreach name $on_x {
+        lappend [expr {[dict get $role $name] eq "keeper" ? "keepers" : "stacks"}] $name
+    }
     if {[llength $keepers] == 0} {
-        error "$cell has no keeper device: no device on x has its gate on [dict get $function output]"
+        error "$cell has no keeper device: no branch from x has a gate on [dict get $function output]"
     }
     if {[llength $stacks] == 0} {
-        error "$cell has no stack device: no device on x has its gate on an input"
+        error "$cell has no stack device: no branch from x has a gate on an input"
     }
 
     set text "* $cell with its keeper and stack moved off x (written by study/invariant.tcl)\n"
-    append text ".subckt ${cell}_split [join $ports { }] x xk xs zk\n"
-    foreach line $body {
-        append text $line\n
+    append text ".subckt ${cell}_split [join $ports { }] x xk [expr {$polarity ? "xu " : ""}]xs zk\n"
+    foreach entry $body {
+        if {[dict exists $entry line]} {
+            append text [dict get $entry line]\n
+            continue
+        }
+        set name [dict get $entry device]
+        set device [dict get $devices $name]
+        set terminals [dict get $device terminals]
+        if {![dict exists $role $name]} {
+            append text [join [dict get $device words] " "]\n
+            continue
+        }
+        set node [expr {[dict get $role $name] eq "keeper" ? "xk" : "xs"}]
+        if {$node eq "xk" && $polarity && [regexp -nocase {pmos$} [dict get $device model]]} {
+            set node xu
+        }
+        set moved [lmap terminal $terminals {expr {[string tolower $terminal] eq "x" ? $node : $terminal}}]
+        if {$node ne "xs" && [dict get $device gate] eq $output} {
+            lset moved 1 zk
+        }
+        set words [dict get $device words]
+        set index [lsearch -exact $words [dict get $device model]]
+        append text [join [list $name {*}$moved {*}[lrange $words $index end]] " "]\n
     }
     append text ".ends ${cell}_split\n"
     return [dict create text $text keepers $keepers stacks $stacks]
@@ -230,11 +278,12 @@ proc ::invariant::held {side} {
 
 # Inputs that write the side. Where several do, the one with the opposite
 # stack turned on furthest is taken, since its leakage works against the write.
+# A reset is held off: the invariant is about the stacks that the inputs drive.
 proc ::invariant::write_vector {cell side} {
     set new [expr {1 - [held $side]}]
     set best ""
     foreach vector [::cells::vectors [dict get [::cells::logic $cell] inputs]] {
-        if {[::cells::standing $cell $vector] ne $new} continue
+        if {[::cells::standing $cell $vector] ne $new || ![::cells::released $cell $vector]} continue
         set ones [llength [lsearch -all [dict values $vector] 1]]
         set opposing [expr {$side eq "pullup" ? $ones : [dict size $vector] - $ones}]
         if {$best eq "" || $opposing > $most} {
@@ -293,13 +342,16 @@ proc ::invariant::operations {cell supplies} {
             if {$fixture ne ""} {
                 dict set common vn [expr {[neighbour_level $cell $side] * $vdd}]
             }
+            # the keeper that holds the old state, and the other one beside the stacks
+            lassign [expr {$side eq "pullup" ? {vxk vxu} : {vxu vxk}}] holding other
             set write [write_vector $cell $side]
             set sources $common
             foreach name $inputs {
                 dict set sources v[string tolower $name] [expr {[dict get $write $name] * $vdd}]
             }
-            dict set sources vxk [expr {$vdd / 2.0}]
+            dict set sources $holding [expr {$vdd / 2.0}]
             dict set sources vxs [expr {$vdd / 2.0}]
+            dict set sources $other [expr {$vdd / 2.0}]
             lappend ops [dict create vdd $vdd side $side kind write pattern [label $write] sources $sources]
 
             set keeper [expr {$held ? $hold_offset : 1 - $hold_offset}]
@@ -308,8 +360,9 @@ proc ::invariant::operations {cell supplies} {
                 foreach name $inputs {
                     dict set sources v[string tolower $name] [expr {[dict get $vector $name] * $vdd}]
                 }
-                dict set sources vxk [expr {$keeper * $vdd}]
+                dict set sources $holding [expr {$keeper * $vdd}]
                 dict set sources vxs [expr {(1 - $held) * $vdd}]
+                dict set sources $other [expr {(1 - $held) * $vdd}]
                 lappend ops [dict create vdd $vdd side $side kind hold pattern [label $vector] sources $sources]
             }
         }
@@ -356,9 +409,9 @@ proc ::invariant::deck {cell section library netlists split_path supplies first 
     foreach name $inputs {
         append text "V$name $name 0 0\n"
     }
-    append text "VX x 0 0\nVXK xk 0 0\nVXS xs 0 0\nVZK zk 0 0\n"
+    append text "VX x 0 0\nVXK xk 0 0\nVXU xu 0 0\nVXS xs 0 0\nVZK zk 0 0\n"
     set ports [dict get $function ports]
-    append text "X1 [join $ports { }] x xk xs zk ${cell}_split\n"
+    append text "X1 [join $ports { }] x xk xu xs zk ${cell}_split\n"
     if {$fixture ne ""} {
         append text "VN N 0 0\n"
         for {set i 1} {$i <= $neighbours} {incr i} {
@@ -395,7 +448,8 @@ proc ::invariant::deck {cell section library netlists split_path supplies first 
             append text "  alter $source dc = [::spice::number $value]\n"
         }
         append text "  op\n"
-        append text "  let keeper = vxk#branch\n  let stack = vxs#branch\n"
+        lassign [expr {[dict get $op side] eq "pullup" ? {vxk vxu} : {vxu vxk}}] holding other
+        append text "  let keeper = $holding#branch\n  let stack = vxs#branch + $other#branch\n"
         append text "  echo $::spice::tag \$point keeper_$index \$&keeper >> $figures_file\n"
         append text "  echo $::spice::tag \$point stack_$index \$&stack >> $figures_file\n"
         append text "  destroy all\n"
@@ -581,7 +635,7 @@ proc ::invariant::plan {options} {
                 set first_path $path
             }
         }
-        if {[catch {split_cell $text $cell} split]} {
+        if {[catch {split_cell $text $cell 1} split]} {
             error "$first_path: $split"
         }
         set split_path [file join $base ${cell}_split.spice]

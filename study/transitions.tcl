@@ -473,7 +473,9 @@ proc ::transitions::deck {cell setup netlists vdd load gap events steps {neighbo
     set z [string tolower $output]
     set stop [expr {[llength $steps] * $gap}]
     append text ".control\nset num_threads=1\nset numdgt=9\n"
-    append text "tran 1p [::spice::number $stop] 0 [::spice::number [expr {[gap $vdd] / $steps_per_gap}]]\n"
+    # one time step past the last step, so that its measures at the stop time fall inside the run
+    set step [expr {[gap $vdd] / $steps_per_gap}]
+    append text "tran 1p [::spice::number [expr {$stop + $step}]] 0 [::spice::number $step]\n"
     for {set k 1} {$k < [llength $steps]} {incr k} {
         set from [::spice::number [expr {$k * $gap}]]
         set to [::spice::number [expr {($k + 1) * $gap}]]

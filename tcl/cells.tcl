@@ -8,7 +8,8 @@ namespace eval ::cells {
     # gives the level (0 or 1) it holds each at. A fixture is a cell that is
     # always simulated around this one, its ports on the nodes named. A foot's
     # rating is the number of leaves it carries: leaves per foot at 1.2 V from
-    # the keeper study, capped at four, which make study checks.
+    # the keeper study, capped at four, which make study checks. Resets are
+    # active-low inputs that force the output low whatever the others are.
     variable table {
         olka_c2_wk_1 {
             ports {A B Z VDD VSS} inputs {A B} output Z
@@ -21,6 +22,14 @@ namespace eval ::cells {
         olka_ac2_wk_1 {
             ports {A B Z VDD VSS} inputs {A B} output Z
             rise {A & B} fall {!A}
+        }
+        olka_c2_cfb_1 {
+            ports {A B Z VDD VSS} inputs {A B} output Z
+            rise {A & B} fall {!A & !B}
+        }
+        olka_c2r_wk_1 {
+            ports {A B RESET_B Z VDD VSS} inputs {A B RESET_B} output Z
+            rise {A & B & RESET_B} fall {(!A & !B) | !RESET_B} resets {RESET_B}
         }
         olka_c2sk_1 {
             ports {A B P Q Z VDD VSS} inputs {A B} output Z
@@ -46,7 +55,34 @@ proc ::cells::function {cell} {
     if {![dict exists $table $cell]} {
         error "cell $cell has no function in tcl/cells.tcl"
     }
-    return [dict merge {inouts {} fixture {} keeper 1} [dict get $table $cell]]
+    return [dict merge {inouts {} fixture {} keeper 1 resets {}} [dict get $table $cell]]
+}
+
+# Active-low resets of a cell, each checked to force the output low
+proc ::cells::resets {cell} {
+    set function [function $cell]
+    set resets [dict get $function resets]
+    foreach pin $resets {
+        if {$pin ni [dict get $function inputs]} {
+            error "cell $cell has the reset $pin, which is not an input"
+        }
+        foreach vector [vectors [dict get $function inputs]] {
+            if {[dict get $vector $pin] == 0 && [standing $cell $vector] ne 0} {
+                error "cell $cell does not force [dict get $function output] low with $pin low and [join [lmap {name value} $vector {string cat $name=$value}] { }]"
+            }
+        }
+    }
+    return $resets
+}
+
+# Whether no reset of the cell is asserted in a vector
+proc ::cells::released {cell vector} {
+    foreach pin [resets $cell] {
+        if {[dict get $vector $pin] == 0} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ::cells::has_keeper {cell} {
@@ -422,6 +458,66 @@ proc ::cells::resolutions {inputs levels} {
             }
         }
         set result $grown
+    }
+    return $result
+}
+
+# Races between a reset's release and another input's edge: the cases in
+# which the order of the two decides the state. Each carries the reset, the
+# pin and its edge, the side states and their when, and the output level
+# that the reset released first gives (the other order gives the other).
+proc ::cells::races {cell} {
+    set inputs [dict get [logic $cell] inputs]
+    set races {}
+    foreach reset [resets $cell] {
+        foreach pin $inputs {
+            if {$pin eq $reset} continue
+            set others [lsearch -all -inline -exact -not $inputs $pin]
+            set others [lsearch -all -inline -exact -not $others $reset]
+            foreach from {1 0} {
+                set sides {}
+                set first_levels {}
+                foreach side [vectors $others] {
+                    set held [dict merge $side [dict create $pin $from $reset 0]]
+                    set before [dict merge $held [dict create $reset 1]]
+                    set after [dict merge $before [dict create $pin [expr {1 - $from}]]]
+                    set released_first [next $cell $after [next $cell $before 0]]
+                    set edge_first [next $cell $after [next $cell [dict merge $after [dict create $reset 0]] 0]]
+                    if {$released_first == $edge_first} continue
+                    lappend sides $side
+                    lappend first_levels $released_first
+                }
+                if {[llength $sides] == 0} continue
+                if {[llength [lsort -unique $first_levels]] != 1} {
+                    error "cell $cell: the race of $reset and $pin ends at both levels over its side states"
+                }
+                lappend races [dict create reset $reset pin $pin input [expr {$from ? "fall" : "rise"}] \
+                    sides $sides others $others when [when $others $sides] level [lindex $first_levels 0]]
+            }
+        }
+    }
+    return $races
+}
+
+# Held states that a pulse on a reset must clear, as {reset sides}: the
+# vectors with the reset released in which the output holds a 1 that it keeps
+# once the reset is released again
+proc ::cells::pulses {cell} {
+    set inputs [dict get [logic $cell] inputs]
+    set result {}
+    foreach reset [resets $cell] {
+        set others [lsearch -all -inline -exact -not $inputs $reset]
+        set sides {}
+        foreach side [vectors $others] {
+            set vector [dict merge $side [dict create $reset 1]]
+            if {[standing $cell $vector] eq {0 1}} {
+                lappend sides $side
+            }
+        }
+        if {[llength $sides] == 0} {
+            error "cell $cell: no held 1 for a pulse on $reset to clear"
+        }
+        lappend result [dict create reset $reset sides $sides others $others]
     }
     return $result
 }

@@ -20,6 +20,13 @@ namespace eval ::liberty {
     # the same grid in seconds and farads, for the decks
     variable slews_si [lmap value $slews {expr {$value * 1e-9}}]
     variable loads_si [lmap value $loads {expr {$value * 1e-12}}]
+
+    # constraints of a reset on the kit's constraint grid: the reset's slew,
+    # then the other pin's
+    variable constraint_slews {0.0186 0.51636 1.263 2.5074}
+    variable constraint_slews_si [lmap value $constraint_slews {expr {$value * 1e-9}}]
+    variable constraint_template olka_constraint_4x4
+    variable pulse_template olka_pulse_4
 }
 
 # Writing
@@ -35,7 +42,7 @@ proc ::liberty::quoted_list {values} {
 }
 
 # Library head in the kit's units and thresholds
-proc ::liberty::header {library corner} {
+proc ::liberty::header {library corner {constraints 0}} {
     variable slews
     variable loads
     variable delay_template
@@ -91,6 +98,36 @@ proc ::liberty::header {library corner} {
     append text "    variable_2 : total_output_net_capacitance;\n"
     append text "    index_1 ([quoted_list $slews]);\n"
     append text "    index_2 ([quoted_list $loads]);\n  \}\n"
+    if {$constraints} {
+        variable constraint_slews
+        variable constraint_template
+        variable pulse_template
+        append text "  lu_table_template ($constraint_template) \{\n"
+        append text "    variable_1 : constrained_pin_transition;\n"
+        append text "    variable_2 : related_pin_transition;\n"
+        append text "    index_1 ([quoted_list $constraint_slews]);\n"
+        append text "    index_2 ([quoted_list $constraint_slews]);\n  \}\n"
+        append text "  lu_table_template ($pulse_template) \{\n"
+        append text "    variable_1 : constrained_pin_transition;\n"
+        append text "    index_1 ([quoted_list $constraint_slews]);\n  \}\n"
+    }
+    return $text
+}
+
+# A constraint table on the constraint grid: rows follow the constrained
+# pin's slew, and a pulse table has one row
+proc ::liberty::constraint_table {kind template rows indent} {
+    variable constraint_slews
+    set pad [string repeat " " $indent]
+    set text "$pad$kind ($template) \{\n"
+    append text "$pad  index_1 ([quoted_list $constraint_slews]);\n"
+    if {[llength $rows] > 1} {
+        append text "$pad  index_2 ([quoted_list $constraint_slews]);\n"
+    }
+    append text "$pad  values ( \\\n"
+    set lines [lmap row $rows {string cat "$pad    " [quoted_list $row]}]
+    append text "[join $lines ", \\\n"] \\\n"
+    append text "$pad  );\n$pad\}\n"
     return $text
 }
 

@@ -360,6 +360,131 @@ proc ::spice::arc_deck {cell corner netlists arc side slews loads {neighbours 0}
     return $text
 }
 
+# Constraint decks: a bisection inside ngspice for each pair of slews, on
+# the output level at the end of the run. The bracket ends are checked
+# first, and a bracket that does not hold gives bracketed 0.
+namespace eval ::spice {
+    variable bisections 12
+    variable bracket 1.5e-9
+}
+
+# Bisection over the parameter offset; passes is an ngspice condition on
+# zend, true on the high side of the bracket. Each tran makes a new plot and
+# leaves the vectors of the last behind, so the bracket is kept in variables.
+proc ::spice::bisection {point low high passes stop step} {
+    variable tag
+    variable bisections
+    set run "reset\ntran 1p [number [expr {$stop + 10e-12}]] 0 [number $step]\nmeas tran zend find v(z) at=[number $stop]\n"
+    set text "set bracketed = 1\n"
+    foreach {value expected} [list $low 0 $high 1] {
+        append text "alterparam offset=[number $value]\n$run"
+        append text "if $passes\n  set ok = 1\nelse\n  set ok = 0\nend\n"
+        append text "if \$ok <> $expected\n  set bracketed = 0\nend\n"
+    }
+    append text "set low = [number $low]\nset high = [number $high]\n"
+    append text "repeat $bisections\n"
+    append text "  let middle = (\$low + \$high) / 2\n  set middle = \"\$&middle\"\n"
+    append text "  alterparam offset=\$middle\n"
+    append text [join [lmap line [split [string trimright $run] \n] {string cat "  " $line}] \n]\n
+    append text "  if $passes\n    set high = \"\$middle\"\n  else\n    set low = \"\$middle\"\n  end\n"
+    append text "end\n"
+    append text "echo $tag $point bracketed \$bracketed\necho $tag $point offset \$high\n"
+    return $text
+}
+
+# Race of a reset's release against another input's edge, for one side
+# state: the pin's edge has its 50% point fixed, and the release comes
+# offset earlier. The result is the least offset at which the output ends
+# as the release first gives it, for each pair of reset and pin slews.
+proc ::spice::race_deck {cell corner netlists race side slews} {
+    variable bracket
+    set vdd [dict get $corner vdd]
+    set function [::cells::logic $cell]
+    set reset [dict get $race reset]
+    set pin [dict get $race pin]
+    set from [expr {[dict get $race input] eq "fall" ? 1 : 0}]
+    set level [dict get $race level]
+
+    set text [header "$cell $reset release against $pin [dict get $race input], side [join $side { }], corner [dict get $corner name]" $corner $netlists]
+    append text ".param offset=0 edge=10e-9 reset_slew=[number [lindex $slews 0]] pin_slew=[number [lindex $slews 0]]\n"
+    append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
+    foreach name [dict get $function inputs] {
+        if {$name eq $reset} {
+            append text "V$name $name 0 PWL(0 0 {edge-offset-reset_slew/1.2} 0 {edge-offset+reset_slew/1.2} [number $vdd])\n"
+        } elseif {$name eq $pin} {
+            set start [expr {$from * $vdd}]
+            set end [expr {(1 - $from) * $vdd}]
+            append text "V$name $name 0 PWL(0 [number $start] {edge-pin_slew/1.2} [number $start] {edge+pin_slew/1.2} [number $end])\n"
+        } else {
+            append text "V$name $name 0 [number [expr {[dict get $side $name] * $vdd}]]\n"
+        }
+    }
+    append text "CL [dict get $function output] 0 [number [lindex $::liberty::loads_si 0]]\n"
+    append text [instance $cell {} 0 1]
+    append text ".control\nset num_threads=1\nset numdgt=9\n"
+    set passes [expr {$level ? "zend > [number [expr {$vdd / 2}]]" : "zend < [number [expr {$vdd / 2}]]"}]
+    set point 0
+    foreach reset_slew $slews {
+        foreach pin_slew $slews {
+            # each point runs only as long as its own ramps need
+            set ramp [expr {max($reset_slew, $pin_slew) / 0.6}]
+            set edge [expr {1e-9 + $bracket + $ramp / 2}]
+            set stop [expr {$edge + $bracket + $ramp / 2 + 3e-9}]
+            append text "alterparam reset_slew=[number $reset_slew]\nalterparam pin_slew=[number $pin_slew]\n"
+            append text "alterparam edge=[number $edge]\n"
+            append text [bisection $point [expr {-$bracket}] $bracket $passes $stop 10e-12]
+            incr point
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Low pulse on a reset from a held 1: the least width, 50% to 50%, after
+# which the output ends low, for each reset slew
+proc ::spice::pulse_deck {cell corner netlists reset side slews} {
+    variable bracket
+    set vdd [dict get $corner vdd]
+    set function [::cells::logic $cell]
+    set target [dict merge $side [dict create $reset 1]]
+    set path [::cells::walk $cell 1 $target]
+
+    set text [header "$cell $reset low pulse, side [join $side { }], corner [dict get $corner name]" $corner $netlists]
+    append text ".param offset=0 edge=10e-9 reset_slew=[number [lindex $slews 0]]\n"
+    append text "VDD VDD 0 [number $vdd]\nVSS VSS 0 0\n"
+    foreach name [dict get $function inputs] {
+        set levels [lmap vector $path {dict get $vector $name}]
+        set source [pwl $name $levels $vdd]
+        if {$name eq $reset} {
+            if {[lsort -unique $levels] ne 1} {
+                error "cell $cell: the walk to a held 1 moves $reset"
+            }
+            # a pulse narrower than the ramp turns back before the rail
+            set ramp_text "(reset_slew/0.6)"
+            set bottom "{[number $vdd]*(1-min(offset,$ramp_text)/$ramp_text)/2}"
+            set source "V$name $name 0 PWL(0 [number $vdd] {edge-$ramp_text/2} [number $vdd]"
+            append source " {edge+min(offset,$ramp_text)/2} $bottom"
+            append source " {edge+offset-min(offset,$ramp_text)/2+1e-13} $bottom"
+            append source " {edge+offset+$ramp_text/2+2e-13} [number $vdd])\n"
+        }
+        append text $source
+    }
+    append text "CL [dict get $function output] 0 [number [lindex $::liberty::loads_si 0]]\n"
+    append text [instance $cell {} 0 1]
+    append text ".control\nset num_threads=1\nset numdgt=9\n"
+    set point 0
+    foreach reset_slew $slews {
+        set ramp [expr {$reset_slew / 0.6}]
+        set edge [expr {[llength $path] * 1e-9 + 0.5e-9 + $ramp / 2}]
+        set stop [expr {$edge + $bracket + 1.5 * $ramp + 3e-9}]
+        append text "alterparam reset_slew=[number $reset_slew]\nalterparam edge=[number $edge]\n"
+        append text [bisection $point 1e-12 [expr {$ramp + $bracket}] "zend < [number [expr {$vdd / 2}]]" $stop 10e-12]
+        incr point
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
 # Lines with their + continuations joined
 proc ::spice::logical_lines {text} {
     set lines {}

@@ -37,7 +37,7 @@ test block-every-cell {the block instantiates every cell of signoff/olka.toml} -
 test block-instances {instances are read with their cells} -body {
     set instances [block::instances [file join $root blocks olka_trees olka_trees.v]]
     list [dict size $instances] [dict get $instances foot] [dict get $instances out_buffer]
-} -result {13 olka_skfoot_4 sg13g2_buf_1}
+} -result {18 olka_skfoot_4 sg13g2_buf_1}
 
 test block-missing-foot {a block without the foot misses olka_skfoot_4} -body {
     block::missing $config [edited no_foot.v "olka_skfoot_4 foot " "// olka_skfoot_4 foot "]

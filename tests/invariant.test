@@ -185,6 +185,28 @@ test invariant-split-shared-leaf {the shared leaf's keepers keep their sources o
         [regexp -line {^X2 P zk xk VDD } $text] [regexp -line {^X5 Q zk xk VSS } $text]
 } -result {{X2 X5} {X0 X6} 1 1}
 
+test invariant-split-branches {a keeper branch counts by its Z gate, which need not be on x} -body {
+    set split [case_split invariant_c2_cfb_1.spice olka_c2_cfb_1]
+    set text [dict get $split text]
+    list [dict get $split keepers] [dict get $split stacks] \
+        [regexp -line {^X4 xk A kn VSS sg13_lv_nmos } $text] \
+        [regexp -line {^X6 kn zk VSS VSS sg13_lv_nmos } $text] \
+        [regexp -line {^X9 kp zk VDD VDD sg13_lv_pmos } $text] \
+        [regexp -line {^X1 n1 B VSS VSS sg13_lv_nmos } $text] \
+        [regexp -line {^X10 Z x VSS VSS sg13_lv_nmos } $text]
+} -result {{X4 X5 X7 X8} {X0 X2} 1 1 1 1 1}
+
+test invariant-tie-back-branches {the combinational-feedback cell split by branch and tied back has its operating point} -body {
+    set high [tie_back olka_c2_cfb_1 {A 1 B 0} 1]
+    set low [tie_back olka_c2_cfb_1 {A 0 B 1} 0]
+    list [expr {[dict get $high z_1] > 1.1}] [expr {[dict get $low z_1] < 0.1}] \
+        [differences $high] [differences $low]
+} -result {1 1 {} {}}
+
+test invariant-reset-write {a write never takes a vector with the reset asserted} -body {
+    lmap side {pullup pulldown} {invariant::label [invariant::write_vector olka_c2r_wk_1 $side]}
+} -result {A0B0RESET_B1 A1B1RESET_B1}
+
 test invariant-tie-back {the split copy tied back has the operating point of the cell, holding Z high} -body {
     set figures [tie_back olka_c2_wk_1 {A 1 B 0} 1]
     list [expr {[dict get $figures z_1] > 1.1}] [expr {[dict get $figures supply_1] > 0}] [differences $figures]
@@ -198,11 +220,11 @@ test invariant-tie-back-shared {the split leaf tied back on its foot has the lea
 
 test invariant-no-keeper {a cell with nothing on x gated by Z fails} -body {
     case_split invariant_no_keeper.spice olka_c2_wk_1
-} -returnCodes error -result {olka_c2_wk_1 has no keeper device: no device on x has its gate on Z}
+} -returnCodes error -result {olka_c2_wk_1 has no keeper device: no branch from x has a gate on Z}
 
-test invariant-unknown-device {a device on x gated by neither Z nor an input fails} -body {
+test invariant-unknown-device {a branch from x gated by neither Z nor an input fails} -body {
     case_split invariant_unknown.spice olka_c2_wk_1
-} -returnCodes error -match glob -result {olka_c2_wk_1: X6 has x on its channel and its gate on VDD, *neither keeper nor stack}
+} -returnCodes error -result {olka_c2_wk_1: X6 has x on its channel and its branch (X6 X7) has no gate on Z or an input, so it is neither keeper nor stack}
 
 test invariant-no-state-node {a netlist whose state node is not x fails} -body {
     invariant::split_cell [string map {" x " " x_ "} [slurp [file join $cases invariant_c2_wk_1.spice]]] olka_c2_wk_1
@@ -225,9 +247,24 @@ test invariant-operations {each side has a write and one hold per pattern, biase
     lmap op $ops {
         set sources [dict get $op sources]
         list [dict get $op side] [dict get $op kind] [dict get $op pattern] \
-            {*}[lmap source {vxk vxs vzk vx} {format %g [dict get $sources $source]}]
+            {*}[lmap source {vxk vxu vxs vzk vx} {format %g [dict get $sources $source]}]
     }
-} -result {{pullup write A0B0 0.6 0.6 1.2 0} {pullup hold A0B1 0.12 0 1.2 0} {pullup hold A1B0 0.12 0 1.2 0} {pulldown write A1B1 0.6 0.6 0 1.2} {pulldown hold A0B1 1.08 1.2 0 1.2} {pulldown hold A1B0 1.08 1.2 0 1.2}}
+} -result {{pullup write A0B0 0.6 0.6 0.6 1.2 0} {pullup hold A0B1 0.12 0 0 1.2 0} {pullup hold A1B0 0.12 0 0 1.2 0} {pulldown write A1B1 0.6 0.6 0.6 0 1.2} {pulldown hold A0B1 1.2 1.08 1.2 0 1.2} {pulldown hold A1B0 1.2 1.08 1.2 0 1.2}}
+
+test invariant-split-polarity {with polarity each keeper has its own port: pull-up keepers on xu, pull-down on xk} -body {
+    set split [invariant::split_cell [slurp [file join $::cases invariant_c2_cfb_1.spice]] olka_c2_cfb_1 1]
+    set text [dict get $split text]
+    list [regexp -line {^\.subckt olka_c2_cfb_1_split A B Z VDD VSS x xk xu xs zk$} $text] \
+        [regexp -line {^X4 xk A kn VSS } $text] [regexp -line {^X7 xu A kp VDD } $text] \
+        [regexp -line {^X9 kp zk VDD VDD } $text] [regexp -line {^X0 xs A n1 VSS } $text]
+} -result {1 1 1 1 1}
+
+test invariant-deck-holding {each op reads the keeper that holds the old state, and adds the other keeper to the stacks} -body {
+    set deck [invariant::deck olka_c2_wk_1 mos_tt_mismatch lib.lib {cell.spice} split.spice {1.2} 1 1]
+    list [regexp -all -line {^  let keeper = vxk#branch$} $deck] [regexp -all -line {^  let stack = vxs#branch \+ vxu#branch$} $deck] \
+        [regexp -all -line {^  let keeper = vxu#branch$} $deck] [regexp -all -line {^  let stack = vxs#branch \+ vxk#branch$} $deck] \
+        [regexp -line {^X1 A B Z VDD VSS x xk xu xs zk olka_c2_wk_1_split$} $deck]
+} -result {3 3 3 3 1}
 
 test invariant-neighbours {the shared leaf's neighbours sit at the old state of the write} -body {
     lmap op [invariant::operations olka_c2sk_1 {0.45}] {

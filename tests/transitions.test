@@ -238,14 +238,14 @@ test transitions-deck-delays {an arc step measures from its last input's edge to
     regexp -all -inline -line {^meas tran delay_.*$} $deck
 } -result {{meas tran delay_1 trig v(a) val=0.6 td=5e-09 rise=1 targ v(z) val=0.6 td=5e-09 rise=1} {meas tran delay_2 trig v(a) val=0.6 td=1e-08 fall=1 targ v(z) val=0.6 td=1e-08 fall=1} {meas tran delay_3 trig v(a) val=0.6 td=1.5e-08 rise=1 targ v(z) val=0.6 td=1.5e-08 rise=1} {meas tran delay_5 trig v(a) val=0.6 td=2.5e-08 fall=1 targ v(z) val=0.6 td=2.5e-08 fall=1} {meas tran delay_7 trig v(b) val=0.6 td=3.5e-08 rise=1 targ v(z) val=0.6 td=3.5e-08 rise=1}}
 
-test transitions-deck-windows {every step has its supply, current, output and state, and its window ends at the next step} -body {
+test transitions-deck-windows {every step has its supply, current, output and state, its window ends at the next step, and the run goes one time step past the last} -body {
     set run [study_run olka_ac2_wk_1 alone]
     set deck [::transitions::deck olka_ac2_wk_1 alone [list [case transitions_ac2.spice]] 1.2 0.0234 5e-9 \
         [dict get $run events] [dict get $run steps]]
     list [regexp -all -line {^meas tran (supply|current|output|state)_\d+ } $deck] \
         [regexp -line -inline {^meas tran supply_10 .*$} $deck] [regexp -line -inline {^meas tran state_4 .*$} $deck] \
         [regexp -line -inline {^tran .*$} $deck] [regexp -all -line {^echo olka_result \d+ delay \$&delay_\d+$} $deck]
-} -result {40 {{meas tran supply_10 integ i(vdd) from=5e-08 to=5.5e-08}} {{meas tran state_4 find v(x1.x) at=2.5e-08}} {{tran 1p 5.5e-08 0 3.33333e-12}} 5}
+} -result {40 {{meas tran supply_10 integ i(vdd) from=5e-08 to=5.5e-08}} {{meas tran state_4 find v(x1.x) at=2.5e-08}} {{tran 1p 5.50033e-08 0 3.33333e-12}} 5}
 
 test transitions-deck-sources {each input steps at its step's time with the slew's ramp} -body {
     set run [study_run olka_ac2_wk_1 alone]

@@ -4,7 +4,7 @@ export DESIGN_NICKNAME = olka_trees
 export PLATFORM        = ihp-sg13g2
 
 export OLKA_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))/../..)
-OLKA_CELLS = olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1
+OLKA_CELLS = olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1
 
 export VERILOG_FILES = $(OLKA_ROOT)/blocks/olka_trees/olka_trees.v
 export SDC_FILE      = $(OLKA_ROOT)/blocks/olka_trees/olka_trees.sdc
