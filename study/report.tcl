@@ -906,6 +906,11 @@ estimate from 200 samples, not a bound.
 proc ::report::cost_lines {options cells chosen} {
     variable foot_cells
     set reference [dict get $options reference]
+
+    # cells drawn at their chosen K from the start have no K = 10 views
+    set figures [cost::read_figures $reference]
+    set later [lmap cell $cells {expr {[dict exists $figures $cell] ? [continue] : $cell}}]
+    set cells [lmap cell $cells {expr {$cell in $later ? [continue] : $cell}}]
     set views $cells
     foreach cell $cells {
         if {[dict exists $foot_cells $cell]} {
@@ -913,7 +918,7 @@ proc ::report::cost_lines {options cells chosen} {
         }
     }
     set now [cost::figures [dict get $options lef] [dict get $options lib] $views]
-    set before [dict filter [cost::read_figures $reference] script {cell figures} {expr {$cell in $views}}]
+    set before [dict filter $figures script {cell figures} {expr {$cell in $views}}]
     set changes [cost::changes $before $now]
     set lines [list "### Cost against K = 10" ""]
     lappend lines "The K = 10 figures are those of the views before the feet were resized, kept in\
@@ -923,7 +928,12 @@ proc ::report::cost_lines {options cells chosen} {
         The shared leaf is priced with its foot: its Liberty leakage includes one olka_skfoot_4, and its area\
         change is that of olka_skfoot_4, which up to [::cells::rating olka_c2sk_1] leaves share. Its K = 10 figures are of the leaf\
         alone on one foot, and the chosen ones are of its Liberty at the foot's rating, with the neighbours\
-        holding beside it, so its change of leakage and delay is that of the foot and the neighbours together." ""
+        holding beside it, so its change of leakage and delay is that of the foot and the neighbours together."
+    if {[llength $later]} {
+        lappend lines "" "[list_text $later] [expr {[llength $later] > 1 ? "were" : "was"}] drawn at the chosen K from the start and\
+            [expr {[llength $later] > 1 ? "have" : "has"}] no K = 10 views, so [expr {[llength $later] > 1 ? "they are" : "it is"}] not in this table."
+    }
+    lappend lines ""
     lappend lines [row {cell K figure {K = 10} chosen change}] [row {--- --- --- --- --- ---}]
     foreach cell $cells {
         set holder [expr {[dict exists $foot_cells $cell] ? [dict get $foot_cells $cell] : $cell}]
