@@ -11,6 +11,8 @@ OLKA is a small library of state-holding cells for the IHP SG13G2 PDK, built to 
 | olka_c2sk_1 | weak feedback leaf, keeper feet shared through P and Q | A B P Q Z VDD VSS | 7 sites, 3.36 um | A and B | not A and not B |
 | olka_skfoot_4 | the shared feet (0.15 x 0.78 um PMOS from VDD to P, NMOS from Q to VSS, K = 6), rated for four leaves | P Q VDD VSS | 4 sites, 1.92 um | no logic | no logic |
 | olka_ac2_wk_1 | asymmetric C-element, weak feedback, split keeper, private feet (K = 16) | A B Z VDD VSS | 11 sites, 5.28 um | A and B | not A |
+| olka_c2_cfb_1 | Sutherland's combinational feedback, keeper stacks of minimum devices | A B Z VDD VSS | 7 sites, 3.36 um | A and B | not A and not B |
+| olka_c2r_wk_1 | weak feedback, split keeper, private feet (K = 18), active-low reset | A B RESET_B Z VDD VSS | 13 sites, 6.24 um | A and B and RESET_B | (not A and not B) or not RESET_B |
 
 For comparison, the C-element built from kit cells (nand2_1, nand2_1, o21ai_1) is 6.24 um (13 sites) wide.
 
@@ -19,6 +21,10 @@ The main stacks and the output inverter of both cells use the drive of sg13g2_in
 **olka_c2_wk_1.** The keeper is an inverter from Z back to `x_`, split as in the shared-staticizer paper (figure 2b): a minimum device (0.15 x 0.13 um) gated by Z sits at `x_`, and below it a long foot (0.15 x 2.34 um, K = 18, see "Foot length" below) with its gate tied on. In the layout the main stacks fill the left half of the cell. The keeper runs as a 0.15 um strip along the outer edge of each band, so the feet lie along x, and the freed middle of the cell carries the foot gate ties and the x_ and Z wires. The layout script takes K as one variable and computes the width: what lies right of the feet moves right in steps of 0.24 um, so that the Z pin stays on the pin grid.
 
 **olka_c2_maj_1.** The pull-down is factored as `A&B | Z&(A|B)`, that is MNA1-MNB1 in series beside MNZ in series with MNA2 parallel to MNB2, and the pull-up is its mirror. This factoring keeps at most two devices in series with five devices a side, and every device is sized as a gate. Its diffusion is cut into three pieces (x_ A1 n1 B1 VSS, then n2 B2 VSS A2 n2 Z x_, then the inverter) so that B1 and B2 join by a poly bar and the Z gate reaches its contact under the x_ strap. The cell uses Metal1 only.
+
+**olka_c2_cfb_1.** The main stacks are those of olka_c2_wk_1. The keeper is Sutherland's combinational feedback, drawn as two stacks of their own: `Z & (A | B)` pulls `x_` down and `!Z & (!A | !B)` pulls it up, each a device gated by Z at `x_` in series with two parallel devices gated by A and B, all 0.15 x 0.13 um. Whenever one main stack drives, the keeper branch that would oppose it has both its input devices off, so the keeper never fights a write and the cell needs no foot. The circuit is that of olka_c2_maj_1 with the keeper at minimum size. In the layout the Z-gated keeper devices sit next to `x_`, and each keeper's B device is a horizontal gate across a diffusion branch that loops back to the inverter's supply, so the keeper nodes need no contact. `x_` has one contact per band, so that the A and B wires can pass it.
+
+**olka_c2r_wk_1.** This is olka_c2_wk_1 with an active-low reset. A 0.56 um PMOS gated by `RESET_B` pulls `x_` up, and a 0.74 um NMOS gated by `RESET_B` sits at the VSS end of the main pull-down stack (`x_`, A, B, RESET_B, VSS), so that A = B = 1 cannot hold `x_` low during reset (row R7 of the design review). A 0.15 um reset PMOS left Z high at ss and 0.45 V, and in 200 samples of mos_ss_mismatch at 0.45 V it failed in 147, 0.30 um in 27 and 0.50 um in 1. At 0.56 um, half the main stack's width, no sample failed at tt or ss. Right of gate B the layout is that of olka_c2_wk_1 moved right by three pin pitches, with the reset devices and the RESET_B pin at the left. The feet take K from the foot sweep like the other cells, and the script draws DRC-clean at every K from 10 to 22.
 
 **olka_c2sk_1 and olka_skfoot_4.** The leaf is olka_c2_wk_1 without its feet. The sources of its two minimum keeper devices are the pins P (PMOS keeper) and Q (NMOS keeper), and one olka_skfoot_4 feeds the P and Q nets of up to four leaves. The leaf's layout keeps the stacks of olka_c2_wk_1 and ends each keeper strip in a contact for P or Q, then the output inverter. The foot cell holds only the two long devices with their gates tied on. Its layout script also takes K: for feet shorter than 1.30 um the right part moves left, by at most 0.50 um, where the two gate ties come within poly spacing of each other.
 
@@ -57,6 +63,20 @@ These figures are from `signoff sim signoff/olka.toml foot` and `foot4` on the e
 
 **olka_ac2_wk_1.** This is olka_c2_wk_1 without the B PMOS. `A & B` pulls `x_` down, `!A` pulls it up through one PMOS, and the cell holds only with A = 1 and B = 0, by the same split keeper with private feet of 2.08 um (K = 16). B's poly stops at its contact above the n band. Its Liberty has three arcs (A rising with B, A falling in either state of B, B rising with A), and no B arc to a falling Z.
 
+## The reset of olka_c2r_wk_1
+
+`RESET_B` low forces Z low from any state, so its falling arc to Z is a Liberty `clear` arc, characterised in every state of A and B that lets Z be high. Once the reset is released the cell follows its inputs again, and with A and B high the release itself raises Z, so the rising arc from `RESET_B` is an ordinary combinational arc. `RESET_B` is the third input of the statetable.
+
+The release of the reset races an input only where the order of the two decides the state. tcl/cells.tcl finds these races from the function: with B high, a release before A falls leaves Z high, and a release after it leaves Z low (and the same for B with A high). bench/characterise.tcl bisects the time by which the release leads the input's falling edge (50% to 50%) until the output ends at the other level, at each pair of slews of the kit's 4 x 4 constraint grid (0.0186 to 2.5074 ns), and takes the worst over the side states. That time is the `recovery_falling` constraint. Since the output's end level decides both orders, the `removal_falling` constraint is the same time with its sign changed, so that a release that lags the edge by more than its negative works. The `min_pulse_width` of a low pulse on `RESET_B` is the shortest pulse that clears a held 1, bisected the same way in both hold states. A bisection takes 12 rounds over a bracket of 1.5 ns on each side, and a bracket whose ends do not give the two levels fails the run. The Verilog model checks `$recrem` and `$width` at the first point of each table.
+
+| corner | recovery against A falling (removal is its negative) | minimum low pulse |
+|---|---|---|
+| typ | 0.073 to 0.487 ns | 0.079 to 0.693 ns |
+| slow | 0.111 to 0.787 ns | 0.114 to 1.024 ns |
+| fast | 0.042 to 0.321 ns | 0.055 to 0.273 ns |
+
+signoff's `arcs` check simulates each constraint at one grid point. In `signoff run` on the views of commit 34c17d3 in the work tree, the cell worked at every recovery, removal and pulse width at every corner and was disturbed 30% short of it (at typ, a recovery of 198.5 ps against A worked at 208.4 ps and was disturbed at 138.9 ps). tests/reset.test covers the races and pulses from the function, the decks, the Liberty groups and the model, and it runs the clear arc with A = B = 1 on two stand-in netlists: with the reset PMOS alone the output never crosses and the characteriser stops, and with the series NMOS it settles low.
+
 ## Planned cells
 
 The other cells of the plan (olka_c2_cfb_1, olka_c2r_wk_1, olka_c3_maj_1 and the drive-2 of the keeper study's winner) are listed in signoff/pending until they are drawn. ctree8_sk gets a transient row at every corner in which three leaves switch into the largest load while the fourth holds, for both polarities, judged on `Z` (rows R10 and R11 of the design review). The hold row's bound of `x_` within 10% of its rail applies to settled states only, because the holding leaf's `x_` moves 30 to 38% of VDD during this transient while its `Z` stays put (the disturb run below). The keeper gates stay on `Z`. An inverter inside the leaf driving them is the remedy if the tree shows less margin.
@@ -84,7 +104,7 @@ The numbers are held once in tcl/row.tcl. The cells' shared Magic helpers (rails
 
 ## The routed block
 
-blocks/olka_trees is a small completion structure that uses every row cell of the library beside kit cells. Six request inputs come in through sg13g2_buf_1. olka_c2_wk_1 and olka_c2_maj_1 each join two of them, an olka_c2sk_1 joins their outputs, a second olka_c2sk_1 joins the last two requests, and both leaves share one olka_skfoot_4 on the nets foot_p and foot_q. olka_ac2_wk_1 joins the two leaves, so `done` rises when all six requests are in and falls as soon as the first join falls. The SDC has only a virtual clock, which gives the ports a reference, because the block is asynchronous.
+blocks/olka_trees is a small completion structure that uses every row cell of the library beside kit cells. Eight request inputs and `reset_b` come in through sg13g2_buf_1. olka_c2_wk_1 and olka_c2_maj_1 each join two requests, an olka_c2sk_1 joins their outputs, a second olka_c2sk_1 joins the next two requests, and both leaves share one olka_skfoot_4 on the nets foot_p and foot_q. olka_ac2_wk_1 joins the two leaves, so its output falls as soon as the first join falls. olka_c2_cfb_1 joins the last two requests, and olka_c2r_wk_1 joins its output with that of olka_ac2_wk_1 under `reset_b` to give `done`. The SDC has only a virtual clock, which gives the ports a reference, because the block is asynchronous.
 
 `make block` runs the OpenROAD flow scripts (platform ihp-sg13g2) in build/blocks/olka_trees, with our LEF, GDS and the three Liberty corners added through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. Our cells stay as drawn and instantiated in three ways:
 
@@ -97,16 +117,16 @@ The kit buffers are not protected. The flow replaced out_buffer by its own port 
 | figure | value |
 |---|---|
 | die | 220 x 220 um, core 20 um inside (31,215 um2), as the platform's power grid needs |
-| instances | 13: 6 OLKA cells and 7 sg13g2_buf_1, plus fill |
-| standard-cell area | 143.3 um2, a utilisation of 0.46% |
-| wire length | 373 um after detailed routing (441 um in global routing) |
-| flow time | 40 to 46 s on 8 cores (39.6 s in the clean-clone CI run of these feet) |
+| instances | 18: 8 OLKA cells and 10 sg13g2_buf_1, plus fill |
+| standard-cell area | 201.4 um2, a utilisation of 0.65% |
+| wire length | 581 um after detailed routing (768 um in global routing) |
+| flow time | 39 s on 8 cores |
 
-These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_route.json) of `make block` with the feet of this commit. signoff's `routed` check passes DRC and LVS on this block in about 40 s. Timing, antennas and density of the block are not checked by signoff, and we have not checked them either.
+These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_route.json) of `make block` in the work tree at commit 34c17d3. signoff's `routed` check passes DRC and LVS on this block in about 40 s. Timing, antennas and density of the block are not checked by signoff, and we have not checked them either.
 
 ## The keeper invariant
 
-The keeper invariant is measured for every keeper cell (olka_c2_wk_1, olka_ac2_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it in `make report`. CI runs the mismatch run and its judge alone (`make invariant`). study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl, in `make report`, compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin. The global run is printed beside the mismatch run and never judged (row R24 of the design review).
+The keeper invariant is measured for every keeper cell (olka_c2_wk_1, olka_ac2_wk_1, olka_c2_cfb_1, olka_c2r_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it in `make report`. CI runs the mismatch run and its judge alone (`make invariant`). study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. A branch is every device reached through channels from `x_` without crossing `x_` or a port, and it is a keeper when one of its devices is gated by Z, wherever that device sits in the branch. Each keeper has a node of its own, and each condition takes the current of the keeper that holds the old state alone. The other keeper is biased and counted with the stacks, since it helps the write and leaks against the hold. For olka_c2_cfb_1 the keeper Ioff of a write is therefore the off current of the branch whose input devices are off. The sum of both keepers that was measured before is not a figure of the plan, and for olka_c2_cfb_1 it changes sign at 1.2 V, because the other branch leaks more than the opposing one conducts. The reset of olka_c2r_wk_1 is held released in every condition. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl, in `make report`, compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin. The global run is printed beside the mismatch run and never judged (row R24 of the design review).
 
 In the run of `make report` on 2026-12-23, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make invariant` does. Its run at commit 21485f0 (2026-12-23) missed the same six tt conditions as the 200-sample run and 13 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8), because the feet are sized at tt. All 19 are listed in signoff/pending.
 
@@ -119,6 +139,9 @@ Each foot is K * 0.13 um long at the minimum width of 0.15 um, and the keeper de
 | olka_c2_wk_1 | 18 | 2.34 um | pull-up write at 0.45 V, ln form (1.02) | 12 sites (9 at K = 10) |
 | olka_ac2_wk_1 | 16 | 2.08 um | pull-up hold at 0.45 V, linear form (20.4) | 11 sites (9 at K = 10) |
 | olka_skfoot_4 | 6 | 0.78 um | pull-up write of olka_c2sk_1 at 0.6 V, linear form (1.003) | 4 sites (5 at K = 10) |
+| olka_c2r_wk_1 | 18 | 2.34 um | pull-up write at 0.45 V, ln form (1.01) | 13 sites (11 at K = 10) |
+
+olka_c2_cfb_1 has no foot and is not swept. In the invariant it meets every write by a wide margin, because its opposing keeper branch is off, and it misses one condition, the linear form of the pull-up hold at 0.45 V (-682), where the keeper Ion less three sigma of a log-normal current is negative (row R5 of the design review). The ln form is met (583), and the miss is listed in signoff/pending.
 
 For olka_c2sk_1 no K meets its six misses. Its pull-up write at 0.45 V reaches only 0.93 (linear) and 0.57 (ln) at K = 20, because the three neighbours held at the old state bypass the foot. The shared foot therefore takes the smallest K that meets everything else.
 
@@ -267,7 +290,7 @@ On a clean clone of commit 1c858c4 with an empty HOME (2026-12-23), `.ci/run` to
 
 The Liberty corners are the kit's: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C) and fast (ff, 1.32 V, -40 C).
 
-Every table has 10 slews by 9 loads. They are the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so that our tables meet the kit's at its points, plus the slews 0.952, 1.678 and 2.093 ns and the loads 0.006 and 0.012 pF. On the kit's grid alone our tables were up to 19% (15 ps) off between points, always faster than ngspice (row R20 of the design review). With a slow input the delay of our cells bends with slew above 0.64 ns, and below 23.4 fF it is concave in load. The added points bring every table within signoff's bound between points, 5% or 2 ps, at every corner. The values at the kit's points did not change. The Verilog delays stay at the kit's second slew and load (0.0966 ns, 0.0234 pF), which bench/verilog.tcl finds by value. Characterising one corner alone takes 34 to 39 s on 8 cores (4.2 to 4.6 core-minutes). The whole `make -j8 views` took 7.7 core-minutes on the kit's grid and 13.5 on this one, in two runs in the work tree on 2026-12-23.
+Every table has 10 slews by 9 loads. They are the kit's drive-1 grid of 7 slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF), so that our tables meet the kit's at its points, plus the slews 0.952, 1.678 and 2.093 ns and the loads 0.006 and 0.012 pF. On the kit's grid alone our tables were up to 19% (15 ps) off between points, always faster than ngspice (row R20 of the design review). With a slow input the delay of our cells bends with slew above 0.64 ns, and below 23.4 fF it is concave in load. The added points bring every table within signoff's bound between points, 5% or 2 ps, at every corner. The values at the kit's points did not change. The Verilog delays stay at the kit's second slew and load (0.0966 ns, 0.0234 pF), which bench/verilog.tcl finds by value. Before the reset cell, characterising one corner alone took 34 to 39 s on 8 cores (4.2 to 4.6 core-minutes), and the whole `make -j8 views` took 7.7 core-minutes on the kit's grid and 13.5 on this one, in two runs in the work tree on 2026-12-23. With olka_c2_cfb_1, olka_c2r_wk_1 and the reset's constraint decks, `make -j8 views` took 322 s and 41.2 core-minutes in the work tree at commit 34c17d3. The two race decks of a corner take about 33 s each on one core, the longest single runs of the characteriser.
 
 Two runs compare the tables with ngspice between grid points. signoff/olka_models.toml is a sign-off configuration of kind "models" on the same extracted netlists, and CI runs it beside the library's. Its `arcs` check compares every table at one grid point and at one centre between grid points (90 centres in all). The locked limits set kind "cells", so this file repeats their kit and corners, and tests/models.test holds the two equal. Both configurations include signoff/olka_library.toml, which lists the cells, the leaf's fixture and the foot benches. In CI's run on a clean clone of commit 59cd708 (2026-12-23) every centre was within the bound. The worst, as a share of the bound, were:
 

@@ -3,7 +3,7 @@
 
 ## Inputs
 
-Written by `make report` from commit e315ea4, started on 2026-12-23 21:44 UTC, in 773 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
+Written by `make report` from commit 5bfe26d, started on 2026-12-23 23:20 UTC, in 866 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
 
 | input | SHA-256 |
 | --- | --- |
@@ -15,11 +15,13 @@ Written by `make report` from commit e315ea4, started on 2026-12-23 21:44 UTC, i
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod_mismatch.lib` | `67672ffa1f224294a90270f687d11b804a24dbf268071c5cd98923ab1b3e2f84` |
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib` | `cbf10b8453a18bb70b8ad0d6e40faa0937338e699b5460947a94900db6c92a6e` |
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_stat.lib` | `7f4cf8df714e327348ba3975a2630e9d7dd7ae1a7a88817df4890e82745f0f52` |
-| `bench/characterise.tcl` | `addf0daec63039803941bfe96297408f3270a34a2a7b808e9dea964d8629f0d2` |
-| `bench/verilog.tcl` | `56aa0d99a8f1d5a51e51da0173bbfc2cbc35f6950bfa84f970f7fb7182cb7c19` |
+| `bench/characterise.tcl` | `7e1a6166866e785feec03c94670c2dddd4f1e8a125081be83fe35c1843bd5ce2` |
+| `bench/verilog.tcl` | `a8ac579617d09585d13a58c2f6355ea478e27fc5ccc578e264a3c9762632ff6e` |
 | `build/extracted/olka_ac2_wk_1.spice` | `fb3fdaa62088ab45c877ca7af5044e7a70129d83c5ff810515d190139a9b42d7` |
+| `build/extracted/olka_c2_cfb_1.spice` | `97c28494fbec8c06b327050e1735370dabe3e4767941414233cc41c64ddc1c5f` |
 | `build/extracted/olka_c2_maj_1.spice` | `a5393687b61ad015ac51e086ac91b1871b6b89d1d82ec1072dc1106855f71f43` |
 | `build/extracted/olka_c2_wk_1.spice` | `743dc6a07ae91e16d2239ca18884bd9b9767dd9f978ce9830d745fa50b6a1ca7` |
+| `build/extracted/olka_c2r_wk_1.spice` | `155954bacf5842c0fb7a6c6c88167aabfd5d6db05292b183329baa7e285ce22e` |
 | `build/extracted/olka_c2sk_1.spice` | `f49d572dd27c200ae7dadb0094f2eb8e08e483354e9e641ad30888c5f1a63fca` |
 | `build/extracted/olka_skfoot_4.spice` | `089941513172ee039f538d8f738fab26fe51bbe53b805a238e3fcb81d4a84920` |
 | `build/extracted/sg13g2_nand2_1.spice` | `9368c7c06063343eedac61f8442bf67a8fa4797bb0e3bbbee5c954e7634a84ba` |
@@ -27,33 +29,35 @@ Written by `make report` from commit e315ea4, started on 2026-12-23 21:44 UTC, i
 | `cells/olka_c2_wk_1/olka_c2_wk_1.sch` | `e59d98866ae4ad5f07c3e6409d45c5a3c90c59e076982cfaede7156355a721e4` |
 | `cells/olka_c2_wk_1/olka_c2_wk_1.sym` | `c5a44c502e4a1f8153b886d52329bcae756a8eff04862899a22f4ec8515d91d5` |
 | `lef/olka_ac2_wk_1.lef` | `73bc5850a9607117c3b8c4e30e533fc8a6020fdb665d5f8da5bf027995f80a8d` |
+| `lef/olka_c2_cfb_1.lef` | `684a22256e7ad1742c598500303d4d0f82cd3ef7869ce64b43a1a0025c397151` |
 | `lef/olka_c2_maj_1.lef` | `875e274bd1160e9f38f396cb3804ef75590375d5d1701076b5402bb6ea4490e9` |
 | `lef/olka_c2_wk_1.lef` | `a67c4e312d39f6ec1a58f86d2d21c2b80cafe6e3d591aea6653fa09d91f84b55` |
+| `lef/olka_c2r_wk_1.lef` | `79bec6865a5bf54bb68556669c73f9e5f1308b747810d9f0168793628994b903` |
 | `lef/olka_c2sk_1.lef` | `376c0b4cdf0e47d3500920837783729480876801db5b5d4bcca4d19bcf9d4f4f` |
 | `lef/olka_skfoot_4.lef` | `f3cac068488b7cba73311093a61fff222b19feb9d625300524ddc12e7b9bdbf3` |
-| `lib/olka_typ_1p20V_25C.lib` | `9e33738d9dcaa70cccfe374c20b49dd5d4e40f737bc74abc452f76abcea6a467` |
+| `lib/olka_typ_1p20V_25C.lib` | `96c1ad1e45af9136ebeaa0b9c33b248670839d379019db31849a48197f92f243` |
 | `signoff/olka.limits.toml` | `4a0746a808e4ce6d06703ffb92a5f3ecc2dd4bd5a97f6a2e73d2ab90cce39305` |
 | `study/cost.tcl` | `4638b3a6573e52b7e43b9c0a7f140632ef5dce38bb1ad8887876cb05a9afb2ef` |
 | `study/cost_k10.txt` | `a2218a05c7b80abacd0dd27b0407dedeb466b3f3cbf3d21355dcf59fb071df61` |
 | `study/feet.tcl` | `f347f66fc8dfe0592400c313eb954ff5fda5a363cc9e04ae94bdcf2c37c96000` |
 | `study/foot_gate.tcl` | `06a6144db47baf4b6fae5bfd42a16d2a63556e6f67d7c57abf6960a71b864de7` |
-| `study/invariant.tcl` | `4c622656a8e2dc2f77dd787399679d68a67d2c1347ef0a6e55b0021e2b509e90` |
+| `study/invariant.tcl` | `e89af36353c78ca226435aa7b247acbd28480053b270a4def300e69a8b6c26fa` |
 | `study/judge.tcl` | `e551d18defcda6d5d527ec2c3081e7e47063f1bdf062b910c2857cb81dae278e` |
 | `study/kit_c2.spice` | `dc1e93ba55c53beddcdd3afa39c96ab7e2a7c16128b77e66c5533d9ef2521c52` |
 | `study/leaves.tcl` | `7b9a44bcb3e0ce9e77743415fa3de20b302ed74378d1ccc66b6f28b610108bed` |
 | `study/needs.tcl` | `9f756da3f6f31d44c55f8428b5101e2f5ce746758dadc909745b320ea87b1a62` |
-| `study/report.tcl` | `64723302a452530b330d9699c938032080ed402a53bcefbd1e7162b58add96a7` |
+| `study/report.tcl` | `8bd5cd0c2e614e6f59c6bc7b45ef623c10d70cad2167d56ff45540170b48dedd` |
 | `study/second_opinion.tcl` | `11547b6767c79188582e10081358d764c0f9466848e004c1654fcd77ebfb917b` |
 | `study/supply.tcl` | `75b6361888c1cc5fc3ebb84a3c87be465bd8ff2ccacd5a6e4e7cd3e718fa46fe` |
-| `study/transitions.tcl` | `78fcb5748c02dc7f433d3766201397c7f0042481145c341948c7bdf92609083c` |
-| `tcl/cells.tcl` | `408ee4bf039156497236b264e5d749585b9543606f370a05415c8f6449847d7e` |
+| `study/transitions.tcl` | `7f80bafbd59069d431c62b0b55476c8a168abdea747f1a9a7e0323c1ce62ffe5` |
+| `tcl/cells.tcl` | `197c0bfc3110bc94a021e013360ad5c973591346343a19e324ff241d6027aecc` |
 | `tcl/inputs.tcl` | `5cdcb8745879c87c0e355731438d4c1fe4f6a3c27be927e2c30a5da5f8f5b274` |
-| `tcl/liberty.tcl` | `0b1252ae65a201d8f000b2e98a084138cc48b6ff90c5f7825dd473f1bef56917` |
+| `tcl/liberty.tcl` | `d2587072fa30fd67560f5e12c6a057e467959487de8b95d870786658396d27a4` |
 | `tcl/pending.tcl` | `b6344818b1b78a98103913bfd375d29d9984dd4978ad77a134e9c2dc8705796c` |
 | `tcl/plan.tcl` | `c50636723f22801f65a335007e798c6b9e6a3f22cbcbf1da8aacfa33daacfb4c` |
 | `tcl/records.tcl` | `ce1501be1e10dab7e7caacaf0aa906e02038c44d677a792f21a00adccd98ae50` |
-| `tcl/spice.tcl` | `5a58ff2e4cf239fcb8897cad1c49dbf34b2735e3061f0111fa677f3b403b4618` |
-| `make -n report` | `b1fc94214b0d301b82e6bcae95a4f97f5a46f67a0206e63cc9e3df542642dc7c` |
+| `tcl/spice.tcl` | `eff6c7b2127e782ff27486ee59434332d8a88c04cc44402f46c44e292e809063` |
+| `make -n report` | `f69a81c8a4381e3f4c593783fe8733602922ace64f188ae6b96f833ffafb0862` |
 
 ## Topologies side by side
 
@@ -89,32 +93,32 @@ supply, are printed and never judged.
 
 |  | run |
 | --- | --- |
-| command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1` |
+| command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
 | date | 2026-12-23 |
-| commit | e315ea4 with uncommitted changes |
-| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at e315ea4 |
+| commit | 5bfe26d with uncommitted changes |
+| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 5bfe26d |
 | kit views | sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef of sg13g2_stdcell |
 | invariant | the run of section "Keeper invariant" |
 
-| figure | olka_c2_wk_1 | olka_c2_maj_1 | olka_c2sk_1, alone on one foot | olka_c2sk_1, four leaves on one foot | olka_ac2_wk_1 | kit_c2 (kit cells) |
-| --- | --- | --- | --- | --- | --- | --- |
-| area (um2) | 21.8 (0.92) | 18.1 (0.77) | 12.7 (0.54) | 12.7 (0.54) | 20.0 (0.85) | 23.6 |
-| area with one foot (um2) | - | - | 20.0 | 20.0 | - | - |
-| area per C-element (um2) | 21.8 (0.92) | 18.1 (0.77) | 20.0 (0.85) | 14.5 (0.62) | 20.0 (0.85) | 23.6 |
-| worst delay at 1.2 V (ns) | 0.199 (0.74) | 0.217 (0.80) | 0.193 (0.72) | 0.252 (0.94) | 0.183 (0.68) | 0.270 |
-| order of the worst delay | together, Z fall | together, Z fall | together, Z fall | together, Z fall | together, Z rise | together, Z fall |
-| worst Z rise at 1.2 V (ns) | 0.187 (1.05) | 0.204 (1.15) | 0.177 (0.99) | 0.187 (1.05) | 0.183 (1.03) | 0.178 |
-| worst Z fall at 1.2 V (ns) | 0.199 (0.74) | 0.217 (0.80) | 0.193 (0.72) | 0.252 (0.94) | 0.150 (0.56) | 0.270 |
-| worst delay at 0.9 V (ns), not judged | 0.366 (0.70) | 0.403 (0.76) | 0.354 (0.67) | 0.484 (0.92) | 0.332 (0.63) | 0.527 |
-| worst delay at 0.6 V (ns), not judged | 1.77 (0.63) | 1.93 (0.69) | 1.74 (0.62) | 2.18 (0.78) | 1.59 (0.57) | 2.80 |
-| worst delay at 0.45 V (ns), not judged | 13.2 (0.58) | 15.9 (0.69) | 12.9 (0.57) | 15.2 (0.67) | 12.9 (0.56) | 22.8 |
-| energy per Z rise from VDD (fJ) | 42.1 (0.98) | 42.3 (0.99) | 40.8 (0.95) | 41.6 (0.97) | 42.1 (0.98) | 42.9 |
-| energy per Z rise less the load's C V^2 (fJ) | 8.38 (0.91) | 8.61 (0.93) | 7.07 (0.77) | 7.87 (0.85) | 8.42 (0.91) | 9.23 |
-| energy per Z fall (fJ) | 14.8 (0.60) | 20.0 (0.81) | 13.8 (0.56) | 22.3 (0.91) | 13.5 (0.55) | 24.6 |
-| energy of an ignored edge, worst (fJ) | 1.45 (0.18), B falls | 3.72 (0.47), B falls | 1.45 (0.18), B falls | 1.45 (0.19), B falls | 0.0406 (0.01), B falls | 7.84, B falls |
-| mean leakage (pW) | 530 (1.87) | 212 (0.75) | 251 (0.88) | 141 (0.50) | 483 (1.70) | 284, kit Liberty 309 |
-| worst invariant margin | 1.02 (0.45 V, pullup write, ln) | no keeper | -1.58e+03 (0.45 V, pullup hold, linear) | -1.58e+03 (0.45 V, pullup hold, linear) | 1.86 (0.45 V, pullup write, ln) | no keeper |
-| supplies where the invariant misses | none | - | 0.6, 0.45 V | 0.6, 0.45 V | none | - |
+| figure | olka_c2_wk_1 | olka_c2_maj_1 | olka_c2sk_1, alone on one foot | olka_c2sk_1, four leaves on one foot | olka_ac2_wk_1 | olka_c2_cfb_1 | olka_c2r_wk_1 | kit_c2 (kit cells) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| area (um2) | 21.8 (0.92) | 18.1 (0.77) | 12.7 (0.54) | 12.7 (0.54) | 20.0 (0.85) | 12.7 (0.54) | 23.6 | 23.6 |
+| area with one foot (um2) | - | - | 20.0 | 20.0 | - | - | - | - |
+| area per C-element (um2) | 21.8 (0.92) | 18.1 (0.77) | 20.0 (0.85) | 14.5 (0.62) | 20.0 (0.85) | 12.7 (0.54) | 23.6 | 23.6 |
+| worst delay at 1.2 V (ns) | 0.199 (0.74) | 0.217 (0.80) | 0.193 (0.72) | 0.252 (0.94) | 0.183 (0.68) | 0.180 (0.67) | 0.228 | 0.270 |
+| order of the worst delay | together, Z fall | together, Z fall | together, Z fall | together, Z fall | together, Z rise | together, Z fall | together, Z rise | together, Z fall |
+| worst Z rise at 1.2 V (ns) | 0.187 (1.05) | 0.204 (1.15) | 0.177 (0.99) | 0.187 (1.05) | 0.183 (1.03) | 0.175 (0.98) | 0.228 | 0.178 |
+| worst Z fall at 1.2 V (ns) | 0.199 (0.74) | 0.217 (0.80) | 0.193 (0.72) | 0.252 (0.94) | 0.150 (0.56) | 0.180 (0.67) | 0.212 | 0.270 |
+| worst delay at 0.9 V (ns), not judged | 0.366 (0.70) | 0.403 (0.76) | 0.354 (0.67) | 0.484 (0.92) | 0.332 (0.63) | 0.329 (0.62) | 0.439 | 0.527 |
+| worst delay at 0.6 V (ns), not judged | 1.77 (0.63) | 1.93 (0.69) | 1.74 (0.62) | 2.18 (0.78) | 1.59 (0.57) | 1.56 (0.56) | 2.38 | 2.80 |
+| worst delay at 0.45 V (ns), not judged | 13.2 (0.58) | 15.9 (0.69) | 12.9 (0.57) | 15.2 (0.67) | 12.9 (0.56) | 11.9 (0.52) | 21.4 | 22.8 |
+| energy per Z rise from VDD (fJ) | 42.1 (0.98) | 42.3 (0.99) | 40.8 (0.95) | 41.6 (0.97) | 42.1 (0.98) | 39.4 (0.92) | 42.6 | 42.9 |
+| energy per Z rise less the load's C V^2 (fJ) | 8.38 (0.91) | 8.61 (0.93) | 7.07 (0.77) | 7.87 (0.85) | 8.42 (0.91) | 5.72 (0.62) | 8.87 | 9.23 |
+| energy per Z fall (fJ) | 14.8 (0.60) | 20.0 (0.81) | 13.8 (0.56) | 22.3 (0.91) | 13.5 (0.55) | 13.1 (0.53) | 16.5 | 24.6 |
+| energy of an ignored edge, worst (fJ) | 1.45 (0.18), B falls | 3.72 (0.47), B falls | 1.45 (0.18), B falls | 1.45 (0.19), B falls | 0.0406 (0.01), B falls | 2.32 (0.30), B falls | 1.43, B falls | 7.84, B falls |
+| mean leakage (pW) | 530 (1.87) | 212 (0.75) | 251 (0.88) | 141 (0.50) | 483 (1.70) | 124 (0.44) | 551 | 284, kit Liberty 309 |
+| worst invariant margin | 1.02 (0.45 V, pullup write, ln) | no keeper | -1.53e+03 (0.45 V, pullup hold, linear) | -1.53e+03 (0.45 V, pullup hold, linear) | 1.86 (0.45 V, pullup write, ln) | -682 (0.45 V, pullup hold, linear) | 1.01 (0.45 V, pullup write, ln) | no keeper |
+| supplies where the invariant misses | none | - | 0.6, 0.45 V | 0.6, 0.45 V | none | 0.45 V | none | - |
 
 ### Delay per arrival order
 
@@ -149,7 +153,7 @@ Delays in ns at each supply, and energy at 1.2 V in fJ.
 | A last, Z rise | 0.169 | 0.307 | 1.47 | 12.1 | 40.8 | 7.07 |
 | B last, Z rise | 0.163 | 0.302 | 1.43 | 11.7 | 39.7 | 6.03 |
 | together, Z rise | 0.177 | 0.319 | 1.53 | 12.5 | 38.7 | 4.97 |
-| A last, Z fall | 0.185 | 0.343 | 1.7 | 12.7 | 12.8 | - |
+| A last, Z fall | 0.185 | 0.343 | 1.7 | 12.7 | 12.9 | - |
 | B last, Z fall | 0.179 | 0.341 | 1.69 | 12.6 | 13.0 | - |
 | together, Z fall | 0.193 | 0.354 | 1.74 | 12.9 | 13.8 | - |
 
@@ -160,7 +164,7 @@ Delays in ns at each supply, and energy at 1.2 V in fJ.
 | A last, Z rise | 0.178 | 0.328 | 1.69 | 14.8 | 41.6 | 7.87 |
 | B last, Z rise | 0.174 | 0.328 | 1.67 | 14.5 | 40.4 | 6.67 |
 | together, Z rise | 0.187 | 0.34 | 1.74 | 15.2 | 39.5 | 5.82 |
-| A last, Z fall | 0.245 | 0.473 | 2.14 | 13.7 | 21.4 | - |
+| A last, Z fall | 0.245 | 0.473 | 2.14 | 13.7 | 21.5 | - |
 | B last, Z fall | 0.239 | 0.475 | 2.14 | 13.6 | 21.6 | - |
 | together, Z fall | 0.252 | 0.484 | 2.18 | 13.9 | 22.3 | - |
 
@@ -176,6 +180,32 @@ Delays in ns at each supply, and energy at 1.2 V in fJ.
 | B last, Z fall | no arc | no arc | no arc | no arc | no arc | no arc |
 | together, Z fall | no arc | no arc | no arc | no arc | no arc | no arc |
 
+#### olka_c2_cfb_1
+
+| order | 1.2 V | 0.9 V | 0.6 V | 0.45 V | from VDD | less C V^2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| A last, Z rise | 0.165 | 0.302 | 1.44 | 11.3 | 39.4 | 5.72 |
+| B last, Z rise | 0.16 | 0.297 | 1.39 | 10.7 | 38.1 | 4.44 |
+| together, Z rise | 0.175 | 0.316 | 1.52 | 11.9 | 36.5 | 2.82 |
+| A last, Z fall | 0.17 | 0.314 | 1.49 | 10.5 | 11.1 | - |
+| B last, Z fall | 0.165 | 0.311 | 1.46 | 10.2 | 11.6 | - |
+| together, Z fall | 0.18 | 0.329 | 1.56 | 10.9 | 13.1 | - |
+
+#### olka_c2r_wk_1
+
+| order | 1.2 V | 0.9 V | 0.6 V | 0.45 V | from VDD | less C V^2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| A last, Z rise | 0.21 | 0.405 | 2.18 | 19.8 | 42.6 | 8.87 |
+| B last, Z rise | 0.204 | 0.4 | 2.13 | 19.4 | 41.4 | 7.72 |
+| RESET_B last, Z rise | 0.207 | 0.411 | 2.18 | 19.6 | 42.2 | 8.54 |
+| together, Z rise | 0.228 | 0.439 | 2.38 | 21.4 | 39.6 | 5.94 |
+| A last, Z fall | 0.2 | 0.373 | 1.82 | 13.6 | 14.5 | - |
+| B last, Z fall | 0.193 | 0.368 | 1.8 | 13.4 | 14.4 | - |
+| RESET_B last (A low, B high), Z fall | 0.203 | 0.376 | 1.85 | 14.2 | 13.7 | - |
+| RESET_B last (A high, B low), Z fall | 0.201 | 0.37 | 1.8 | 13.8 | 13.9 | - |
+| RESET_B last (A high, B high), Z fall | 0.212 | 0.389 | 1.88 | 14.3 | 15.5 | - |
+| together, Z fall | 0.161 | 0.287 | 1.36 | 9.93 | 16.5 | - |
+
 #### kit_c2 (kit cells)
 
 | order | 1.2 V | 0.9 V | 0.6 V | 0.45 V | from VDD | less C V^2 |
@@ -183,7 +213,7 @@ Delays in ns at each supply, and energy at 1.2 V in fJ.
 | A last, Z rise | 0.166 | 0.302 | 1.44 | 11.2 | 42.8 | 9.12 |
 | B last, Z rise | 0.167 | 0.31 | 1.45 | 11.2 | 42.9 | 9.23 |
 | together, Z rise | 0.178 | 0.321 | 1.53 | 12.0 | 39.3 | 5.59 |
-| A last, Z fall | 0.263 | 0.524 | 2.76 | 22.5 | 19.2 | - |
+| A last, Z fall | 0.263 | 0.524 | 2.76 | 22.5 | 19.3 | - |
 | B last, Z fall | 0.259 | 0.51 | 2.73 | 22.4 | 17.2 | - |
 | together, Z fall | 0.27 | 0.527 | 2.8 | 22.8 | 24.6 | - |
 
@@ -191,14 +221,16 @@ Delays in ns at each supply, and energy at 1.2 V in fJ.
 
 Energy from VDD in fJ at 1.2 V of one input edge that leaves Z where it is, from the state with every input at Z's level. A rising input returns charge to VDD through the gate capacitance of the PMOS devices, so its figure can be negative.
 
-|  | A rises | B rises | A falls | B falls |
-| --- | --- | --- | --- | --- |
-| olka_c2_wk_1 | -1.56 | -1.56 | 0.657 | 1.45 |
-| olka_c2_maj_1 | -3.46 | -3.19 | 3.23 | 3.72 |
-| olka_c2sk_1, alone on one foot | -1.55 | -1.6 | 0.661 | 1.45 |
-| olka_c2sk_1, four leaves on one foot | -1.21 | -1.19 | 0.662 | 1.45 |
-| olka_ac2_wk_1 | -1.59 | -0.045 | moves Z | 0.0406 |
-| kit_c2 (kit cells) | -3.59 | -3.67 | 7.5 | 7.84 |
+|  | A rises | B rises | A falls | B falls | RESET_B rises |
+| --- | --- | --- | --- | --- | --- |
+| olka_c2_wk_1 | -1.56 | -1.56 | 0.657 | 1.45 | moves Z |
+| olka_c2_maj_1 | -3.46 | -3.19 | 3.23 | 3.72 | moves Z |
+| olka_c2sk_1, alone on one foot | -1.55 | -1.6 | 0.661 | 1.45 | moves Z |
+| olka_c2sk_1, four leaves on one foot | -1.21 | -1.19 | 0.662 | 1.45 | moves Z |
+| olka_ac2_wk_1 | -1.59 | -0.045 | moves Z | 0.0406 | moves Z |
+| olka_c2_cfb_1 | -2.11 | -2.54 | 1.22 | 2.32 | moves Z |
+| olka_c2r_wk_1 | -1.59 | -1.67 | 0.635 | 1.43 | -0.929 |
+| kit_c2 (kit cells) | -3.59 | -3.67 | 7.5 | 7.84 | moves Z |
 
 ### Second opinions
 
@@ -212,7 +244,7 @@ Energy from VDD in fJ at 1.2 V of one input edge that leaves Z where it is, from
 | delay | olka_c2_wk_1 | alone | A last, Z rise | 0.178 ns | 0.179 ns, Liberty cell delay | -0.69% | within |
 | internal energy | olka_c2_wk_1 | alone | A last, Z rise | 8.38 fJ | 8.51 fJ, Liberty internal_power | -1.56% | within |
 | delay | olka_c2_wk_1 | alone | A last, Z fall | 0.192 ns | 0.192 ns, Liberty cell delay | -0.13% | within |
-| internal energy | olka_c2_wk_1 | alone | A last, Z fall | 13.8 fJ | 13.8 fJ, Liberty internal_power | -0.34% | within |
+| internal energy | olka_c2_wk_1 | alone | A last, Z fall | 13.8 fJ | 13.8 fJ, Liberty internal_power | +0.02% | within |
 | delay | olka_c2_wk_1 | alone | B last, Z rise | 0.172 ns | 0.173 ns, Liberty cell delay | -1.00% | within |
 | internal energy | olka_c2_wk_1 | alone | B last, Z rise | 7.23 fJ | 7.36 fJ, Liberty internal_power | -1.83% | within |
 | delay | olka_c2_wk_1 | alone | B last, Z fall | 0.184 ns | 0.184 ns, Liberty cell delay | +0.11% | within |
@@ -223,7 +255,7 @@ Energy from VDD in fJ at 1.2 V of one input edge that leaves Z where it is, from
 | delay | olka_c2_maj_1 | alone | A last, Z rise | 0.193 ns | 0.193 ns, Liberty cell delay | -0.00% | within |
 | internal energy | olka_c2_maj_1 | alone | A last, Z rise | 8.61 fJ | 8.72 fJ, Liberty internal_power | -1.27% | within |
 | delay | olka_c2_maj_1 | alone | A last, Z fall | 0.206 ns | 0.206 ns, Liberty cell delay | -0.00% | within |
-| internal energy | olka_c2_maj_1 | alone | A last, Z fall | 16.3 fJ | 16.3 fJ, Liberty internal_power | -0.27% | within |
+| internal energy | olka_c2_maj_1 | alone | A last, Z fall | 16.3 fJ | 16.3 fJ, Liberty internal_power | +0.01% | within |
 | delay | olka_c2_maj_1 | alone | B last, Z rise | 0.189 ns | 0.189 ns, Liberty cell delay | +0.13% | within |
 | internal energy | olka_c2_maj_1 | alone | B last, Z rise | 8.12 fJ | 8.24 fJ, Liberty internal_power | -1.44% | within |
 | delay | olka_c2_maj_1 | alone | B last, Z fall | 0.202 ns | 0.202 ns, Liberty cell delay | +0.18% | within |
@@ -237,7 +269,7 @@ Energy from VDD in fJ at 1.2 V of one input edge that leaves Z where it is, from
 | delay | olka_c2sk_1 | shared | A last, Z rise | 0.178 ns | 0.178 ns, Liberty cell delay | -0.00% | within |
 | internal energy | olka_c2sk_1 | shared | A last, Z rise | 7.87 fJ | 7.92 fJ, Liberty internal_power | -0.66% | within |
 | delay | olka_c2sk_1 | shared | A last, Z fall | 0.245 ns | 0.245 ns, Liberty cell delay | -0.00% | within |
-| internal energy | olka_c2sk_1 | shared | A last, Z fall | 21.4 fJ | 21.5 fJ, Liberty internal_power | -0.40% | within |
+| internal energy | olka_c2sk_1 | shared | A last, Z fall | 21.5 fJ | 21.5 fJ, Liberty internal_power | -0.06% | within |
 | delay | olka_c2sk_1 | shared | B last, Z rise | 0.174 ns | 0.174 ns, Liberty cell delay | +0.11% | within |
 | internal energy | olka_c2sk_1 | shared | B last, Z rise | 6.67 fJ | 6.74 fJ, Liberty internal_power | -1.00% | within |
 | delay | olka_c2sk_1 | shared | B last, Z fall | 0.239 ns | 0.239 ns, Liberty cell delay | +0.07% | within |
@@ -251,6 +283,33 @@ Energy from VDD in fJ at 1.2 V of one input edge that leaves Z where it is, from
 | internal energy | olka_ac2_wk_1 | alone | A last, Z fall | 13.5 fJ | 13.6 fJ, Liberty internal_power | -0.72% | within |
 | delay | olka_ac2_wk_1 | alone | B last, Z rise | 0.170 ns | 0.171 ns, Liberty cell delay | -0.68% | within |
 | internal energy | olka_ac2_wk_1 | alone | B last, Z rise | 8.42 fJ | 8.55 fJ, Liberty internal_power | -1.53% | within |
+| energy at two loads | olka_c2_cfb_1 | alone | A last, Z rise | 59.7 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.19% | within |
+| energy at two loads | olka_c2_cfb_1 | alone | B last, Z rise | 59.8 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.24% | within |
+| energy at two loads | olka_c2_cfb_1 | alone | together, Z rise | 59.7 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.15% | within |
+| delay | olka_c2_cfb_1 | alone | A last, Z rise | 0.165 ns | 0.165 ns, Liberty cell delay | -0.00% | within |
+| internal energy | olka_c2_cfb_1 | alone | A last, Z rise | 5.72 fJ | 5.83 fJ, Liberty internal_power | -1.91% | within |
+| delay | olka_c2_cfb_1 | alone | A last, Z fall | 0.170 ns | 0.170 ns, Liberty cell delay | +0.00% | within |
+| internal energy | olka_c2_cfb_1 | alone | A last, Z fall | 11.1 fJ | 11.1 fJ, Liberty internal_power | +0.15% | within |
+| delay | olka_c2_cfb_1 | alone | B last, Z rise | 0.160 ns | 0.160 ns, Liberty cell delay | +0.16% | within |
+| internal energy | olka_c2_cfb_1 | alone | B last, Z rise | 4.44 fJ | 4.51 fJ, Liberty internal_power | -1.59% | within |
+| delay | olka_c2_cfb_1 | alone | B last, Z fall | 0.165 ns | 0.165 ns, Liberty cell delay | +0.22% | within |
+| internal energy | olka_c2_cfb_1 | alone | B last, Z fall | 11.6 fJ | 11.6 fJ, Liberty internal_power | -0.29% | within |
+| energy at two loads | olka_c2r_wk_1 | alone | A last, Z rise | 60.0 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.63% | within |
+| energy at two loads | olka_c2r_wk_1 | alone | B last, Z rise | 60.0 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.59% | within |
+| energy at two loads | olka_c2r_wk_1 | alone | RESET_B last, Z rise | 60.0 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.59% | within |
+| energy at two loads | olka_c2r_wk_1 | alone | together, Z rise | 60.0 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.60% | within |
+| delay | olka_c2r_wk_1 | alone | A last, Z rise | 0.210 ns | 0.212 ns, Liberty cell delay | -0.99% | within |
+| internal energy | olka_c2r_wk_1 | alone | A last, Z rise | 8.87 fJ | 8.97 fJ, Liberty internal_power | -1.07% | within |
+| delay | olka_c2r_wk_1 | alone | A last, Z fall | 0.200 ns | 0.200 ns, Liberty cell delay | -0.21% | within |
+| internal energy | olka_c2r_wk_1 | alone | A last, Z fall | 14.5 fJ | 14.5 fJ, Liberty internal_power | -0.32% | within |
+| delay | olka_c2r_wk_1 | alone | B last, Z rise | 0.204 ns | 0.207 ns, Liberty cell delay | -1.41% | within |
+| internal energy | olka_c2r_wk_1 | alone | B last, Z rise | 7.72 fJ | 7.84 fJ, Liberty internal_power | -1.45% | within |
+| delay | olka_c2r_wk_1 | alone | B last, Z fall | 0.193 ns | 0.192 ns, Liberty cell delay | +0.03% | within |
+| internal energy | olka_c2r_wk_1 | alone | B last, Z fall | 14.4 fJ | 14.4 fJ, Liberty internal_power | -0.12% | within |
+| delay | olka_c2r_wk_1 | alone | RESET_B last, Z rise | 0.207 ns | 0.210 ns, Liberty cell delay | -1.40% | within |
+| internal energy | olka_c2r_wk_1 | alone | RESET_B last, Z rise | 8.54 fJ | 8.61 fJ, Liberty internal_power | -0.76% | within |
+| delay | olka_c2r_wk_1 | alone | RESET_B last, Z fall | 0.212 ns | 0.212 ns, Liberty cell delay | -0.00% | within |
+| internal energy | olka_c2r_wk_1 | alone | RESET_B last, Z fall | 15.5 fJ | 15.5 fJ, Liberty internal_power | +0.10% | within |
 | energy at two loads | kit_c2 | alone | A last, Z rise | 60.0 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.69% | within |
 | energy at two loads | kit_c2 | alone | B last, Z rise | 60.0 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.58% | within |
 | energy at two loads | kit_c2 | alone | together, Z rise | 60.0 fJ | 59.6 fJ, (C2 - C1) V^2 | +0.56% | within |
@@ -266,6 +325,8 @@ Every run is repeated with the gap doubled and the same largest time step. The l
 | olka_c2sk_1, alone on one foot | 0.08% | 0.10% | 0.11% | 0.14% |
 | olka_c2sk_1, four leaves on one foot | 0.05% | 0.07% | 0.09% | 0.11% |
 | olka_ac2_wk_1 | 0.08% | 0.09% | 0.11% | 0.14% |
+| olka_c2_cfb_1 | 0.09% | 0.11% | 0.14% | 0.15% |
+| olka_c2r_wk_1 | 0.16% | 0.19% | 0.29% | 0.40% |
 | kit_c2 (kit cells) | 0.14% | 0.16% | 0.19% | 0.19% |
 
 ## Leaves per foot
@@ -303,40 +364,40 @@ The rating of 4 is above the figure at the lower supplies (2 at 0.6 V, none at 0
 
 | leaves | write, linear | write, ln | hold, linear | hold, ln | last leaf, Z rise (ns) | Z fall (ns) | growth | first leaf, Z rise (ns) | Z fall (ns) | last leaf, energy per Z rise / fall (fJ) | first leaf (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 4.766 | 4.741 | 3.53e+04 | 3.32e+04 | 0.1687 | 0.1848 | +0.0% | 0.1687 | 0.1848 | 40.8 / 12.8 | 40.8 / 12.8 |
-| 2 | 1.948 | 1.932 | 1.28e+05 | 1.21e+05 | 0.1697 | 0.1859 | +0.6% | 0.1735 | 0.2138 | 40.9 / 12.8 | 40.3 / 16.8 |
-| 3 | 1.536 | 1.520 | 1.68e+05 | 1.58e+05 | 0.1705 | 0.1871 | +1.2% | 0.1763 | 0.2319 | 41.1 / 12.8 | 40.2 / 19.1 |
-| 4 | 1.384 | 1.369 | 1.9e+05 | 1.79e+05 | 0.1713 | 0.1883 | +1.8% | 0.178 | 0.2432 | 41.3 / 12.9 | 40.1 / 20.6 |
-| 5 | 1.306 | 1.291 | 2.04e+05 | 1.92e+05 | 0.172 | 0.1895 | +2.5% | 0.1791 | 0.2508 | 41.4 / 13 | 40.1 / 21.6 |
-| 6 | 1.259 | 1.244 | 2.13e+05 | 2.01e+05 | 0.1726 | 0.1907 | +3.2% | 0.1798 | 0.2564 | 41.5 / 13.2 | 40.1 / 22.3 |
-| 7 | 1.228 | 1.213 | 2.2e+05 | 2.08e+05 | 0.1731 | 0.1919 | +3.8% | 0.1804 | 0.2606 | 41.6 / 13.3 | 40.1 / 22.8 |
-| 8 | 1.205 | 1.190 | 2.25e+05 | 2.13e+05 | 0.1736 | 0.193 | +4.4% | 0.1809 | 0.2638 | 41.7 / 13.5 | 40.1 / 23.2 |
+| 1 | 4.766 | 4.741 | 3.06e+04 | 2.86e+04 | 0.1687 | 0.1848 | +0.0% | 0.1687 | 0.1848 | 40.8 / 12.9 | 40.8 / 12.9 |
+| 2 | 1.948 | 1.932 | 1.11e+05 | 1.04e+05 | 0.1697 | 0.1859 | +0.6% | 0.1735 | 0.2138 | 40.9 / 12.8 | 40.3 / 16.8 |
+| 3 | 1.536 | 1.520 | 1.46e+05 | 1.36e+05 | 0.1705 | 0.1871 | +1.2% | 0.1763 | 0.2319 | 41.1 / 12.9 | 40.2 / 19.1 |
+| 4 | 1.384 | 1.369 | 1.65e+05 | 1.54e+05 | 0.1713 | 0.1883 | +1.8% | 0.178 | 0.2432 | 41.3 / 13 | 40.1 / 20.6 |
+| 5 | 1.306 | 1.291 | 1.76e+05 | 1.65e+05 | 0.172 | 0.1895 | +2.5% | 0.1791 | 0.2508 | 41.4 / 13.1 | 40.1 / 21.6 |
+| 6 | 1.259 | 1.244 | 1.85e+05 | 1.73e+05 | 0.1726 | 0.1907 | +3.2% | 0.1798 | 0.2564 | 41.5 / 13.2 | 40.1 / 22.3 |
+| 7 | 1.228 | 1.213 | 1.91e+05 | 1.79e+05 | 0.1731 | 0.1919 | +3.8% | 0.1804 | 0.2606 | 41.6 / 13.3 | 40.1 / 22.8 |
+| 8 | 1.205 | 1.190 | 1.95e+05 | 1.83e+05 | 0.1736 | 0.193 | +4.4% | 0.1809 | 0.2638 | 41.7 / 13.5 | 40.1 / 23.2 |
 
 ### 0.6 V
 
 | leaves | write, linear | write, ln | hold, linear | hold, ln | last leaf, Z rise (ns) | Z fall (ns) | growth | first leaf, Z rise (ns) | Z fall (ns) | last leaf, energy per Z rise / fall (fJ) | first leaf (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 2.085 | 1.844 | 8.87e+03 | 7.48e+03 | 1.47 | 1.701 | +0.0% | 1.47 | 1.701 | 10.2 / 3.34 | 10.2 / 3.34 |
-| 2 | 1.413 | 1.210 | 1.47e+04 | 1.58e+04 | 1.478 | 1.703 | +0.6% | 1.567 | 1.86 | 10.2 / 3.32 | 10.1 / 3.85 |
-| 3 | 1.146 | **0.961** (pullup) | 1.52e+04 | 1.75e+04 | 1.487 | 1.706 | +1.2% | 1.635 | 1.999 | 10.2 / 3.33 | 10.1 / 4.3 |
-| 4 | 1.003 | **0.828** (pullup) | 1.5e+04 | 1.84e+04 | 1.496 | 1.709 | +1.7% | 1.683 | 2.119 | 10.3 / 3.33 | 10.1 / 4.68 |
-| 5 | **0.915** (pullup) | **0.746** (pullup) | 1.46e+04 | 1.89e+04 | 1.504 | 1.713 | +2.3% | 1.718 | 2.223 | 10.3 / 3.34 | 10.1 / 5.02 |
-| 6 | **0.857** (pullup) | **0.692** (pullup) | 1.42e+04 | 1.93e+04 | 1.512 | 1.716 | +2.8% | 1.746 | 2.315 | 10.3 / 3.35 | 10 / 5.31 |
-| 7 | **0.817** (pullup) | **0.655** (pullup) | 1.39e+04 | 1.96e+04 | 1.519 | 1.72 | +3.4% | 1.767 | 2.395 | 10.3 / 3.36 | 10 / 5.57 |
-| 8 | **0.786** (pullup) | **0.627** (pullup) | 1.36e+04 | 1.97e+04 | 1.527 | 1.724 | +3.9% | 1.785 | 2.467 | 10.4 / 3.37 | 10 / 5.79 |
+| 1 | 2.085 | 1.844 | 7.04e+03 | 5.95e+03 | 1.47 | 1.701 | +0.0% | 1.47 | 1.701 | 10.2 / 3.36 | 10.2 / 3.36 |
+| 2 | 1.413 | 1.210 | 1.43e+04 | 1.34e+04 | 1.478 | 1.703 | +0.6% | 1.567 | 1.86 | 10.2 / 3.35 | 10.1 / 3.88 |
+| 3 | 1.146 | **0.961** (pullup) | 1.47e+04 | 1.66e+04 | 1.487 | 1.706 | +1.2% | 1.635 | 1.999 | 10.2 / 3.35 | 10.1 / 4.32 |
+| 4 | 1.003 | **0.828** (pullup) | 1.45e+04 | 1.78e+04 | 1.496 | 1.709 | +1.7% | 1.683 | 2.119 | 10.3 / 3.36 | 10.1 / 4.71 |
+| 5 | **0.915** (pullup) | **0.746** (pullup) | 1.41e+04 | 1.84e+04 | 1.504 | 1.713 | +2.3% | 1.718 | 2.223 | 10.3 / 3.37 | 10.1 / 5.04 |
+| 6 | **0.857** (pullup) | **0.692** (pullup) | 1.38e+04 | 1.87e+04 | 1.512 | 1.716 | +2.8% | 1.746 | 2.315 | 10.3 / 3.38 | 10 / 5.34 |
+| 7 | **0.817** (pullup) | **0.655** (pullup) | 1.35e+04 | 1.9e+04 | 1.519 | 1.72 | +3.4% | 1.767 | 2.395 | 10.3 / 3.39 | 10 / 5.59 |
+| 8 | **0.786** (pullup) | **0.627** (pullup) | 1.31e+04 | 1.92e+04 | 1.527 | 1.724 | +3.9% | 1.785 | 2.467 | 10.4 / 3.4 | 10 / 5.82 |
 
 ### 0.45 V
 
 | leaves | write, linear | write, ln | hold, linear | hold, ln | last leaf, Z rise (ns) | Z fall (ns) | growth | first leaf, Z rise (ns) | Z fall (ns) | last leaf, energy per Z rise / fall (fJ) | first leaf (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | **0.947** (pullup) | **0.588** (pullup) | **-731** (pullup) | 961 | 12.09 | 12.7 | +0.0% | 12.09 | 12.7 | 5.73 / 2.11 | 5.73 / 2.11 |
-| 2 | **0.768** (pulldown) | **0.519** (pullup) | **-1.03e+03** (pullup) | 972 | 12.12 | 12.7 | +0.3% | 13.18 | 13.03 | 5.75 / 2.1 | 5.72 / 2.21 |
-| 3 | **0.603** (pulldown) | **0.476** (pullup) | **-1.25e+03** (pullup) | 980 | 12.16 | 12.71 | +0.6% | 14.04 | 13.32 | 5.77 / 2.1 | 5.71 / 2.29 |
-| 4 | **0.520** (pulldown) | **0.435** (pullup) | **-1.58e+03** (pullup) | 973 | 12.21 | 12.71 | +1.0% | 14.71 | 13.57 | 5.79 / 2.1 | 5.7 / 2.36 |
-| 5 | **0.472** (pulldown) | **0.407** (pullup) | **-1.83e+03** (pullup) | 969 | 12.25 | 12.72 | +1.4% | 15.23 | 13.79 | 5.8 / 2.1 | 5.69 / 2.42 |
-| 6 | **0.441** (pulldown) | **0.385** (pullup) | **-2.01e+03** (pullup) | 967 | 12.3 | 12.72 | +1.7% | 15.66 | 13.99 | 5.81 / 2.1 | 5.68 / 2.48 |
-| 7 | **0.420** (pulldown) | **0.369** (pullup) | **-2.18e+03** (pullup) | 965 | 12.35 | 12.72 | +2.1% | 16.01 | 14.16 | 5.82 / 2.1 | 5.67 / 2.53 |
-| 8 | **0.406** (pulldown) | **0.354** (pullup) | **-2.36e+03** (pullup) | 961 | 12.39 | 12.73 | +2.5% | 16.3 | 14.31 | 5.83 / 2.11 | 5.66 / 2.57 |
+| 1 | **0.947** (pullup) | **0.588** (pullup) | **-707** (pullup) | 933 | 12.09 | 12.7 | +0.0% | 12.09 | 12.7 | 5.73 / 2.12 | 5.73 / 2.12 |
+| 2 | **0.768** (pulldown) | **0.519** (pullup) | **-1e+03** (pullup) | 943 | 12.12 | 12.7 | +0.3% | 13.18 | 13.03 | 5.75 / 2.11 | 5.72 / 2.21 |
+| 3 | **0.603** (pulldown) | **0.476** (pullup) | **-1.21e+03** (pullup) | 952 | 12.16 | 12.71 | +0.6% | 14.04 | 13.32 | 5.77 / 2.11 | 5.71 / 2.29 |
+| 4 | **0.520** (pulldown) | **0.435** (pullup) | **-1.53e+03** (pullup) | 945 | 12.21 | 12.71 | +1.0% | 14.71 | 13.57 | 5.79 / 2.11 | 5.7 / 2.36 |
+| 5 | **0.472** (pulldown) | **0.407** (pullup) | **-1.77e+03** (pullup) | 941 | 12.25 | 12.72 | +1.4% | 15.23 | 13.79 | 5.8 / 2.11 | 5.69 / 2.43 |
+| 6 | **0.441** (pulldown) | **0.385** (pullup) | **-1.95e+03** (pullup) | 939 | 12.3 | 12.72 | +1.7% | 15.66 | 13.99 | 5.81 / 2.11 | 5.68 / 2.48 |
+| 7 | **0.420** (pulldown) | **0.369** (pullup) | **-2.11e+03** (pullup) | 937 | 12.35 | 12.72 | +2.1% | 16.01 | 14.16 | 5.82 / 2.11 | 5.67 / 2.53 |
+| 8 | **0.406** (pulldown) | **0.354** (pullup) | **-2.28e+03** (pullup) | 933 | 12.39 | 12.73 | +2.5% | 16.3 | 14.31 | 5.83 / 2.11 | 5.66 / 2.58 |
 
 Margins are the worse side of each condition and form; a margin in bold misses, with its side. Growth is the last leaf's worse edge against one leaf alone.
 
@@ -431,7 +492,7 @@ on any disagreement. A count past the largest run has no study figure, and its f
 | --- | --- |
 | command | `tclsh study/leaves.tcl run -netlists build/extracted -samples 200 -out build/study/leaves/results.txt` |
 | date | 2026-12-23 |
-| commit | e315ea4 with uncommitted changes |
+| commit | 5bfe26d with uncommitted changes |
 
 ## What the leaf would need
 
@@ -464,14 +525,14 @@ for the leaf with one olka_skfoot_4 and for the leaf alone. The delay is the wor
 both edges in the shared setup of study/transitions.tcl, the surroundings of the leaf's Liberty with
 3 neighbours whose inputs follow Z, at a load of 0.0234 pF and an input slew of 0.0966 ns.
 
-The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-23, commit e315ea4 with uncommitted changes.
+The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-23, commit 5bfe26d with uncommitted changes.
 
 ### Answers
 
 | sweep | answer | costs at | conditions met there | missed at the last point, best margin |
 | --- | --- | --- | --- | --- |
 | keeper length | 2.86 um | 2.86 um (answer) | 16 of 16 | none |
-| stack width | none from x 1 to 8 | x 2.5 (best) | 15 of 16 | `0.45/pullup/hold/linear` -441 at x 8 |
+| stack width | none from x 1 to 8 | x 2.5 (best) | 15 of 16 | `0.45/pullup/hold/linear` -438 at x 8 |
 
 ### Cost against the drawn leaf
 
@@ -487,20 +548,20 @@ The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samp
 | --- | --- | --- | --- | --- | --- | --- |
 | `0.6/pullup/write/linear` | 1.00 | 5.12 | 5.12 at 4.00 um | 0.875 at 0.26 um | falls, then rises | 0.52 um |
 | `0.6/pullup/write/ln` | 0.828 | 5.14 | 5.14 at 4.00 um | 0.828 at 0.13 um | rises | 0.52 um |
-| `0.6/pullup/hold/linear` | 1.50e+04 | 6.46e+03 | 3.59e+04 at 0.26 um | 6.46e+03 at 4.00 um | rises, then falls | 0.13 um |
-| `0.6/pullup/hold/ln` | 1.84e+04 | 6.06e+03 | 3.43e+04 at 0.26 um | 6.06e+03 at 4.00 um | rises, then falls | 0.13 um |
+| `0.6/pullup/hold/linear` | 1.45e+04 | 6.45e+03 | 3.41e+04 at 0.26 um | 6.45e+03 at 4.00 um | rises, then falls | 0.13 um |
+| `0.6/pullup/hold/ln` | 1.78e+04 | 6.05e+03 | 3.28e+04 at 0.26 um | 6.05e+03 at 4.00 um | rises, then falls | 0.13 um |
 | `0.6/pulldown/write/linear` | 1.46 | 24.5 | 24.5 at 4.00 um | 1.46 at 0.13 um | rises | 0.13 um |
 | `0.6/pulldown/write/ln` | 1.44 | 26.0 | 26.0 at 4.00 um | 1.44 at 0.13 um | rises | 0.13 um |
-| `0.6/pulldown/hold/linear` | 2.52e+04 | 2.31e+03 | 2.52e+04 at 0.13 um | 2.31e+03 at 4.00 um | falls | 0.13 um |
-| `0.6/pulldown/hold/ln` | 2.27e+04 | 1.94e+03 | 2.27e+04 at 0.13 um | 1.94e+03 at 4.00 um | falls | 0.13 um |
+| `0.6/pulldown/hold/linear` | 2.00e+04 | 754 | 2.00e+04 at 0.13 um | 754 at 4.00 um | falls | 0.13 um |
+| `0.6/pulldown/hold/ln` | 1.81e+04 | 710 | 1.81e+04 at 0.13 um | 710 at 4.00 um | falls | 0.13 um |
 | `0.45/pullup/write/linear` | 0.749 | 1.32 | 1.32 at 4.00 um | 0.379 at 0.39 um | falls, then rises | 2.86 um |
 | `0.45/pullup/write/ln` | 0.435 | 1.35 | 1.35 at 4.00 um | 0.357 at 0.26 um | falls, then rises | 2.73 um |
-| `0.45/pullup/hold/linear` | -1.58e+03 | 3.24e+03 | 1.00e+04 at 0.39 um | -1.58e+03 at 0.13 um | rises, then falls | 0.26 um |
-| `0.45/pullup/hold/ln` | 973 | 3.04e+03 | 9.66e+03 at 0.39 um | 973 at 0.13 um | rises, then falls | 0.13 um |
+| `0.45/pullup/hold/linear` | -1.53e+03 | 3.23e+03 | 9.80e+03 at 0.52 um | -1.53e+03 at 0.13 um | rises, then falls | 0.26 um |
+| `0.45/pullup/hold/ln` | 945 | 3.04e+03 | 9.41e+03 at 0.39 um | 945 at 0.13 um | rises, then falls | 0.13 um |
 | `0.45/pulldown/write/linear` | 0.520 | 4.60 | 4.60 at 4.00 um | 0.520 at 0.13 um | rises | 0.65 um |
-| `0.45/pulldown/write/ln` | 0.613 | 6.59 | 6.59 at 4.00 um | 0.613 at 0.13 um | rises | 0.39 um |
-| `0.45/pulldown/hold/linear` | 1.26e+03 | 750 | 3.07e+03 at 0.26 um | 750 at 4.00 um | rises, then falls | 0.13 um |
-| `0.45/pulldown/hold/ln` | 1.91e+03 | 612 | 2.73e+03 at 0.26 um | 612 at 4.00 um | rises, then falls | 0.13 um |
+| `0.45/pulldown/write/ln` | 0.613 | 6.58 | 6.58 at 4.00 um | 0.613 at 0.13 um | rises | 0.39 um |
+| `0.45/pulldown/hold/linear` | 970 | 211 | 1.13e+03 at 0.26 um | 211 at 4.00 um | rises, then falls | 0.13 um |
+| `0.45/pulldown/hold/ln` | 1.49e+03 | 199 | 1.49e+03 at 0.13 um | 199 at 4.00 um | falls | 0.13 um |
 
 ### Keeper length by point
 
@@ -508,37 +569,37 @@ The worst margin of each condition and form over both supplies and sides, with t
 
 | point | write linear | write ln | hold linear | hold ln | met |
 | --- | --- | --- | --- | --- | --- |
-| 0.13 um | 0.520 (0.45 V pulldown) | 0.435 (0.45 V pullup) | -1.58e+03 (0.45 V pullup) | 973 (0.45 V pullup) | 10 of 16 |
-| 0.26 um | 0.387 (0.45 V pullup) | 0.357 (0.45 V pullup) | 3.07e+03 (0.45 V pulldown) | 2.73e+03 (0.45 V pulldown) | 10 of 16 |
-| 0.39 um | 0.379 (0.45 V pullup) | 0.370 (0.45 V pullup) | 3.00e+03 (0.45 V pulldown) | 2.57e+03 (0.45 V pulldown) | 11 of 16 |
-| 0.52 um | 0.400 (0.45 V pullup) | 0.397 (0.45 V pullup) | 2.79e+03 (0.45 V pulldown) | 2.35e+03 (0.45 V pulldown) | 13 of 16 |
-| 0.65 um | 0.429 (0.45 V pullup) | 0.429 (0.45 V pullup) | 2.60e+03 (0.45 V pulldown) | 2.17e+03 (0.45 V pulldown) | 14 of 16 |
-| 0.78 um | 0.461 (0.45 V pullup) | 0.464 (0.45 V pullup) | 2.41e+03 (0.45 V pulldown) | 2.00e+03 (0.45 V pulldown) | 14 of 16 |
-| 0.91 um | 0.495 (0.45 V pullup) | 0.499 (0.45 V pullup) | 2.23e+03 (0.45 V pulldown) | 1.84e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.04 um | 0.529 (0.45 V pullup) | 0.536 (0.45 V pullup) | 2.08e+03 (0.45 V pulldown) | 1.71e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.17 um | 0.565 (0.45 V pullup) | 0.572 (0.45 V pullup) | 1.94e+03 (0.45 V pulldown) | 1.59e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.30 um | 0.600 (0.45 V pullup) | 0.609 (0.45 V pullup) | 1.81e+03 (0.45 V pulldown) | 1.48e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.43 um | 0.635 (0.45 V pullup) | 0.646 (0.45 V pullup) | 1.69e+03 (0.45 V pulldown) | 1.39e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.56 um | 0.671 (0.45 V pullup) | 0.683 (0.45 V pullup) | 1.59e+03 (0.45 V pulldown) | 1.30e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.69 um | 0.707 (0.45 V pullup) | 0.720 (0.45 V pullup) | 1.50e+03 (0.45 V pulldown) | 1.23e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.82 um | 0.742 (0.45 V pullup) | 0.756 (0.45 V pullup) | 1.42e+03 (0.45 V pulldown) | 1.16e+03 (0.45 V pulldown) | 14 of 16 |
-| 1.95 um | 0.777 (0.45 V pullup) | 0.793 (0.45 V pullup) | 1.35e+03 (0.45 V pulldown) | 1.10e+03 (0.45 V pulldown) | 14 of 16 |
-| 2.08 um | 0.813 (0.45 V pullup) | 0.830 (0.45 V pullup) | 1.28e+03 (0.45 V pulldown) | 1.05e+03 (0.45 V pulldown) | 14 of 16 |
-| 2.21 um | 0.848 (0.45 V pullup) | 0.866 (0.45 V pullup) | 1.22e+03 (0.45 V pulldown) | 998 (0.45 V pulldown) | 14 of 16 |
-| 2.34 um | 0.883 (0.45 V pullup) | 0.902 (0.45 V pullup) | 1.17e+03 (0.45 V pulldown) | 954 (0.45 V pulldown) | 14 of 16 |
-| 2.47 um | 0.918 (0.45 V pullup) | 0.938 (0.45 V pullup) | 1.12e+03 (0.45 V pulldown) | 913 (0.45 V pulldown) | 14 of 16 |
-| 2.60 um | 0.953 (0.45 V pullup) | 0.974 (0.45 V pullup) | 1.07e+03 (0.45 V pulldown) | 876 (0.45 V pulldown) | 14 of 16 |
-| 2.73 um | 0.987 (0.45 V pullup) | 1.01 (0.45 V pullup) | 1.03e+03 (0.45 V pulldown) | 842 (0.45 V pulldown) | 15 of 16 |
-| **2.86 um** | 1.02 (0.45 V pullup) | 1.04 (0.45 V pullup) | 993 (0.45 V pulldown) | 811 (0.45 V pulldown) | 16 of 16 |
-| 2.99 um | 1.06 (0.45 V pullup) | 1.08 (0.45 V pullup) | 957 (0.45 V pulldown) | 781 (0.45 V pulldown) | 16 of 16 |
-| 3.12 um | 1.09 (0.45 V pullup) | 1.12 (0.45 V pullup) | 924 (0.45 V pulldown) | 754 (0.45 V pulldown) | 16 of 16 |
-| 3.25 um | 1.12 (0.45 V pullup) | 1.15 (0.45 V pullup) | 893 (0.45 V pulldown) | 729 (0.45 V pulldown) | 16 of 16 |
-| 3.38 um | 1.16 (0.45 V pullup) | 1.19 (0.45 V pullup) | 865 (0.45 V pulldown) | 705 (0.45 V pulldown) | 16 of 16 |
-| 3.51 um | 1.19 (0.45 V pullup) | 1.22 (0.45 V pullup) | 838 (0.45 V pulldown) | 683 (0.45 V pulldown) | 16 of 16 |
-| 3.64 um | 1.23 (0.45 V pullup) | 1.26 (0.45 V pullup) | 812 (0.45 V pulldown) | 663 (0.45 V pulldown) | 16 of 16 |
-| 3.77 um | 1.26 (0.45 V pullup) | 1.29 (0.45 V pullup) | 789 (0.45 V pulldown) | 643 (0.45 V pulldown) | 16 of 16 |
-| 3.90 um | 1.29 (0.45 V pullup) | 1.32 (0.45 V pullup) | 766 (0.45 V pulldown) | 625 (0.45 V pulldown) | 16 of 16 |
-| 4.00 um | 1.32 (0.45 V pullup) | 1.35 (0.45 V pullup) | 750 (0.45 V pulldown) | 612 (0.45 V pulldown) | 16 of 16 |
+| 0.13 um | 0.520 (0.45 V pulldown) | 0.435 (0.45 V pullup) | -1.53e+03 (0.45 V pullup) | 945 (0.45 V pullup) | 10 of 16 |
+| 0.26 um | 0.387 (0.45 V pullup) | 0.357 (0.45 V pullup) | 1.13e+03 (0.45 V pulldown) | 909 (0.45 V pulldown) | 10 of 16 |
+| 0.39 um | 0.379 (0.45 V pullup) | 0.370 (0.45 V pullup) | 732 (0.45 V pulldown) | 426 (0.45 V pulldown) | 11 of 16 |
+| 0.52 um | 0.400 (0.45 V pullup) | 0.397 (0.45 V pullup) | 570 (0.45 V pulldown) | 302 (0.45 V pulldown) | 13 of 16 |
+| 0.65 um | 0.429 (0.45 V pullup) | 0.429 (0.45 V pullup) | 476 (0.45 V pulldown) | 263 (0.45 V pulldown) | 14 of 16 |
+| 0.78 um | 0.461 (0.45 V pullup) | 0.464 (0.45 V pullup) | 437 (0.45 V pulldown) | 255 (0.45 V pulldown) | 14 of 16 |
+| 0.91 um | 0.495 (0.45 V pullup) | 0.499 (0.45 V pullup) | 402 (0.45 V pulldown) | 266 (0.45 V pulldown) | 14 of 16 |
+| 1.04 um | 0.529 (0.45 V pullup) | 0.536 (0.45 V pullup) | 381 (0.45 V pulldown) | 262 (0.45 V pulldown) | 14 of 16 |
+| 1.17 um | 0.565 (0.45 V pullup) | 0.572 (0.45 V pullup) | 364 (0.45 V pulldown) | 276 (0.45 V pulldown) | 14 of 16 |
+| 1.30 um | 0.600 (0.45 V pullup) | 0.609 (0.45 V pullup) | 354 (0.45 V pulldown) | 307 (0.45 V pulldown) | 14 of 16 |
+| 1.43 um | 0.635 (0.45 V pullup) | 0.646 (0.45 V pullup) | 338 (0.45 V pulldown) | 296 (0.45 V pulldown) | 14 of 16 |
+| 1.56 um | 0.671 (0.45 V pullup) | 0.683 (0.45 V pullup) | 325 (0.45 V pulldown) | 286 (0.45 V pulldown) | 14 of 16 |
+| 1.69 um | 0.707 (0.45 V pullup) | 0.720 (0.45 V pullup) | 313 (0.45 V pulldown) | 278 (0.45 V pulldown) | 14 of 16 |
+| 1.82 um | 0.742 (0.45 V pullup) | 0.756 (0.45 V pullup) | 302 (0.45 V pulldown) | 270 (0.45 V pulldown) | 14 of 16 |
+| 1.95 um | 0.777 (0.45 V pullup) | 0.793 (0.45 V pullup) | 293 (0.45 V pulldown) | 263 (0.45 V pulldown) | 14 of 16 |
+| 2.08 um | 0.813 (0.45 V pullup) | 0.830 (0.45 V pullup) | 284 (0.45 V pulldown) | 257 (0.45 V pulldown) | 14 of 16 |
+| 2.21 um | 0.848 (0.45 V pullup) | 0.866 (0.45 V pullup) | 277 (0.45 V pulldown) | 251 (0.45 V pulldown) | 14 of 16 |
+| 2.34 um | 0.883 (0.45 V pullup) | 0.902 (0.45 V pullup) | 270 (0.45 V pulldown) | 246 (0.45 V pulldown) | 14 of 16 |
+| 2.47 um | 0.918 (0.45 V pullup) | 0.938 (0.45 V pullup) | 263 (0.45 V pulldown) | 241 (0.45 V pulldown) | 14 of 16 |
+| 2.60 um | 0.953 (0.45 V pullup) | 0.974 (0.45 V pullup) | 257 (0.45 V pulldown) | 236 (0.45 V pulldown) | 14 of 16 |
+| 2.73 um | 0.987 (0.45 V pullup) | 1.01 (0.45 V pullup) | 252 (0.45 V pulldown) | 232 (0.45 V pulldown) | 15 of 16 |
+| **2.86 um** | 1.02 (0.45 V pullup) | 1.04 (0.45 V pullup) | 246 (0.45 V pulldown) | 228 (0.45 V pulldown) | 16 of 16 |
+| 2.99 um | 1.06 (0.45 V pullup) | 1.08 (0.45 V pullup) | 242 (0.45 V pulldown) | 224 (0.45 V pulldown) | 16 of 16 |
+| 3.12 um | 1.09 (0.45 V pullup) | 1.12 (0.45 V pullup) | 237 (0.45 V pulldown) | 220 (0.45 V pulldown) | 16 of 16 |
+| 3.25 um | 1.12 (0.45 V pullup) | 1.15 (0.45 V pullup) | 233 (0.45 V pulldown) | 217 (0.45 V pulldown) | 16 of 16 |
+| 3.38 um | 1.16 (0.45 V pullup) | 1.19 (0.45 V pullup) | 228 (0.45 V pulldown) | 213 (0.45 V pulldown) | 16 of 16 |
+| 3.51 um | 1.19 (0.45 V pullup) | 1.22 (0.45 V pullup) | 225 (0.45 V pulldown) | 210 (0.45 V pulldown) | 16 of 16 |
+| 3.64 um | 1.23 (0.45 V pullup) | 1.26 (0.45 V pullup) | 221 (0.45 V pulldown) | 207 (0.45 V pulldown) | 16 of 16 |
+| 3.77 um | 1.26 (0.45 V pullup) | 1.29 (0.45 V pullup) | 217 (0.45 V pulldown) | 204 (0.45 V pulldown) | 16 of 16 |
+| 3.90 um | 1.29 (0.45 V pullup) | 1.32 (0.45 V pullup) | 214 (0.45 V pulldown) | 201 (0.45 V pulldown) | 16 of 16 |
+| 4.00 um | 1.32 (0.45 V pullup) | 1.35 (0.45 V pullup) | 211 (0.45 V pulldown) | 199 (0.45 V pulldown) | 16 of 16 |
 
 ### Stack width by condition
 
@@ -546,20 +607,20 @@ The worst margin of each condition and form over both supplies and sides, with t
 | --- | --- | --- | --- | --- | --- | --- |
 | `0.6/pullup/write/linear` | 1.00 | 7.53 | 7.53 at x 8 | 1.00 at x 1 | rises | x 1 |
 | `0.6/pullup/write/ln` | 0.828 | 6.02 | 6.02 at x 8 | 0.828 at x 1 | rises | x 1.25 |
-| `0.6/pullup/hold/linear` | 1.50e+04 | 2.89e+03 | 1.50e+04 at x 1 | 2.89e+03 at x 8 | falls | x 1 |
-| `0.6/pullup/hold/ln` | 1.84e+04 | 4.11e+03 | 1.84e+04 at x 1 | 4.11e+03 at x 8 | falls | x 1 |
+| `0.6/pullup/hold/linear` | 1.45e+04 | 2.87e+03 | 1.45e+04 at x 1 | 2.87e+03 at x 8 | falls | x 1 |
+| `0.6/pullup/hold/ln` | 1.78e+04 | 4.09e+03 | 1.78e+04 at x 1 | 4.09e+03 at x 8 | falls | x 1 |
 | `0.6/pulldown/write/linear` | 1.46 | 22.6 | 22.6 at x 8 | 1.46 at x 1 | rises | x 1 |
 | `0.6/pulldown/write/ln` | 1.44 | 21.0 | 21.0 at x 8 | 1.44 at x 1 | rises | x 1 |
-| `0.6/pulldown/hold/linear` | 2.52e+04 | 2.50e+03 | 2.52e+04 at x 1 | 2.50e+03 at x 8 | falls | x 1 |
-| `0.6/pulldown/hold/ln` | 2.27e+04 | 2.63e+03 | 2.27e+04 at x 1 | 2.63e+03 at x 8 | falls | x 1 |
+| `0.6/pulldown/hold/linear` | 2.00e+04 | 2.46e+03 | 2.00e+04 at x 1 | 2.46e+03 at x 8 | falls | x 1 |
+| `0.6/pulldown/hold/ln` | 1.81e+04 | 2.59e+03 | 1.81e+04 at x 1 | 2.59e+03 at x 8 | falls | x 1 |
 | `0.45/pullup/write/linear` | 0.749 | 6.55 | 6.55 at x 8 | 0.749 at x 1 | rises | x 1.5 |
 | `0.45/pullup/write/ln` | 0.435 | 3.57 | 3.57 at x 8 | 0.435 at x 1 | rises | x 2.5 |
-| `0.45/pullup/hold/linear` | -1.58e+03 | -441 | -441 at x 8 | -1.58e+03 at x 1 | rises | never |
-| `0.45/pullup/hold/ln` | 973 | 211 | 973 at x 1 | 211 at x 8 | falls | x 1 |
+| `0.45/pullup/hold/linear` | -1.53e+03 | -438 | -438 at x 8 | -1.53e+03 at x 1 | rises | never |
+| `0.45/pullup/hold/ln` | 945 | 209 | 945 at x 1 | 209 at x 8 | falls | x 1 |
 | `0.45/pulldown/write/linear` | 0.520 | 17.1 | 17.1 at x 8 | 0.520 at x 1 | rises | x 1.5 |
 | `0.45/pulldown/write/ln` | 0.613 | 14.1 | 14.1 at x 8 | 0.613 at x 1 | rises | x 1.5 |
-| `0.45/pulldown/hold/linear` | 1.26e+03 | 106 | 1.26e+03 at x 1 | 106 at x 8 | falls | x 1 |
-| `0.45/pulldown/hold/ln` | 1.91e+03 | 220 | 1.91e+03 at x 1 | 220 at x 8 | falls | x 1 |
+| `0.45/pulldown/hold/linear` | 970 | 104 | 970 at x 1 | 104 at x 8 | falls | x 1 |
+| `0.45/pulldown/hold/ln` | 1.49e+03 | 216 | 1.49e+03 at x 1 | 216 at x 8 | falls | x 1 |
 
 ### Stack width by point
 
@@ -567,19 +628,19 @@ The worst margin of each condition and form over both supplies and sides, with t
 
 | point | write linear | write ln | hold linear | hold ln | met |
 | --- | --- | --- | --- | --- | --- |
-| x 1 | 0.520 (0.45 V pulldown) | 0.435 (0.45 V pullup) | -1.58e+03 (0.45 V pullup) | 973 (0.45 V pullup) | 10 of 16 |
-| x 1.25 | 0.804 (0.45 V pulldown) | 0.551 (0.45 V pullup) | -1.45e+03 (0.45 V pullup) | 854 (0.45 V pullup) | 11 of 16 |
-| x 1.5 | 1.12 (0.45 V pulldown) | 0.664 (0.45 V pullup) | -1.35e+03 (0.45 V pullup) | 762 (0.45 V pullup) | 14 of 16 |
-| x 1.75 | 1.38 (0.45 V pullup) | 0.777 (0.45 V pullup) | -1.25e+03 (0.45 V pullup) | 690 (0.45 V pullup) | 14 of 16 |
-| x 2 | 1.58 (0.45 V pullup) | 0.889 (0.45 V pullup) | -1.17e+03 (0.45 V pullup) | 630 (0.45 V pullup) | 14 of 16 |
-| **x 2.5** | 2.00 (0.45 V pullup) | 1.11 (0.45 V pullup) | -1.03e+03 (0.45 V pullup) | 538 (0.45 V pullup) | 15 of 16 |
-| x 3 | 2.41 (0.45 V pullup) | 1.33 (0.45 V pullup) | -921 (0.45 V pullup) | 470 (0.45 V pullup) | 15 of 16 |
-| x 3.5 | 2.82 (0.45 V pullup) | 1.56 (0.45 V pullup) | -831 (0.45 V pullup) | 418 (0.45 V pullup) | 15 of 16 |
-| x 4 | 3.23 (0.45 V pullup) | 1.78 (0.45 V pullup) | -757 (0.45 V pullup) | 376 (0.45 V pullup) | 15 of 16 |
-| x 5 | 4.06 (0.45 V pullup) | 2.23 (0.45 V pullup) | -642 (0.45 V pullup) | 314 (0.45 V pullup) | 15 of 16 |
-| x 6 | 4.89 (0.45 V pullup) | 2.67 (0.45 V pullup) | -558 (0.45 V pullup) | 270 (0.45 V pullup) | 15 of 16 |
-| x 7 | 5.72 (0.45 V pullup) | 3.12 (0.45 V pullup) | -493 (0.45 V pullup) | 237 (0.45 V pullup) | 15 of 16 |
-| x 8 | 6.55 (0.45 V pullup) | 3.57 (0.45 V pullup) | -441 (0.45 V pullup) | 211 (0.45 V pullup) | 15 of 16 |
+| x 1 | 0.520 (0.45 V pulldown) | 0.435 (0.45 V pullup) | -1.53e+03 (0.45 V pullup) | 945 (0.45 V pullup) | 10 of 16 |
+| x 1.25 | 0.804 (0.45 V pulldown) | 0.551 (0.45 V pullup) | -1.41e+03 (0.45 V pullup) | 832 (0.45 V pullup) | 11 of 16 |
+| x 1.5 | 1.12 (0.45 V pulldown) | 0.664 (0.45 V pullup) | -1.31e+03 (0.45 V pullup) | 744 (0.45 V pullup) | 14 of 16 |
+| x 1.75 | 1.38 (0.45 V pullup) | 0.777 (0.45 V pullup) | -1.22e+03 (0.45 V pullup) | 675 (0.45 V pullup) | 14 of 16 |
+| x 2 | 1.58 (0.45 V pullup) | 0.889 (0.45 V pullup) | -1.14e+03 (0.45 V pullup) | 618 (0.45 V pullup) | 14 of 16 |
+| **x 2.5** | 2.00 (0.45 V pullup) | 1.11 (0.45 V pullup) | -1.01e+03 (0.45 V pullup) | 529 (0.45 V pullup) | 15 of 16 |
+| x 3 | 2.41 (0.45 V pullup) | 1.33 (0.45 V pullup) | -906 (0.45 V pullup) | 463 (0.45 V pullup) | 15 of 16 |
+| x 3.5 | 2.82 (0.45 V pullup) | 1.56 (0.45 V pullup) | -820 (0.45 V pullup) | 412 (0.45 V pullup) | 15 of 16 |
+| x 4 | 3.23 (0.45 V pullup) | 1.78 (0.45 V pullup) | -748 (0.45 V pullup) | 372 (0.45 V pullup) | 15 of 16 |
+| x 5 | 4.06 (0.45 V pullup) | 2.23 (0.45 V pullup) | -636 (0.45 V pullup) | 311 (0.45 V pullup) | 15 of 16 |
+| x 6 | 4.89 (0.45 V pullup) | 2.67 (0.45 V pullup) | -553 (0.45 V pullup) | 267 (0.45 V pullup) | 15 of 16 |
+| x 7 | 5.72 (0.45 V pullup) | 3.12 (0.45 V pullup) | -489 (0.45 V pullup) | 235 (0.45 V pullup) | 15 of 16 |
+| x 8 | 6.55 (0.45 V pullup) | 3.57 (0.45 V pullup) | -438 (0.45 V pullup) | 209 (0.45 V pullup) | 15 of 16 |
 
 
 ## Lowest supply
@@ -590,7 +651,7 @@ keeping each state in every input pattern that holds, at tt 125 C. Both are judg
 operating point starts from the old state, with the state node (`x_`, or `keep` of the kit-built C-element)
 held at its old level through 1 ohm, which a DC sweep then lets go to 1e15 ohm in one step. Gmin and
 source stepping, which would start again from 0 V, are off. A point that does not converge that way
-(2380 points in this run) is let go again a decade at a time, each decade solved from the one before,
+(3806 points in this run) is let go again a decade at a time, each decade solved from the one before,
 from 1 S to 1e-15 S. A .nodeset would need a reset of ngspice for every supply. A write applies every input
 vector that forces the new state, and is met when the state node ends within 10% of VDD from its
 new rail. A hold is met when it ends within 10% of its own rail. The seeds are the invariant's, so
@@ -608,9 +669,9 @@ column has the neighbours of the Liberty, which follow Z.
 
 | | |
 |---|---|
-| command | `tclsh study/supply.tcl run -netlists build/extracted -samples 200 -section mos_tt_mismatch -out build/study/supply/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1` |
+| command | `tclsh study/supply.tcl run -netlists build/extracted -samples 200 -section mos_tt_mismatch -out build/study/supply/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
 | date | 2026-12-23 |
-| commit | e315ea4 with uncommitted changes |
+| commit | 5bfe26d with uncommitted changes |
 | model section | mos_tt_mismatch, nominal mos_tt |
 | samples | 200, seeds 1 to 200 |
 
@@ -621,6 +682,8 @@ column has the neighbours of the Liberty, which follow Z.
 | olka_c2sk_1, alone on one foot | 0.397 V | 46 | below 0.10 V | 0.236 V | 128 | 0.159 V | 0.193, 0.354, 1.74, 12.9 |
 | olka_c2sk_1, 3 neighbours holding | 0.415 V | 46 | below 0.10 V | 0.236 V | 128 | 0.161 V | 0.252, 0.484, 2.18, 15.2 |
 | olka_ac2_wk_1 | 0.336 V | 54 | 0.105 V | 0.236 V | 91 | 0.162 V | 0.183, 0.332, 1.59, 12.9 |
+| olka_c2_cfb_1 | 0.110 V | 12 | below 0.10 V | 0.243 V | 173 | 0.184 V | 0.18, 0.329, 1.56, 11.9 |
+| olka_c2r_wk_1 | 0.384 V | 54 | 0.114 V | 0.259 V | 173 | 0.181 V | 0.228, 0.439, 2.38, 21.4 |
 | kit_c2 (kit cells) | 0.122 V | 164 | 0.104 V | 0.176 V | 113 | 0.154 V | 0.27, 0.527, 2.8, 22.8 |
 
 These samples fail at some supply of the scan and pass again at the floor of 0.10 V, so a search that tried only the two ends would have missed them:
@@ -628,6 +691,7 @@ These samples fail at some supply of the scan and pass again at the floor of 0.1
 - olka_c2_wk_1, write: 8 samples (seeds 26, 30, 42, 91, 94, 130, 131, 149)
 - olka_c2sk_1, alone on one foot, write: 6 samples (seeds 9, 65, 72, 111, 114, 159)
 - olka_c2sk_1, 3 neighbours holding, write: 7 samples (seeds 9, 65, 72, 111, 114, 159, 168)
+- olka_c2r_wk_1, write: 9 samples (seeds 17, 26, 30, 42, 51, 91, 94, 131, 149)
 
 ### Second opinion
 
@@ -651,6 +715,13 @@ A linear sweep in 1 mV steps over the last bracket of each search, on its worst 
 | olka_ac2_wk_1 | write | nominal | - | 0.10375 to 0.105 | fail, fail, pass | 0.105 | yes |
 | olka_ac2_wk_1 | hold | mismatch | 91 | 0.234063 to 0.235625 | fail, pass, pass | 0.235 | yes |
 | olka_ac2_wk_1 | hold | nominal | - | 0.160625 to 0.162187 | fail, fail, fail, pass | 0.162187 | yes |
+| olka_c2_cfb_1 | write | mismatch | 12 | 0.10875 to 0.11 | fail, fail, pass | 0.11 | yes |
+| olka_c2_cfb_1 | hold | mismatch | 173 | 0.241875 to 0.243438 | fail, fail, pass, pass | 0.243 | yes |
+| olka_c2_cfb_1 | hold | nominal | - | 0.1825 to 0.184063 | fail, fail, pass, pass | 0.184 | yes |
+| olka_c2r_wk_1 | write | mismatch | 54 | 0.3825 to 0.384062 | fail, fail, pass, pass | 0.384 | yes |
+| olka_c2r_wk_1 | write | nominal | - | 0.1125 to 0.11375 | fail, fail, pass | 0.11375 | yes |
+| olka_c2r_wk_1 | hold | mismatch | 173 | 0.2575 to 0.259062 | fail, pass, pass, pass | 0.258 | yes |
+| olka_c2r_wk_1 | hold | nominal | - | 0.179375 to 0.180938 | fail, fail, pass | 0.180938 | yes |
 | kit_c2 (kit cells) | write | mismatch | 164 | 0.12 to 0.121562 | fail, pass, pass | 0.121 | yes |
 | kit_c2 (kit cells) | write | nominal | - | 0.1025 to 0.10375 | fail, pass, pass | 0.103 | yes |
 | kit_c2 (kit cells) | hold | mismatch | 113 | 0.174687 to 0.17625 | fail, fail, pass, pass | 0.176 | yes |
@@ -689,7 +760,7 @@ condition and these checks.
 
 |  | mismatch run | global run |
 | --- | --- | --- |
-| command | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_mismatch -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/results.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1` | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_stat -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/stat.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1` |
+| command | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_mismatch -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/results.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2_cfb_1 olka_c2r_wk_1` | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_stat -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/stat.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
 | date | 2026-12-23 | 2026-12-23 |
 | model section | mos_tt_mismatch | mos_tt_stat |
 | samples | 200 | 200 |
@@ -712,7 +783,7 @@ Section mos_tt_stat of cornerMOSlv.lib includes sg13g2_moslv_stat.lib and sg13g2
 
 ### Verdicts
 
-The judge finds 96 conditions, 90 met, 6 listed misses, 0 unlisted misses, 0 stale rows.
+The judge finds 160 conditions, 153 met, 7 listed misses, 0 unlisted misses, 0 stale rows.
 The global run's margins are given beside the mismatch run's and do not judge.
 Margins are the worst over the hold patterns of each form. Currents are the extreme samples of the run, with their seeds, and the hold's weaker current is the judged pattern.
 
@@ -724,69 +795,112 @@ These misses are listed in signoff/pending, with the reasons given there:
 - `study:invariant:olka_c2sk_1/tt/0.45/pullup/hold/linear`: margin -1580 at K = 6: keeper Ion - 3 sigma is negative for a log-normal current at every K from 1 to 20; the ln form is met at 973
 - `study:invariant:olka_c2sk_1/tt/0.45/pulldown/write/linear`: margin 0.520 at K = 6 (0.547 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
 - `study:invariant:olka_c2sk_1/tt/0.45/pulldown/write/ln`: margin 0.613 at K = 6 (0.650 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
+- `study:invariant:olka_c2_cfb_1/tt/0.45/pullup/hold/linear`: margin -682: keeper Ion - 3 sigma is negative for a log-normal current (R5), since the keeper's two minimum devices in series are subthreshold at 0.45 V; the ln form is met at 583, and the cell has no foot to lengthen
 
 ### olka_c2_wk_1
 
 | VDD (V) | side | condition | linear | ln | linear, global | ln, global | verdict | stronger current, min to max (seed) | weaker current, min to max (seed) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | 1.2 | pullup | write | 11.5 | 11.5 | 9.30 | 9.22 | met | stack Ion 92.7 uA (36) to 102 uA (174) | keeper Ioff 6.56 uA (39) to 8.13 uA (54) |
-| 1.2 | pullup | hold | 2.32e+04 | 2.25e+04 | 1.35e+04 | 1.02e+04 | met | keeper Ion 2.06 uA (80) to 2.41 uA (167) | stack Ioff A1B0 49.7 pA (137) to 93.2 pA (174) |
+| 1.2 | pullup | hold | 2.26e+04 | 2.20e+04 | 1.30e+04 | 9.84e+03 | met | keeper Ion 2.06 uA (80) to 2.41 uA (167) | stack Ioff A1B0 50.9 pA (137) to 96.0 pA (174) |
 | 1.2 | pulldown | write | 55.2 | 55.2 | 39.9 | 41.6 | met | stack Ion 131 uA (11) to 149 uA (86) | keeper Ioff 2.02 uA (8) to 2.30 uA (58) |
-| 1.2 | pulldown | hold | 1.29e+04 | 1.22e+04 | 3.77e+03 | 1.74e+03 | met | keeper Ion 645 nA (120) to 726 nA (58) | stack Ioff A0B1 21.5 pA (49) to 61.0 pA (50) |
+| 1.2 | pulldown | hold | 1.07e+04 | 1.00e+04 | 3.03e+03 | 1.40e+03 | met | keeper Ion 645 nA (120) to 726 nA (58) | stack Ioff A0B1 23.2 pA (49) to 83.2 pA (54) |
 | 0.9 | pullup | write | 8.97 | 8.87 | 6.22 | 6.05 | met | stack Ion 36.1 uA (43) to 40.5 uA (174) | keeper Ioff 2.82 uA (173) to 4.11 uA (54) |
-| 0.9 | pullup | hold | 2.11e+04 | 2.01e+04 | 1.04e+04 | 6.87e+03 | met | keeper Ion 1.14 uA (80) to 1.35 uA (92) | stack Ioff A1B0 26.5 pA (137) to 56.3 pA (174) |
+| 0.9 | pullup | hold | 2.05e+04 | 1.96e+04 | 9.96e+03 | 6.57e+03 | met | keeper Ion 1.14 uA (80) to 1.35 uA (92) | stack Ioff A1B0 27.4 pA (137) to 58.5 pA (174) |
 | 0.9 | pulldown | write | 40.6 | 40.8 | 18.8 | 23.1 | met | stack Ion 42.8 uA (11) to 54.1 uA (86) | keeper Ioff 843 nA (8) to 991 nA (24) |
-| 0.9 | pulldown | hold | 9.65e+03 | 8.66e+03 | 2.35e+03 | 970 | met | keeper Ion 322 nA (120) to 369 nA (58) | stack Ioff A0B1 10.4 pA (49) to 42.3 pA (50) |
+| 0.9 | pulldown | hold | 7.59e+03 | 6.75e+03 | 1.84e+03 | 761 | met | keeper Ion 322 nA (120) to 369 nA (58) | stack Ioff A0B1 11.8 pA (49) to 63.4 pA (54) |
 | 0.6 | pullup | write | 4.19 | 3.85 | 1.87 | 1.72 | met | stack Ion 4.87 uA (193) to 6.06 uA (168) | keeper Ioff 421 nA (173) to 1.20 uA (54) |
-| 0.6 | pullup | hold | 7.92e+03 | 7.64e+03 | 2.38e+03 | 1.71e+03 | met | keeper Ion 276 nA (173) to 485 nA (54) | stack Ioff A1B0 18.3 pA (137) to 39.0 pA (174) |
+| 0.6 | pullup | hold | 7.66e+03 | 7.43e+03 | 2.27e+03 | 1.64e+03 | met | keeper Ion 276 nA (173) to 485 nA (54) | stack Ioff A1B0 19.0 pA (137) to 40.8 pA (174) |
 | 0.6 | pulldown | write | 14.5 | 15.5 | -7.13 | 3.54 | met | stack Ion 3.65 uA (189) to 6.53 uA (76) | keeper Ioff 152 nA (9) to 204 nA (144) |
-| 0.6 | pulldown | hold | 3.89e+03 | 3.28e+03 | 694 | 282 | met | keeper Ion 85.5 nA (8) to 104 nA (58) | stack Ioff A0B1 4.96 pA (49) to 29.0 pA (50) |
+| 0.6 | pulldown | hold | 2.88e+03 | 2.42e+03 | 527 | 215 | met | keeper Ion 85.5 nA (8) to 104 nA (58) | stack Ioff A0B1 6.10 pA (49) to 48.5 pA (54) |
 | 0.45 | pullup | write | 1.50 | 1.02 | 0.198 | 0.271 | met | stack Ion 532 nA (128) to 801 nA (168) | keeper Ioff 32.3 nA (173) to 389 nA (54) |
-| 0.45 | pullup | hold | 129 | 886 | -851 | 126 | met | keeper Ion 21.3 nA (173) to 191 nA (54) | stack Ioff A1B0 15.8 pA (137) to 33.1 pA (174) |
+| 0.45 | pullup | hold | 125 | 860 | -812 | 120 | met | keeper Ion 21.3 nA (173) to 191 nA (54) | stack Ioff A1B0 16.4 pA (137) to 34.7 pA (174) |
 | 0.45 | pulldown | write | 2.55 | 4.02 | -12.6 | 0.286 | met | stack Ion 211 nA (189) to 681 nA (76) | keeper Ioff 23.3 nA (9) to 40.8 nA (144) |
-| 0.45 | pulldown | hold | 913 | 768 | 64.4 | 46.9 | met | keeper Ion 16.1 nA (9) to 25.4 nA (144) | stack Ioff A0B1 3.53 pA (49) to 23.4 pA (50) |
+| 0.45 | pulldown | hold | 650 | 551 | 47.9 | 35.1 | met | keeper Ion 16.1 nA (9) to 25.4 nA (144) | stack Ioff A0B1 4.53 pA (49) to 42.0 pA (54) |
 
 ### olka_ac2_wk_1
 
 | VDD (V) | side | condition | linear | ln | linear, global | ln, global | verdict | stronger current, min to max (seed) | weaker current, min to max (seed) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | 1.2 | pullup | write | 20.1 | 20.1 | 16.9 | 16.8 | met | stack Ion 181 uA (122) to 214 uA (77) | keeper Ioff 7.28 uA (21) to 8.79 uA (54) |
-| 1.2 | pullup | hold | 2.62e+04 | 2.53e+04 | 1.50e+04 | 1.14e+04 | met | keeper Ion 2.35 uA (120) to 2.63 uA (119) | stack Ioff A1B0 44.5 pA (49) to 91.2 pA (50) |
+| 1.2 | pullup | hold | 2.55e+04 | 2.47e+04 | 1.45e+04 | 1.09e+04 | met | keeper Ion 2.35 uA (120) to 2.63 uA (119) | stack Ioff A1B0 46.8 pA (49) to 95.5 pA (50) |
 | 1.2 | pulldown | write | 48.8 | 48.7 | 35.8 | 37.3 | met | stack Ion 131 uA (80) to 150 uA (79) | keeper Ioff 2.17 uA (9) to 2.65 uA (147) |
-| 1.2 | pulldown | hold | 2.21e+04 | 1.77e+04 | 5.26e+03 | 1.95e+03 | met | keeper Ion 700 nA (9) to 827 nA (159) | stack Ioff A1B0 6.74 pA (148) to 39.9 pA (61) |
+| 1.2 | pulldown | hold | 1.64e+04 | 1.35e+04 | 4.03e+03 | 1.57e+03 | met | keeper Ion 700 nA (9) to 827 nA (159) | stack Ioff A1B0 8.32 pA (189) to 62.8 pA (54) |
 | 0.9 | pullup | write | 16.1 | 15.9 | 11.8 | 11.4 | met | stack Ion 71.4 uA (49) to 86.4 uA (77) | keeper Ioff 3.15 uA (173) to 4.42 uA (54) |
-| 0.9 | pullup | hold | 2.35e+04 | 2.22e+04 | 1.15e+04 | 7.58e+03 | met | keeper Ion 1.30 uA (21) to 1.47 uA (119) | stack Ioff A1B0 23.3 pA (49) to 58.3 pA (50) |
+| 0.9 | pullup | hold | 2.28e+04 | 2.16e+04 | 1.10e+04 | 7.25e+03 | met | keeper Ion 1.30 uA (21) to 1.47 uA (119) | stack Ioff A1B0 25.1 pA (49) to 61.5 pA (50) |
 | 0.9 | pulldown | write | 36.1 | 36.2 | 16.9 | 20.8 | met | stack Ion 42.3 uA (84) to 54.8 uA (79) | keeper Ioff 901 nA (9) to 1.16 uA (147) |
-| 0.9 | pulldown | hold | 1.37e+04 | 1.10e+04 | 3.09e+03 | 1.08e+03 | met | keeper Ion 347 nA (9) to 419 nA (159) | stack Ioff A1B0 5.32 pA (148) to 31.6 pA (61) |
+| 0.9 | pulldown | hold | 9.93e+03 | 8.15e+03 | 2.33e+03 | 849 | met | keeper Ion 347 nA (9) to 419 nA (159) | stack Ioff A1B0 6.62 pA (189) to 53.9 pA (54) |
 | 0.6 | pullup | write | 7.75 | 7.12 | 3.81 | 3.43 | met | stack Ion 9.67 uA (49) to 13.9 uA (50) | keeper Ioff 457 nA (173) to 1.28 uA (54) |
-| 0.6 | pullup | hold | 8.39e+03 | 8.06e+03 | 2.47e+03 | 1.81e+03 | met | keeper Ion 299 nA (173) to 521 nA (54) | stack Ioff A1B0 16.0 pA (49) to 41.9 pA (50) |
+| 0.6 | pullup | hold | 8.10e+03 | 7.82e+03 | 2.36e+03 | 1.74e+03 | met | keeper Ion 299 nA (173) to 521 nA (54) | stack Ioff A1B0 17.3 pA (49) to 44.4 pA (50) |
 | 0.6 | pulldown | write | 13.3 | 14.0 | -6.46 | 3.20 | met | stack Ion 3.50 uA (84) to 6.52 uA (79) | keeper Ioff 163 nA (9) to 243 nA (147) |
-| 0.6 | pulldown | hold | 4.91e+03 | 3.95e+03 | 876 | 311 | met | keeper Ion 92.5 nA (9) to 119 nA (147) | stack Ioff A1B0 4.00 pA (148) to 23.2 pA (61) |
+| 0.6 | pulldown | hold | 3.39e+03 | 2.81e+03 | 642 | 238 | met | keeper Ion 92.5 nA (9) to 119 nA (147) | stack Ioff A1B0 5.05 pA (189) to 44.2 pA (54) |
 | 0.45 | pullup | write | 2.67 | 1.86 | 0.413 | 0.547 | met | stack Ion 1.02 uA (49) to 1.97 uA (50) | keeper Ioff 33.1 nA (173) to 408 nA (54) |
-| 0.45 | pullup | hold | 20.4 | 881 | -969 | 126 | met | keeper Ion 21.7 nA (173) to 202 nA (54) | stack Ioff A1B0 13.8 pA (49) to 36.1 pA (50) |
+| 0.45 | pullup | hold | 19.7 | 854 | -925 | 121 | met | keeper Ion 21.7 nA (173) to 202 nA (54) | stack Ioff A1B0 14.9 pA (49) to 38.2 pA (50) |
 | 0.45 | pulldown | write | 2.82 | 3.74 | -11.6 | 0.261 | met | stack Ion 208 nA (84) to 622 nA (79) | keeper Ioff 24.8 nA (53) to 48.9 nA (147) |
-| 0.45 | pulldown | hold | 1.06e+03 | 889 | 74.4 | 50.2 | met | keeper Ion 17.3 nA (53) to 30.4 nA (147) | stack Ioff A1B0 3.34 pA (148) to 19.1 pA (61) |
+| 0.45 | pulldown | hold | 713 | 614 | 53.6 | 37.7 | met | keeper Ion 17.3 nA (53) to 30.4 nA (147) | stack Ioff A1B0 4.27 pA (189) to 39.0 pA (54) |
 
 ### olka_c2sk_1
 
 | VDD (V) | side | condition | linear | ln | linear, global | ln, global | verdict | stronger current, min to max (seed) | weaker current, min to max (seed) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | 1.2 | pullup | write | 1.38 | 1.37 | 1.12 | 1.10 | met | stack Ion 92.4 uA (51) to 101 uA (5) | keeper Ioff 46.6 uA (128) to 64.5 uA (9) |
-| 1.2 | pullup | hold | 2.36e+05 | 2.28e+05 | 1.31e+05 | 1.00e+05 | met | keeper Ion 21.4 uA (128) to 28.3 uA (9) | stack Ioff A1B0 50.5 pA (10) to 92.0 pA (116) |
+| 1.2 | pullup | hold | 2.30e+05 | 2.23e+05 | 1.26e+05 | 9.64e+04 | met | keeper Ion 21.4 uA (128) to 28.3 uA (9) | stack Ioff A1B0 51.7 pA (80) to 93.8 pA (116) |
 | 1.2 | pulldown | write | 3.98 | 3.97 | 2.87 | 2.98 | met | stack Ion 131 uA (24) to 148 uA (6) | keeper Ioff 26.4 uA (8) to 31.8 uA (147) |
-| 1.2 | pulldown | hold | 1.90e+05 | 1.79e+05 | 5.39e+04 | 2.50e+04 | met | keeper Ion 9.47 uA (8) to 11.0 uA (190) | stack Ioff A0B1 22.0 pA (113) to 59.6 pA (58) |
+| 1.2 | pulldown | hold | 1.65e+05 | 1.54e+05 | 4.34e+04 | 2.01e+04 | met | keeper Ion 9.47 uA (8) to 11.0 uA (190) | stack Ioff A0B1 23.8 pA (200) to 69.8 pA (58) |
 | 0.9 | pullup | write | 1.21 | 1.17 | 0.851 | 0.792 | met | stack Ion 35.7 uA (18) to 40.2 uA (31) | keeper Ioff 15.8 uA (128) to 28.8 uA (9) |
-| 0.9 | pullup | hold | 1.45e+05 | 1.40e+05 | 6.31e+04 | 4.50e+04 | met | keeper Ion 7.94 uA (128) to 13.1 uA (9) | stack Ioff A1B0 26.5 pA (43) to 56.2 pA (38) |
+| 0.9 | pullup | hold | 1.40e+05 | 1.36e+05 | 6.03e+04 | 4.30e+04 | met | keeper Ion 7.94 uA (128) to 13.1 uA (9) | stack Ioff A1B0 27.5 pA (80) to 57.2 pA (38) |
 | 0.9 | pulldown | write | 3.02 | 2.99 | 1.44 | 1.75 | met | stack Ion 42.6 uA (37) to 53.3 uA (6) | keeper Ioff 9.74 uA (53) to 13.4 uA (147) |
-| 0.9 | pulldown | hold | 1.25e+05 | 1.13e+05 | 3.01e+04 | 1.26e+04 | met | keeper Ion 4.20 uA (8) to 5.29 uA (94) | stack Ioff A0B1 10.7 pA (113) to 41.2 pA (58) |
+| 0.9 | pulldown | hold | 1.04e+05 | 9.29e+04 | 2.36e+04 | 9.85e+03 | met | keeper Ion 4.20 uA (8) to 5.29 uA (94) | stack Ioff A0B1 12.2 pA (200) to 50.0 pA (58) |
 | 0.6 | pullup | write | 1.00 | 0.828 | 0.414 | 0.306 | miss (ln, listed) | stack Ion 4.85 uA (18) to 6.07 uA (79) | keeper Ioff 1.02 uA (128) to 4.44 uA (114) |
-| 0.6 | pullup | hold | 1.50e+04 | 1.84e+04 | -3.22e+03 | 3.36e+03 | met | keeper Ion 643 nA (128) to 2.35 uA (9) | stack Ioff A1B0 17.6 pA (43) to 40.3 pA (38) |
+| 0.6 | pullup | hold | 1.45e+04 | 1.78e+04 | -3.08e+03 | 3.22e+03 | met | keeper Ion 643 nA (128) to 2.35 uA (9) | stack Ioff A1B0 18.5 pA (43) to 41.3 pA (79) |
 | 0.6 | pulldown | write | 1.46 | 1.44 | -0.738 | 0.343 | met | stack Ion 3.54 uA (37) to 6.18 uA (91) | keeper Ioff 1.00 uA (53) to 2.10 uA (54) |
-| 0.6 | pulldown | hold | 2.52e+04 | 2.27e+04 | 4.15e+03 | 1.99e+03 | met | keeper Ion 607 nA (53) to 1.10 uA (133) | stack Ioff A0B1 5.19 pA (113) to 28.2 pA (58) (linear), stack Ioff A1B0 3.27 pA (173) to 29.9 pA (54) (ln) |
+| 0.6 | pulldown | hold | 2.00e+04 | 1.81e+04 | 3.15e+03 | 1.52e+03 | met | keeper Ion 607 nA (53) to 1.10 uA (133) | stack Ioff A0B1 6.35 pA (200) to 35.5 pA (58) |
 | 0.45 | pullup | write | 0.749 | 0.435 | 0.0781 | 0.0868 | miss (linear and ln, listed) | stack Ion 526 nA (84) to 800 nA (79) | keeper Ioff 38.3 nA (128) to 673 nA (114) |
-| 0.45 | pullup | hold | -1.58e+03 | 973 | -4.33e+03 | 109 | miss (linear, listed) | keeper Ion 24.8 nA (128) to 398 nA (114) | stack Ioff A1B0 15.1 pA (43) to 34.8 pA (38) |
+| 0.45 | pullup | hold | -1.53e+03 | 945 | -4.13e+03 | 104 | miss (linear, listed) | keeper Ion 24.8 nA (128) to 398 nA (114) | stack Ioff A1B0 15.9 pA (43) to 35.7 pA (79) |
 | 0.45 | pulldown | write | 0.520 | 0.613 | -2.32 | 0.0442 | miss (linear and ln, listed) | stack Ion 215 nA (37) to 607 nA (91) | keeper Ioff 61.5 nA (53) to 258 nA (54) |
-| 0.45 | pulldown | hold | 1.26e+03 | 1.91e+03 | -342 | 121 | met | keeper Ion 41.6 nA (53) to 163 nA (54) | stack Ioff A0B1 3.71 pA (113) to 22.8 pA (58) (linear), stack Ioff A1B0 2.75 pA (173) to 24.6 pA (54) (ln) |
+| 0.45 | pulldown | hold | 970 | 1.49e+03 | -255 | 90.7 | met | keeper Ion 41.6 nA (53) to 163 nA (54) | stack Ioff A0B1 4.72 pA (200) to 29.2 pA (58) |
+
+### olka_c2_cfb_1
+
+| VDD (V) | side | condition | linear | ln | linear, global | ln, global | verdict | stronger current, min to max (seed) | weaker current, min to max (seed) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.2 | pullup | write | 4.89e+06 | 3.20e+06 | 1.34e+06 | 4.94e+05 | met | stack Ion 90.8 uA (48) to 101 uA (65) | keeper Ioff 988 fA (24) to 41.9 pA (54) |
+| 1.2 | pullup | hold | 1.77e+05 | 1.71e+05 | 9.54e+04 | 7.30e+04 | met | keeper Ion 16.5 uA (82) to 20.3 uA (88) | stack Ioff A1B0 51.1 pA (113) to 102 pA (137) |
+| 1.2 | pulldown | write | 2.64e+07 | 2.14e+07 | 1.18e+07 | 6.55e+06 | met | stack Ion 128 uA (170) to 149 uA (108) | keeper Ioff 998 fA (49) to 5.52 pA (145) |
+| 1.2 | pulldown | hold | 1.21e+05 | 1.13e+05 | 3.17e+04 | 1.47e+04 | met | keeper Ion 6.98 uA (18) to 7.97 uA (149) | stack Ioff A0B1 24.2 pA (22) to 57.6 pA (131) |
+| 0.9 | pullup | write | 2.13e+06 | 1.40e+06 | 5.35e+05 | 2.00e+05 | met | stack Ion 35.2 uA (48) to 40.7 uA (65) | keeper Ioff 879 fA (24) to 37.1 pA (54) |
+| 0.9 | pullup | hold | 1.07e+05 | 1.03e+05 | 4.50e+04 | 3.22e+04 | met | keeper Ion 6.28 uA (82) to 9.11 uA (88) | stack Ioff A1B0 27.4 pA (113) to 62.3 pA (137) |
+| 0.9 | pulldown | write | 9.67e+06 | 7.91e+06 | 2.91e+06 | 1.95e+06 | met | stack Ion 41.8 uA (170) to 53.9 uA (79) | keeper Ioff 887 fA (49) to 4.90 pA (145) |
+| 0.9 | pulldown | hold | 7.67e+04 | 6.80e+04 | 1.71e+04 | 7.15e+03 | met | keeper Ion 3.10 uA (18) to 3.87 uA (149) | stack Ioff A0B1 12.6 pA (22) to 39.9 pA (131) |
+| 0.6 | pullup | write | 3.28e+05 | 2.17e+05 | 5.79e+04 | 2.49e+04 | met | stack Ion 4.77 uA (113) to 6.14 uA (65) | keeper Ioff 761 fA (24) to 32.1 pA (54) |
+| 0.6 | pullup | hold | 1.02e+04 | 1.26e+04 | -3.01e+03 | 2.20e+03 | met | keeper Ion 598 nA (53) to 1.62 uA (147) | stack Ioff A1B0 19.2 pA (113) to 43.6 pA (137) |
+| 0.6 | pulldown | write | 8.66e+05 | 7.45e+05 | -3.01e+05 | 8.64e+04 | met | stack Ion 3.57 uA (170) to 6.34 uA (79) | keeper Ioff 782 fA (49) to 4.33 pA (145) |
+| 0.6 | pulldown | hold | 1.48e+04 | 1.31e+04 | 2.16e+03 | 1.07e+03 | met | keeper Ion 445 nA (189) to 822 nA (149) | stack Ioff A0B1 6.67 pA (22) to 27.7 pA (131) |
+| 0.45 | pullup | write | 3.75e+04 | 2.53e+04 | 2.08e+03 | 2.23e+03 | met | stack Ion 514 nA (113) to 794 nA (148) | keeper Ioff 701 fA (24) to 29.4 pA (54) |
+| 0.45 | pullup | hold | -682 | 583 | -3.17e+03 | 55.0 | miss (linear, listed) | keeper Ion 23.2 nA (173) to 231 nA (147) | stack Ioff A1B0 16.7 pA (113) to 37.2 pA (137) |
+| 0.45 | pulldown | write | 4.15e+04 | 4.55e+04 | -1.37e+05 | 2.06e+03 | met | stack Ion 208 nA (128) to 609 nA (131) | keeper Ioff 732 fA (49) to 4.06 pA (145) |
+| 0.45 | pulldown | hold | 761 | 1.04e+03 | -221 | 58.4 | met | keeper Ion 31.6 nA (189) to 111 nA (134) | stack Ioff A0B1 4.99 pA (22) to 22.7 pA (131) |
+
+### olka_c2r_wk_1
+
+| VDD (V) | side | condition | linear | ln | linear, global | ln, global | verdict | stronger current, min to max (seed) | weaker current, min to max (seed) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.2 | pullup | write | 11.4 | 11.4 | 9.30 | 9.22 | met | stack Ion 90.8 uA (48) to 101 uA (65) | keeper Ioff 6.62 uA (107) to 7.81 uA (47) |
+| 1.2 | pullup | hold | 1.66e+04 | 1.61e+04 | 8.99e+03 | 6.50e+03 | met | keeper Ion 2.10 uA (79) to 2.40 uA (136) | stack Ioff A1B0RESET_B1 70.1 pA (43) to 131 pA (79) |
+| 1.2 | pulldown | write | 38.4 | 38.4 | 27.1 | 28.4 | met | stack Ion 89.6 uA (170) to 103 uA (79) | keeper Ioff 2.03 uA (43) to 2.33 uA (147) |
+| 1.2 | pulldown | hold | 1.05e+04 | 9.84e+03 | 3.03e+03 | 1.40e+03 | met | keeper Ion 644 nA (43) to 732 nA (148) | stack Ioff A0B1RESET_B1 23.2 pA (152) to 84.2 pA (54) |
+| 0.9 | pullup | write | 8.88 | 8.78 | 6.22 | 6.05 | met | stack Ion 35.2 uA (48) to 40.7 uA (65) | keeper Ioff 2.92 uA (173) to 3.93 uA (54) |
+| 0.9 | pullup | hold | 1.40e+04 | 1.35e+04 | 6.43e+03 | 4.09e+03 | met | keeper Ion 1.16 uA (79) to 1.33 uA (47) | stack Ioff A1B0RESET_B1 42.0 pA (74) to 84.5 pA (79) |
+| 0.9 | pulldown | write | 28.1 | 28.2 | 12.3 | 15.4 | met | stack Ion 28.7 uA (170) to 36.1 uA (79) | keeper Ioff 848 nA (118) to 1.02 uA (147) |
+| 0.9 | pulldown | hold | 7.39e+03 | 6.62e+03 | 1.84e+03 | 761 | met | keeper Ion 322 nA (43) to 371 nA (148) | stack Ioff A0B1RESET_B1 11.7 pA (152) to 64.0 pA (54) |
+| 0.6 | pullup | write | 4.14 | 3.80 | 1.87 | 1.72 | met | stack Ion 4.77 uA (113) to 6.14 uA (65) | keeper Ioff 432 nA (173) to 1.15 uA (54) |
+| 0.6 | pullup | hold | 5.10e+03 | 4.98e+03 | 1.44e+03 | 1.02e+03 | met | keeper Ion 283 nA (173) to 463 nA (54) | stack Ioff A1B0RESET_B1 29.7 pA (74) to 60.8 pA (79) |
+| 0.6 | pulldown | write | 10.7 | 11.0 | -5.02 | 2.24 | met | stack Ion 2.43 uA (170) to 4.04 uA (79) | keeper Ioff 153 nA (118) to 217 nA (147) |
+| 0.6 | pulldown | hold | 2.79e+03 | 2.38e+03 | 527 | 215 | met | keeper Ion 86.5 nA (11) to 105 nA (147) | stack Ioff A0B1RESET_B1 6.03 pA (152) to 48.9 pA (54) |
+| 0.45 | pullup | write | 1.48 | 1.01 | 0.198 | 0.271 | met | stack Ion 514 nA (113) to 794 nA (148) | keeper Ioff 32.6 nA (173) to 373 nA (54) |
+| 0.45 | pullup | hold | 96.6 | 571 | -513 | 75.1 | met | keeper Ion 21.5 nA (173) to 183 nA (54) | stack Ioff A1B0RESET_B1 25.6 pA (74) to 52.3 pA (79) |
+| 0.45 | pulldown | write | 2.67 | 3.01 | -8.34 | 0.177 | met | stack Ion 150 nA (170) to 363 nA (79) | keeper Ioff 23.5 nA (53) to 44.3 nA (147) |
+| 0.45 | pulldown | hold | 622 | 538 | 47.9 | 35.1 | met | keeper Ion 16.3 nA (118) to 27.3 nA (147) | stack Ioff A0B1RESET_B1 4.45 pA (152) to 42.2 pA (54) |
 
 ## Foot length
 
@@ -811,7 +925,7 @@ order, which moves with the layout, and the same seeds on other devices moved th
 private feet by up to seven steps (row R12 of the design review). The chosen K is therefore one
 estimate from 200 samples, not a bound.
 
-The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1` on 2026-12-23 21:53 UTC.
+The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1` on 2026-12-23 23:31 UTC.
 
 ### Chosen K
 
@@ -819,7 +933,8 @@ The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olk
 | --- | --- | --- | --- | --- |
 | olka_c2_wk_1 | 18 | 2.34 um | `0.45/pullup/write/ln` | none |
 | olka_ac2_wk_1 | 16 | 2.08 um | `0.45/pullup/hold/linear` | none |
-| olka_c2sk_1 (olka_skfoot_4) | 6 | 0.78 um | `0.6/pullup/write/linear` | `0.45/pulldown/write/linear` 0.520, `0.45/pulldown/write/ln` 0.613, `0.45/pullup/hold/linear` -1.58e+03, `0.45/pullup/write/linear` 0.749, `0.45/pullup/write/ln` 0.435, `0.6/pullup/write/ln` 0.828 |
+| olka_c2sk_1 (olka_skfoot_4) | 6 | 0.78 um | `0.6/pullup/write/linear` | `0.45/pulldown/write/linear` 0.520, `0.45/pulldown/write/ln` 0.613, `0.45/pullup/hold/linear` -1.53e+03, `0.45/pullup/write/linear` 0.749, `0.45/pullup/write/ln` 0.435, `0.6/pullup/write/ln` 0.828 |
+| olka_c2r_wk_1 | 18 | 2.34 um | `0.45/pullup/write/ln` | none |
 
 ### Sweep of olka_c2_wk_1
 
@@ -827,26 +942,26 @@ The worst margin over the four supplies and both sides, with the supply and side
 
 | K | write linear | write ln | hold linear | hold ln |
 | --- | --- | --- | --- | --- |
-| 1 | 0.689 (0.45 V pulldown) | 0.851 (0.45 V pullup) | -1.29e+03 (0.45 V pullup) | 641 (0.45 V pullup) |
-| 2 | 0.762 (0.45 V pullup) | 0.446 (0.45 V pullup) | -1.92e+03 (0.45 V pullup) | 924 (0.45 V pullup) |
-| 3 | 0.764 (0.45 V pullup) | 0.445 (0.45 V pullup) | -1.83e+03 (0.45 V pullup) | 928 (0.45 V pullup) |
-| 4 | 0.805 (0.45 V pullup) | 0.475 (0.45 V pullup) | -1.58e+03 (0.45 V pullup) | 930 (0.45 V pullup) |
-| 5 | 0.854 (0.45 V pullup) | 0.511 (0.45 V pullup) | -1.32e+03 (0.45 V pullup) | 931 (0.45 V pullup) |
-| 6 | 0.905 (0.45 V pullup) | 0.550 (0.45 V pullup) | -1.09e+03 (0.45 V pullup) | 932 (0.45 V pullup) |
-| 7 | 0.957 (0.45 V pullup) | 0.590 (0.45 V pullup) | -896 (0.45 V pullup) | 931 (0.45 V pullup) |
-| 8 | 1.01 (0.45 V pullup) | 0.630 (0.45 V pullup) | -727 (0.45 V pullup) | 929 (0.45 V pullup) |
-| 9 | 1.06 (0.45 V pullup) | 0.670 (0.45 V pullup) | -582 (0.45 V pullup) | 926 (0.45 V pullup) |
-| 10 | 1.11 (0.45 V pullup) | 0.710 (0.45 V pullup) | -456 (0.45 V pullup) | 923 (0.45 V pullup) |
-| 11 | 1.16 (0.45 V pullup) | 0.750 (0.45 V pullup) | -347 (0.45 V pullup) | 919 (0.45 V pullup) |
-| 12 | 1.21 (0.45 V pullup) | 0.790 (0.45 V pullup) | -251 (0.45 V pullup) | 915 (0.45 V pullup) |
-| 13 | 1.26 (0.45 V pullup) | 0.829 (0.45 V pullup) | -167 (0.45 V pullup) | 911 (0.45 V pullup) |
-| 14 | 1.31 (0.45 V pullup) | 0.869 (0.45 V pullup) | -93.3 (0.45 V pullup) | 882 (0.45 V pulldown) |
-| 15 | 1.36 (0.45 V pullup) | 0.908 (0.45 V pullup) | -27.7 (0.45 V pullup) | 851 (0.45 V pulldown) |
-| 16 | 1.40 (0.45 V pullup) | 0.947 (0.45 V pullup) | 30.6 (0.45 V pullup) | 821 (0.45 V pulldown) |
-| 17 | 1.45 (0.45 V pullup) | 0.986 (0.45 V pullup) | 82.7 (0.45 V pullup) | 794 (0.45 V pulldown) |
-| **18** | 1.50 (0.45 V pullup) | 1.02 (0.45 V pullup) | 129 (0.45 V pullup) | 768 (0.45 V pulldown) |
-| 19 | 1.54 (0.45 V pullup) | 1.06 (0.45 V pullup) | 171 (0.45 V pullup) | 744 (0.45 V pulldown) |
-| 20 | 1.59 (0.45 V pullup) | 1.10 (0.45 V pullup) | 209 (0.45 V pullup) | 721 (0.45 V pulldown) |
+| 1 | 0.689 (0.45 V pulldown) | 0.851 (0.45 V pullup) | -1.24e+03 (0.45 V pullup) | 622 (0.45 V pullup) |
+| 2 | 0.762 (0.45 V pullup) | 0.446 (0.45 V pullup) | -1.85e+03 (0.45 V pullup) | 898 (0.45 V pullup) |
+| 3 | 0.764 (0.45 V pullup) | 0.445 (0.45 V pullup) | -1.77e+03 (0.45 V pullup) | 901 (0.45 V pullup) |
+| 4 | 0.805 (0.45 V pullup) | 0.475 (0.45 V pullup) | -1.52e+03 (0.45 V pullup) | 903 (0.45 V pullup) |
+| 5 | 0.854 (0.45 V pullup) | 0.511 (0.45 V pullup) | -1.28e+03 (0.45 V pullup) | 904 (0.45 V pullup) |
+| 6 | 0.905 (0.45 V pullup) | 0.550 (0.45 V pullup) | -1.06e+03 (0.45 V pullup) | 898 (0.45 V pulldown) |
+| 7 | 0.957 (0.45 V pullup) | 0.590 (0.45 V pullup) | -866 (0.45 V pullup) | 854 (0.45 V pulldown) |
+| 8 | 1.01 (0.45 V pullup) | 0.630 (0.45 V pullup) | -703 (0.45 V pullup) | 814 (0.45 V pulldown) |
+| 9 | 1.06 (0.45 V pullup) | 0.670 (0.45 V pullup) | -562 (0.45 V pullup) | 777 (0.45 V pulldown) |
+| 10 | 1.11 (0.45 V pullup) | 0.710 (0.45 V pullup) | -441 (0.45 V pullup) | 744 (0.45 V pulldown) |
+| 11 | 1.16 (0.45 V pullup) | 0.750 (0.45 V pullup) | -335 (0.45 V pullup) | 712 (0.45 V pulldown) |
+| 12 | 1.21 (0.45 V pullup) | 0.790 (0.45 V pullup) | -243 (0.45 V pullup) | 684 (0.45 V pulldown) |
+| 13 | 1.26 (0.45 V pullup) | 0.829 (0.45 V pullup) | -162 (0.45 V pullup) | 658 (0.45 V pulldown) |
+| 14 | 1.31 (0.45 V pullup) | 0.869 (0.45 V pullup) | -90.1 (0.45 V pullup) | 633 (0.45 V pulldown) |
+| 15 | 1.36 (0.45 V pullup) | 0.908 (0.45 V pullup) | -26.7 (0.45 V pullup) | 610 (0.45 V pulldown) |
+| 16 | 1.40 (0.45 V pullup) | 0.947 (0.45 V pullup) | 29.6 (0.45 V pullup) | 589 (0.45 V pulldown) |
+| 17 | 1.45 (0.45 V pullup) | 0.986 (0.45 V pullup) | 79.9 (0.45 V pullup) | 570 (0.45 V pulldown) |
+| **18** | 1.50 (0.45 V pullup) | 1.02 (0.45 V pullup) | 125 (0.45 V pullup) | 551 (0.45 V pulldown) |
+| 19 | 1.54 (0.45 V pullup) | 1.06 (0.45 V pullup) | 165 (0.45 V pullup) | 534 (0.45 V pulldown) |
+| 20 | 1.59 (0.45 V pullup) | 1.10 (0.45 V pullup) | 202 (0.45 V pullup) | 518 (0.45 V pulldown) |
 
 ### Sweep of olka_ac2_wk_1
 
@@ -854,26 +969,26 @@ The worst margin over the four supplies and both sides, with the supply and side
 
 | K | write linear | write ln | hold linear | hold ln |
 | --- | --- | --- | --- | --- |
-| 1 | 0.831 (0.45 V pulldown) | 0.968 (0.45 V pulldown) | -1.15e+03 (0.45 V pullup) | 660 (0.45 V pullup) |
-| 2 | 0.968 (0.45 V pulldown) | 0.866 (0.45 V pullup) | -1.92e+03 (0.45 V pullup) | 909 (0.45 V pullup) |
-| 3 | 1.09 (0.45 V pulldown) | 0.870 (0.45 V pullup) | -1.83e+03 (0.45 V pullup) | 912 (0.45 V pullup) |
-| 4 | 1.22 (0.45 V pulldown) | 0.930 (0.45 V pullup) | -1.58e+03 (0.45 V pullup) | 915 (0.45 V pullup) |
-| 5 | 1.35 (0.45 V pulldown) | 1.00 (0.45 V pullup) | -1.32e+03 (0.45 V pullup) | 916 (0.45 V pullup) |
-| 6 | 1.48 (0.45 V pulldown) | 1.08 (0.45 V pullup) | -1.10e+03 (0.45 V pullup) | 916 (0.45 V pullup) |
-| 7 | 1.61 (0.45 V pulldown) | 1.16 (0.45 V pullup) | -901 (0.45 V pullup) | 916 (0.45 V pullup) |
-| 8 | 1.75 (0.45 V pulldown) | 1.24 (0.45 V pullup) | -734 (0.45 V pullup) | 914 (0.45 V pullup) |
-| 9 | 1.88 (0.45 V pulldown) | 1.31 (0.45 V pullup) | -589 (0.45 V pullup) | 911 (0.45 V pullup) |
-| 10 | 2.02 (0.45 V pulldown) | 1.39 (0.45 V pullup) | -464 (0.45 V pullup) | 908 (0.45 V pullup) |
-| 11 | 2.15 (0.45 V pulldown) | 1.47 (0.45 V pullup) | -355 (0.45 V pullup) | 904 (0.45 V pullup) |
-| 12 | 2.28 (0.45 V pulldown) | 1.55 (0.45 V pullup) | -260 (0.45 V pullup) | 900 (0.45 V pullup) |
-| 13 | 2.40 (0.45 V pullup) | 1.63 (0.45 V pullup) | -177 (0.45 V pullup) | 896 (0.45 V pullup) |
-| 14 | 2.49 (0.45 V pullup) | 1.70 (0.45 V pullup) | -103 (0.45 V pullup) | 891 (0.45 V pullup) |
-| 15 | 2.58 (0.45 V pullup) | 1.78 (0.45 V pullup) | -37.7 (0.45 V pullup) | 886 (0.45 V pullup) |
-| **16** | 2.67 (0.45 V pullup) | 1.86 (0.45 V pullup) | 20.4 (0.45 V pullup) | 881 (0.45 V pullup) |
-| 17 | 2.76 (0.45 V pullup) | 1.93 (0.45 V pullup) | 72.2 (0.45 V pullup) | 859 (0.45 V pulldown) |
-| 18 | 2.85 (0.45 V pullup) | 2.01 (0.45 V pullup) | 119 (0.45 V pullup) | 832 (0.45 V pulldown) |
-| 19 | 2.94 (0.45 V pullup) | 2.09 (0.45 V pullup) | 160 (0.45 V pullup) | 805 (0.45 V pulldown) |
-| 20 | 3.03 (0.45 V pullup) | 2.16 (0.45 V pullup) | 198 (0.45 V pullup) | 781 (0.45 V pulldown) |
+| 1 | 0.831 (0.45 V pulldown) | 0.968 (0.45 V pulldown) | -1.11e+03 (0.45 V pullup) | 640 (0.45 V pullup) |
+| 2 | 0.968 (0.45 V pulldown) | 0.866 (0.45 V pullup) | -1.85e+03 (0.45 V pullup) | 881 (0.45 V pullup) |
+| 3 | 1.09 (0.45 V pulldown) | 0.870 (0.45 V pullup) | -1.77e+03 (0.45 V pullup) | 884 (0.45 V pullup) |
+| 4 | 1.22 (0.45 V pulldown) | 0.930 (0.45 V pullup) | -1.52e+03 (0.45 V pullup) | 887 (0.45 V pullup) |
+| 5 | 1.35 (0.45 V pulldown) | 1.00 (0.45 V pullup) | -1.28e+03 (0.45 V pullup) | 888 (0.45 V pullup) |
+| 6 | 1.48 (0.45 V pulldown) | 1.08 (0.45 V pullup) | -1.06e+03 (0.45 V pullup) | 888 (0.45 V pullup) |
+| 7 | 1.61 (0.45 V pulldown) | 1.16 (0.45 V pullup) | -869 (0.45 V pullup) | 888 (0.45 V pullup) |
+| 8 | 1.75 (0.45 V pulldown) | 1.24 (0.45 V pullup) | -708 (0.45 V pullup) | 848 (0.45 V pulldown) |
+| 9 | 1.88 (0.45 V pulldown) | 1.31 (0.45 V pullup) | -568 (0.45 V pullup) | 809 (0.45 V pulldown) |
+| 10 | 2.02 (0.45 V pulldown) | 1.39 (0.45 V pullup) | -448 (0.45 V pullup) | 774 (0.45 V pulldown) |
+| 11 | 2.15 (0.45 V pulldown) | 1.47 (0.45 V pullup) | -343 (0.45 V pullup) | 742 (0.45 V pulldown) |
+| 12 | 2.28 (0.45 V pulldown) | 1.55 (0.45 V pullup) | -251 (0.45 V pullup) | 712 (0.45 V pulldown) |
+| 13 | 2.40 (0.45 V pullup) | 1.63 (0.45 V pullup) | -170 (0.45 V pullup) | 685 (0.45 V pulldown) |
+| 14 | 2.49 (0.45 V pullup) | 1.70 (0.45 V pullup) | -99.3 (0.45 V pullup) | 659 (0.45 V pulldown) |
+| 15 | 2.58 (0.45 V pullup) | 1.78 (0.45 V pullup) | -36.4 (0.45 V pullup) | 636 (0.45 V pulldown) |
+| **16** | 2.67 (0.45 V pullup) | 1.86 (0.45 V pullup) | 19.7 (0.45 V pullup) | 614 (0.45 V pulldown) |
+| 17 | 2.76 (0.45 V pullup) | 1.93 (0.45 V pullup) | 69.7 (0.45 V pullup) | 593 (0.45 V pulldown) |
+| 18 | 2.85 (0.45 V pullup) | 2.01 (0.45 V pullup) | 114 (0.45 V pullup) | 574 (0.45 V pulldown) |
+| 19 | 2.94 (0.45 V pullup) | 2.09 (0.45 V pullup) | 155 (0.45 V pullup) | 556 (0.45 V pulldown) |
+| 20 | 3.03 (0.45 V pullup) | 2.16 (0.45 V pullup) | 191 (0.45 V pullup) | 539 (0.45 V pulldown) |
 
 ### Sweep of olka_c2sk_1
 
@@ -881,30 +996,59 @@ The worst margin over the four supplies and both sides, with the supply and side
 
 | K | write linear | write ln | hold linear | hold ln |
 | --- | --- | --- | --- | --- |
-| 1 | 0.479 (0.45 V pulldown) | 0.522 (0.45 V pullup) | -1.23e+03 (0.45 V pullup) | 965 (0.45 V pullup) |
-| 2 | 0.491 (0.45 V pulldown) | 0.386 (0.45 V pullup) | -2.05e+03 (0.45 V pullup) | 962 (0.45 V pullup) |
-| 3 | 0.501 (0.45 V pulldown) | 0.389 (0.45 V pullup) | -2.00e+03 (0.45 V pullup) | 965 (0.45 V pullup) |
-| 4 | 0.509 (0.45 V pulldown) | 0.404 (0.45 V pullup) | -1.85e+03 (0.45 V pullup) | 968 (0.45 V pullup) |
-| 5 | 0.515 (0.45 V pulldown) | 0.420 (0.45 V pullup) | -1.71e+03 (0.45 V pullup) | 970 (0.45 V pullup) |
-| **6** | 0.520 (0.45 V pulldown) | 0.435 (0.45 V pullup) | -1.58e+03 (0.45 V pullup) | 973 (0.45 V pullup) |
-| 7 | 0.524 (0.45 V pulldown) | 0.450 (0.45 V pullup) | -1.47e+03 (0.45 V pullup) | 975 (0.45 V pullup) |
-| 8 | 0.528 (0.45 V pulldown) | 0.463 (0.45 V pullup) | -1.37e+03 (0.45 V pullup) | 976 (0.45 V pullup) |
-| 9 | 0.531 (0.45 V pulldown) | 0.476 (0.45 V pullup) | -1.29e+03 (0.45 V pullup) | 978 (0.45 V pullup) |
-| 10 | 0.533 (0.45 V pulldown) | 0.488 (0.45 V pullup) | -1.22e+03 (0.45 V pullup) | 978 (0.45 V pullup) |
-| 11 | 0.536 (0.45 V pulldown) | 0.498 (0.45 V pullup) | -1.15e+03 (0.45 V pullup) | 979 (0.45 V pullup) |
-| 12 | 0.538 (0.45 V pulldown) | 0.509 (0.45 V pullup) | -1.10e+03 (0.45 V pullup) | 980 (0.45 V pullup) |
-| 13 | 0.539 (0.45 V pulldown) | 0.518 (0.45 V pullup) | -1.05e+03 (0.45 V pullup) | 981 (0.45 V pullup) |
-| 14 | 0.541 (0.45 V pulldown) | 0.527 (0.45 V pullup) | -1.00e+03 (0.45 V pullup) | 981 (0.45 V pullup) |
-| 15 | 0.542 (0.45 V pulldown) | 0.535 (0.45 V pullup) | -961 (0.45 V pullup) | 982 (0.45 V pullup) |
-| 16 | 0.543 (0.45 V pulldown) | 0.543 (0.45 V pullup) | -924 (0.45 V pullup) | 982 (0.45 V pullup) |
-| 17 | 0.544 (0.45 V pulldown) | 0.550 (0.45 V pullup) | -891 (0.45 V pullup) | 982 (0.45 V pullup) |
-| 18 | 0.545 (0.45 V pulldown) | 0.557 (0.45 V pullup) | -860 (0.45 V pullup) | 983 (0.45 V pullup) |
-| 19 | 0.546 (0.45 V pulldown) | 0.563 (0.45 V pullup) | -832 (0.45 V pullup) | 983 (0.45 V pullup) |
-| 20 | 0.547 (0.45 V pulldown) | 0.569 (0.45 V pullup) | -807 (0.45 V pullup) | 983 (0.45 V pullup) |
+| 1 | 0.479 (0.45 V pulldown) | 0.522 (0.45 V pullup) | -1.19e+03 (0.45 V pullup) | 937 (0.45 V pullup) |
+| 2 | 0.491 (0.45 V pulldown) | 0.386 (0.45 V pullup) | -1.99e+03 (0.45 V pullup) | 934 (0.45 V pullup) |
+| 3 | 0.501 (0.45 V pulldown) | 0.389 (0.45 V pullup) | -1.93e+03 (0.45 V pullup) | 937 (0.45 V pullup) |
+| 4 | 0.509 (0.45 V pulldown) | 0.404 (0.45 V pullup) | -1.79e+03 (0.45 V pullup) | 940 (0.45 V pullup) |
+| 5 | 0.515 (0.45 V pulldown) | 0.420 (0.45 V pullup) | -1.65e+03 (0.45 V pullup) | 942 (0.45 V pullup) |
+| **6** | 0.520 (0.45 V pulldown) | 0.435 (0.45 V pullup) | -1.53e+03 (0.45 V pullup) | 945 (0.45 V pullup) |
+| 7 | 0.524 (0.45 V pulldown) | 0.450 (0.45 V pullup) | -1.42e+03 (0.45 V pullup) | 946 (0.45 V pullup) |
+| 8 | 0.528 (0.45 V pulldown) | 0.464 (0.45 V pullup) | -1.33e+03 (0.45 V pullup) | 948 (0.45 V pullup) |
+| 9 | 0.531 (0.45 V pulldown) | 0.476 (0.45 V pullup) | -1.25e+03 (0.45 V pullup) | 949 (0.45 V pullup) |
+| 10 | 0.533 (0.45 V pulldown) | 0.488 (0.45 V pullup) | -1.18e+03 (0.45 V pullup) | 950 (0.45 V pullup) |
+| 11 | 0.536 (0.45 V pulldown) | 0.498 (0.45 V pullup) | -1.12e+03 (0.45 V pullup) | 951 (0.45 V pullup) |
+| 12 | 0.538 (0.45 V pulldown) | 0.509 (0.45 V pullup) | -1.06e+03 (0.45 V pullup) | 952 (0.45 V pullup) |
+| 13 | 0.539 (0.45 V pulldown) | 0.518 (0.45 V pullup) | -1.01e+03 (0.45 V pullup) | 952 (0.45 V pullup) |
+| 14 | 0.541 (0.45 V pulldown) | 0.527 (0.45 V pullup) | -968 (0.45 V pullup) | 953 (0.45 V pullup) |
+| 15 | 0.542 (0.45 V pulldown) | 0.535 (0.45 V pullup) | -929 (0.45 V pullup) | 953 (0.45 V pullup) |
+| 16 | 0.543 (0.45 V pulldown) | 0.543 (0.45 V pullup) | -894 (0.45 V pullup) | 954 (0.45 V pullup) |
+| 17 | 0.544 (0.45 V pulldown) | 0.550 (0.45 V pullup) | -861 (0.45 V pullup) | 954 (0.45 V pullup) |
+| 18 | 0.545 (0.45 V pulldown) | 0.557 (0.45 V pullup) | -832 (0.45 V pullup) | 954 (0.45 V pullup) |
+| 19 | 0.546 (0.45 V pulldown) | 0.563 (0.45 V pullup) | -805 (0.45 V pullup) | 954 (0.45 V pullup) |
+| 20 | 0.547 (0.45 V pulldown) | 0.569 (0.45 V pullup) | -780 (0.45 V pullup) | 955 (0.45 V pullup) |
+
+### Sweep of olka_c2r_wk_1
+
+The worst margin over the four supplies and both sides, with the supply and side that give it.
+
+| K | write linear | write ln | hold linear | hold ln |
+| --- | --- | --- | --- | --- |
+| 1 | 0.729 (0.45 V pulldown) | 0.733 (0.45 V pulldown) | -622 (0.45 V pullup) | 458 (0.45 V pullup) |
+| 2 | 0.768 (0.45 V pullup) | 0.441 (0.45 V pullup) | -1.08e+03 (0.45 V pullup) | 602 (0.45 V pullup) |
+| 3 | 0.764 (0.45 V pullup) | 0.440 (0.45 V pullup) | -1.07e+03 (0.45 V pullup) | 601 (0.45 V pullup) |
+| 4 | 0.803 (0.45 V pullup) | 0.469 (0.45 V pullup) | -927 (0.45 V pullup) | 602 (0.45 V pullup) |
+| 5 | 0.851 (0.45 V pullup) | 0.505 (0.45 V pullup) | -778 (0.45 V pullup) | 602 (0.45 V pullup) |
+| 6 | 0.901 (0.45 V pullup) | 0.543 (0.45 V pullup) | -643 (0.45 V pullup) | 602 (0.45 V pullup) |
+| 7 | 0.952 (0.45 V pullup) | 0.583 (0.45 V pullup) | -525 (0.45 V pullup) | 601 (0.45 V pullup) |
+| 8 | 1.00 (0.45 V pullup) | 0.622 (0.45 V pullup) | -424 (0.45 V pullup) | 600 (0.45 V pullup) |
+| 9 | 1.05 (0.45 V pullup) | 0.662 (0.45 V pullup) | -336 (0.45 V pullup) | 598 (0.45 V pullup) |
+| 10 | 1.10 (0.45 V pullup) | 0.701 (0.45 V pullup) | -260 (0.45 V pullup) | 596 (0.45 V pullup) |
+| 11 | 1.15 (0.45 V pullup) | 0.740 (0.45 V pullup) | -193 (0.45 V pullup) | 593 (0.45 V pullup) |
+| 12 | 1.20 (0.45 V pullup) | 0.780 (0.45 V pullup) | -135 (0.45 V pullup) | 590 (0.45 V pullup) |
+| 13 | 1.25 (0.45 V pullup) | 0.819 (0.45 V pullup) | -84.0 (0.45 V pullup) | 587 (0.45 V pullup) |
+| 14 | 1.30 (0.45 V pullup) | 0.858 (0.45 V pullup) | -39.0 (0.45 V pullup) | 584 (0.45 V pullup) |
+| 15 | 1.34 (0.45 V pullup) | 0.896 (0.45 V pullup) | 0.966 (0.45 V pullup) | 581 (0.45 V pullup) |
+| 16 | 1.39 (0.45 V pullup) | 0.935 (0.45 V pullup) | 36.5 (0.45 V pullup) | 574 (0.45 V pulldown) |
+| 17 | 1.44 (0.45 V pullup) | 0.973 (0.45 V pullup) | 68.2 (0.45 V pullup) | 556 (0.45 V pulldown) |
+| **18** | 1.49 (0.45 V pullup) | 1.01 (0.45 V pullup) | 96.6 (0.45 V pullup) | 538 (0.45 V pulldown) |
+| 19 | 1.53 (0.45 V pullup) | 1.05 (0.45 V pullup) | 122 (0.45 V pullup) | 521 (0.45 V pulldown) |
+| 20 | 1.58 (0.45 V pullup) | 1.09 (0.45 V pullup) | 145 (0.45 V pullup) | 505 (0.45 V pulldown) |
 
 ### Cost against K = 10
 
 The K = 10 figures are those of the views before the feet were resized, kept in cost_k10.txt with the command and the views that made them on its first line. The chosen figures are read from the LEF and olka_typ_1p20V_25C.lib as they stand beside this report. Delays are the worst arc at slew 0.0966 ns and load 0.0234 pF, the second point of the kit's grid, as in the Verilog models. The shared leaf is priced with its foot: its Liberty leakage includes one olka_skfoot_4, and its area change is that of olka_skfoot_4, which up to 4 leaves share. Its K = 10 figures are of the leaf alone on one foot, and the chosen ones are of its Liberty at the foot's rating, with the neighbours holding beside it, so its change of leakage and delay is that of the foot and the neighbours together.
+
+olka_c2r_wk_1 was drawn at the chosen K from the start and has no K = 10 views, so it is not in this table.
 
 | cell | K | figure | K = 10 | chosen | change |
 | --- | --- | --- | --- | --- | --- |
@@ -937,7 +1081,7 @@ The K = 10 figures are those of the views before the feet were resized, kept in 
 
 ### Leakage of the feet's gates
 
-Each foot has its gate tied on, so its gate tunnelling current flows in every state. We measure it once on the drawn cells at typ, with each foot's gate moved to its own source at the same level, and charge it at VDD, since the current comes from VDD through the PMOS foot as well. The total is that of the characteriser's leakage deck, with the shared leaf in its Liberty's surroundings, and the Liberty's figure of the state stands beside it. Run: `tclsh study/foot_gate.tcl -netlists build/extracted -out build/study/foot_gate/results.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1`.
+Each foot has its gate tied on, so its gate tunnelling current flows in every state. We measure it once on the drawn cells at typ, with each foot's gate moved to its own source at the same level, and charge it at VDD, since the current comes from VDD through the PMOS foot as well. The total is that of the characteriser's leakage deck, with the shared leaf in its Liberty's surroundings, and the Liberty's figure of the state stands beside it. Run: `tclsh study/foot_gate.tcl -netlists build/extracted -out build/study/foot_gate/results.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1`.
 
 | cell | state | total (pW) | Liberty (pW) | feet's gates (pW) | share |
 | --- | --- | --- | --- | --- | --- |
@@ -958,6 +1102,16 @@ Each foot has its gate tied on, so its gate tunnelling current flows in every st
 | olka_c2sk_1 | 10/Z0 | 202.657 | 202.657 | 127.803 | 63% |
 | olka_c2sk_1 | 10/Z1 | 272.519 | 272.519 | 127.803 | 47% |
 | olka_c2sk_1 | 11/Z1 | 237.892 | 237.892 | 127.804 | 54% |
+| olka_c2r_wk_1 | 000/Z0 | 537.12 | 537.12 | 406.521 | 76% |
+| olka_c2r_wk_1 | 001/Z0 | 554.338 | 554.338 | 406.521 | 73% |
+| olka_c2r_wk_1 | 010/Z0 | 523.134 | 523.134 | 406.521 | 78% |
+| olka_c2r_wk_1 | 011/Z0 | 574.44 | 574.44 | 406.52 | 71% |
+| olka_c2r_wk_1 | 011/Z1 | 571.933 | 571.933 | 406.517 | 71% |
+| olka_c2r_wk_1 | 100/Z0 | 520.191 | 520.191 | 406.521 | 78% |
+| olka_c2r_wk_1 | 101/Z0 | 548.499 | 548.499 | 406.52 | 74% |
+| olka_c2r_wk_1 | 101/Z1 | 599.235 | 599.235 | 406.516 | 68% |
+| olka_c2r_wk_1 | 110/Z0 | 514.317 | 514.317 | 406.521 | 79% |
+| olka_c2r_wk_1 | 111/Z1 | 564.614 | 564.614 | 406.527 | 72% |
 
 As a second simulation, each foot alone at the cell's bias must give the same power within 2%. The same device at half and double its length is given against its power scaled by gate area. It is not judged, because the gate current follows the area only for long feet.
 
@@ -969,3 +1123,5 @@ As a second simulation, each foot alone at the cell's bias must give the same po
 | olka_ac2_wk_1 | X6 | pmos | 0.15 x 2.08 | 1.0000 | 0.9241 | 1.0470 | agree |
 | olka_c2sk_1 | olka_skfoot_4/X0 | nmos | 0.15 x 0.78 | 1.0000 | 0.8286 | 1.0470 | agree |
 | olka_c2sk_1 | olka_skfoot_4/X1 | pmos | 0.15 x 0.78 | 1.0000 | 0.8615 | 1.1016 | agree |
+| olka_c2r_wk_1 | X0 | nmos | 0.15 x 2.34 | 1.0000 | 0.9811 | 1.0018 | agree |
+| olka_c2r_wk_1 | X6 | pmos | 0.15 x 2.34 | 1.0000 | 0.9302 | 1.0426 | agree |
