@@ -128,6 +128,9 @@ proc ::characterise::netlist {options cell} {
     if {[string toupper $found] ne [string toupper $ports]} {
         error "$path gives $cell the ports \"[join $found { }]\"; expected \"$ports\""
     }
+    if {[catch {::spice::subckt_range [::spice::logical_lines $text] $cell} message]} {
+        error "$path: $message"
+    }
     return $path
 }
 

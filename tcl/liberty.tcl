@@ -170,7 +170,10 @@ proc ::liberty::read_file {path} {
     set file [open $path]
     set text [read $file]
     close $file
-    return [parse $text]
+    if {[catch {parse $text} library]} {
+        error "$path: $library"
+    }
+    return $library
 }
 
 # Tokens as {type text line}: type is word, string or one of ( ) { } : ; ,

@@ -516,7 +516,10 @@ proc ::spice::subckt_range {lines cell} {
 # or empty for a cell without one
 proc ::spice::state_node {cell netlists} {
     set lines [logical_lines [read_text [lindex $netlists 0]]]
-    lassign [subckt_range $lines $cell] start end
+    if {[catch {subckt_range $lines $cell} range]} {
+        error "[lindex $netlists 0]: $range"
+    }
+    lassign $range start end
     foreach line [lrange $lines $start+1 $end-1] {
         set words [regexp -all -inline {\S+} $line]
         if {[string match -nocase {[xm]*} [lindex $words 0]]} {

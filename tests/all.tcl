@@ -25,9 +25,10 @@ proc ::runner::test_files {folder patterns} {
     return $files
 }
 
-# What a tcltest run printed: passed and failed cases, or the reason it cannot be trusted
+# What a tcltest run printed: passed and failed cases, or the reason it cannot be trusted.
+# A skipped case could not run, so it counts as failed, with the constraint that skipped it.
 proc ::runner::parse {name code output} {
-    set result [dict create passed 0 failed {} error ""]
+    set result [dict create passed 0 failed {} skipped {} error ""]
 
     set summaries [regexp -all -inline -line \
         {^(\S+):\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $output]
@@ -53,15 +54,22 @@ proc ::runner::parse {name code output} {
             lappend names $case
         }
     }
+    set skips {}
+    foreach {line case constraint} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $output] {
+        dict set skips $case $constraint
+    }
     if {[llength $names] != $failed} {
         dict set result error "summary says $failed failed, output names [llength $names]"
+    } elseif {[dict size $skips] != $skipped} {
+        dict set result error "summary says $skipped skipped, output names [dict size $skips]"
     } elseif {$passed + $skipped + $failed != $total} {
         dict set result error "summary does not add up to its total of $total"
     } elseif {$code && $failed == 0} {
         dict set result error "exit code $code with no failed case"
     }
     dict set result passed $passed
-    dict set result failed $names
+    dict set result failed [concat $names [dict keys $skips]]
+    dict set result skipped $skips
     return $result
 }
 
@@ -69,7 +77,7 @@ proc ::runner::parse {name code output} {
 proc ::runner::run_file {path rows} {
     set name [file tail $path]
     set start [clock milliseconds]
-    set code [catch {exec [info nameofexecutable] $path 2>@1} output options]
+    set code [catch {exec [info nameofexecutable] $path -verbose bs 2>@1} output options]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     regsub {\n?child process exited abnormally$} $output "" output
     if {$code} {
@@ -139,7 +147,10 @@ proc ::runner::describe {result} {
     }
     set text "$head[dict get $result passed] passed"
     if {[llength [dict get $result failed]]} {
-        append text ", FAILED: [join [dict get $result failed] { }]"
+        set names [lmap case [dict get $result failed] {
+            expr {[dict exists $result skipped $case] ? "$case (skipped: [dict get $result skipped $case])" : $case}
+        }]
+        append text ", FAILED: [join $names { }]"
     }
     foreach miss [dict get $result listed] {
         append text "\n    listed miss [lindex $miss 0]: [lindex $miss 1]"

@@ -102,7 +102,7 @@ test cost-missing-lib {a missing Liberty file fails} -body {
 
 test cost-garbled-lib {a Liberty that does not parse fails} -body {
     cost::library [case cost_garbled.lib]
-} -returnCodes error -result {Liberty: attribute area at line 6 is not closed by ;}
+} -returnCodes error -result "[case cost_garbled.lib]: Liberty: attribute area at line 6 is not closed by ;"
 
 test cost-units {a Liberty in other units fails} -body {
     cost::library [case cost_ps.lib]

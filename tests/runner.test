@@ -25,7 +25,7 @@ proc outcome {file} {
 
 test runner-files {the stand-ins run in name order} -body {
     dict keys $by_file
-} -result {runner_crash.test runner_fail.test runner_miss.test runner_mixed.test runner_pass.test runner_silent.test}
+} -result {runner_crash.test runner_fail.test runner_miss.test runner_mixed.test runner_pass.test runner_silent.test runner_skip.test}
 
 test runner-pass {a passing file counts its cases} -body {
     outcome runner_pass.test
@@ -51,11 +51,19 @@ test runner-silent {a file that exits cleanly without a summary fails} -body {
     outcome runner_silent.test
 } -result {0 {} {} {no tcltest summary}}
 
+test runner-skip {a skipped case could not run, so it fails and is named with its constraint} -body {
+    list [outcome runner_skip.test] [runner::describe [dict get $by_file runner_skip.test]]
+} -match glob -result {{1 runner-skip-needs-tool {} {}} {runner_skip.test * 1 passed, FAILED: runner-skip-needs-tool (skipped: no_such_tool)}}
+
 # Output parsing
 
 test runner-parse-count {a failure count that the output does not name fails} -body {
     dict get [runner::parse x.test 0 "x.test:\tTotal\t2\tPassed\t1\tSkipped\t0\tFailed\t1\n"] error
 } -result {summary says 1 failed, output names 0}
+
+test runner-parse-skip-count {a skip count that the output does not name fails} -body {
+    dict get [runner::parse x.test 0 "x.test:\tTotal\t2\tPassed\t1\tSkipped\t1\tFailed\t0\n"] error
+} -result {summary says 1 skipped, output names 0}
 
 test runner-parse-total {a summary that does not add up fails} -body {
     dict get [runner::parse x.test 0 "x.test:\tTotal\t3\tPassed\t1\tSkipped\t0\tFailed\t0\n"] error
@@ -73,7 +81,7 @@ test runner-parse-other {a summary of another file does not count} -body {
 
 test runner-totals {crashed and silent files count as one failure each} -body {
     runner::summary $results
-} -result {tests: 4 passed, 4 failed, 2 listed misses}
+} -result {tests: 5 passed, 5 failed, 2 listed misses}
 
 test runner-totals-clean {passing files and listed misses alone fail nothing} -body {
     runner::summary [runner::run_folder $cases $pending {runner_pass runner_miss}]

@@ -150,9 +150,9 @@ test second-split-no-keeper {a netlist with no keeper device on the output fails
     ::second_opinion::split_netlist [file join $cases second_c2_no_keeper.spice] olka_c2_wk_1
 } -returnCodes error -match glob -result {olka_c2_wk_1 in * has 0 keeper and 2 stack devices on x_}
 
-test second-split-missing {a netlist without the cell fails} -body {
+test second-split-missing {a netlist without the cell fails and names the netlist it read} -body {
     ::second_opinion::split_netlist [file join $cases second_c2.spice] olka_ac2_wk_1
-} -returnCodes error -match glob -result {* has no subcircuit olka_ac2_wk_1}
+} -returnCodes error -result "[file join $cases second_c2.spice] has no subcircuit olka_ac2_wk_1"
 
 test second-operating-point {the pull-up stack outdrives the keeper at 1.2 V, and the sides differ} -body {
     set up [::second_opinion::operating_point [file join $cases second_c2.spice] olka_c2_wk_1 1.2 pullup \

@@ -247,4 +247,58 @@ test compiles-inouts {Icarus reads the leaf and foot models} -body {
 } -result {}
 
 file delete -force $scratch
+# The output a sequential UDP gives: the first row that matches, x where none does
+proc udp_output {rows levels state} {
+    foreach row $rows {
+        lassign $row inputs present out
+        set match [expr {$present eq "?" || $present eq $state}]
+        foreach want $inputs have $levels {
+            if {$want ne "?" && $want ne $have} {set match 0}
+        }
+        if {$match} {
+            return [expr {$out eq "-" ? $state : $out}]
+        }
+    }
+    return x
+}
+
+# What the cell gives: one value if every input and state that x stands for agree, else x
+proc cell_output {cell levels state} {
+    set inputs [dict get [cells::logic $cell] inputs]
+    set outcomes {}
+    foreach present [expr {$state eq "x" ? {0 1} : [list $state]}] {
+        foreach vector [cells::resolutions $inputs $levels] {
+            lappend outcomes [cells::next $cell $vector $present]
+        }
+    }
+    set outcomes [lsort -unique $outcomes]
+    return [expr {[llength $outcomes] == 1 ? $outcomes : "x"}]
+}
+
+test udp-every-cell {every cell's UDP gives the cell's output for every input of 0, 1 and x from every state} -body {
+    set wrong {}
+    foreach cell [cells::names] {
+        if {![cells::has_logic $cell]} continue
+        set rows [cells::udp_rows $cell]
+        set inputs [dict get [cells::logic $cell] inputs]
+        set count [llength $inputs]
+        for {set code 0} {$code < int(pow(3, $count))} {incr code} {
+            set levels {}
+            set rest $code
+            for {set i 0} {$i < $count} {incr i} {
+                set levels [linsert $levels 0 [lindex {0 1 x} [expr {$rest % 3}]]]
+                set rest [expr {$rest / 3}]
+            }
+            foreach state {0 1 x} {
+                set model [udp_output $rows $levels $state]
+                set expected [cell_output $cell $levels $state]
+                if {$model ne $expected} {
+                    lappend wrong "$cell [join $levels {}] from $state: model $model, cell $expected"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
 cleanupTests

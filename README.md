@@ -128,7 +128,7 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 The keeper invariant is measured for every keeper cell (olka_c2_wk_1, olka_ac2_wk_1, olka_c2_cfb_1, olka_c2r_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it in `make report`. CI runs the mismatch run and its judge alone (`make invariant`). study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. A branch is every device reached through channels from `x_` without crossing `x_` or a port, and it is a keeper when one of its devices is gated by Z, wherever that device sits in the branch. Each keeper has a node of its own, and each condition takes the current of the keeper that holds the old state alone. The other keeper is biased and counted with the stacks, since it helps the write and leaks against the hold. For olka_c2_cfb_1 the keeper Ioff of a write is therefore the off current of the branch whose input devices are off. The sum of both keepers that was measured before is not a figure of the plan, and for olka_c2_cfb_1 it changes sign at 1.2 V, because the other branch leaks more than the opposing one conducts. The reset of olka_c2r_wk_1 is held released in every condition. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl, in `make report`, compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin. The global run is printed beside the mismatch run and never judged (row R24 of the design review).
 
-In the run of `make report` on 2026-12-23, with the feet chosen below, 90 of 96 conditions were met. The six misses all belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and they are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make invariant` does. Its run at commit 21485f0 (2026-12-23) missed the same six tt conditions as the 200-sample run and 13 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8), because the feet are sized at tt. All 19 are listed in signoff/pending.
+In the run of `make report` named in the keeper report, with the feet chosen below, 153 of 160 conditions were met. Six misses belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and one to olka_c2_cfb_1 (the linear form of its pull-up hold at 0.45 V). All seven are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make invariant` does. Its run at commit 21485f0 (2026-12-23) missed the same six tt conditions as the 200-sample run and 13 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8), because the feet are sized at tt. All 19 are listed in signoff/pending. That run predates olka_c2_cfb_1, olka_c2r_wk_1 and the measurement of each keeper alone, and `make mc1000` has not been run since. Its rows cover only the three earlier keeper cells.
 
 ## Foot length
 
@@ -264,6 +264,8 @@ The table does not cover signoff/pending, whose reasons the report quotes for it
     make test       what CI runs: the views, the block, the invariant, the report check, the unit tests and both
                     sign-offs, each stage timed
 
+`make unit` runs tests/all.tcl, which runs each tests/*.test in its own tclsh and totals the cases. A case that fails, and a case that tcltest skips because a tool or constraint is missing, counts as failed and is named, unless signoff/pending lists it as `test:misses:FILE/CASE`. A file that stops before its summary, or whose summary does not match the cases it names, counts as one failure.
+
 On a clean clone of commit 1c858c4 with an empty HOME (2026-12-23), `.ci/run` took 448 s on 8 cores (36.5 core-minutes of user time) and 964 s under `taskset -c 0,1`. Before the study left CI, the same run of commit f21141c took 2350 s on two cores, 1006 s of it in the study stage.
 
 | stage | 8 cores | 2 cores |
@@ -324,6 +326,7 @@ signoff/olka.limits.toml and the locked pending list are copied from the shared 
 |---|---|---|
 | tcl 8.6, tcllib (tcltest) | Debian | bench scripts, characteriser, tests |
 | make, patch, git | Debian | build, planted faults, the report's commit |
+| iverilog | Debian | the tests that run the Verilog models |
 | coreutils (sha256sum) | Debian | the hashes of the report's inputs |
 | Magic, Netgen, KLayout (with its Python module), xschem, ngspice, signoff | the machine's tool image | layout, LVS, DRC, schematics, simulation, sign-off |
 | OpenROAD, Yosys, OpenROAD flow scripts ($FLOW_HOME) | the machine's tool image | the routed block |
