@@ -278,7 +278,7 @@ On a clean clone of commit 1c858c4 with an empty HOME (2026-12-23), `.ci/run` to
 | signoff | 59 s | 94 s |
 | models | 10 s | 29 s |
 
-`make report` took 773 s on 8 cores (81 core-minutes of user time) in the run that wrote the committed report, after the views were built.
+`make report` took 902 s on 8 cores (95 core-minutes of user time) in the run that wrote the committed report, after the views were built. Before olka_c2_cfb_1 and olka_c2r_wk_1 it took 773 s.
 
 `make commit-views` copies the built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff compares the two in its `rebuilt` check.
 

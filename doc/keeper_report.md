@@ -3,7 +3,7 @@
 
 ## Inputs
 
-Written by `make report` from commit 5bfe26d, started on 2026-12-23 23:20 UTC, in 866 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
+Written by `make report` from commit 0c7b14e, started on 2026-12-24 00:21 UTC, in 902 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
 
 | input | SHA-256 |
 | --- | --- |
@@ -15,7 +15,7 @@ Written by `make report` from commit 5bfe26d, started on 2026-12-23 23:20 UTC, i
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod_mismatch.lib` | `67672ffa1f224294a90270f687d11b804a24dbf268071c5cd98923ab1b3e2f84` |
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib` | `cbf10b8453a18bb70b8ad0d6e40faa0937338e699b5460947a94900db6c92a6e` |
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_stat.lib` | `7f4cf8df714e327348ba3975a2630e9d7dd7ae1a7a88817df4890e82745f0f52` |
-| `bench/characterise.tcl` | `7e1a6166866e785feec03c94670c2dddd4f1e8a125081be83fe35c1843bd5ce2` |
+| `bench/characterise.tcl` | `2d887c6a6495b47a140031296490f749bdca04eef1ebb08cf09791953fb241b3` |
 | `bench/verilog.tcl` | `a8ac579617d09585d13a58c2f6355ea478e27fc5ccc578e264a3c9762632ff6e` |
 | `build/extracted/olka_ac2_wk_1.spice` | `fb3fdaa62088ab45c877ca7af5044e7a70129d83c5ff810515d190139a9b42d7` |
 | `build/extracted/olka_c2_cfb_1.spice` | `97c28494fbec8c06b327050e1735370dabe3e4767941414233cc41c64ddc1c5f` |
@@ -52,11 +52,11 @@ Written by `make report` from commit 5bfe26d, started on 2026-12-23 23:20 UTC, i
 | `study/transitions.tcl` | `7f80bafbd59069d431c62b0b55476c8a168abdea747f1a9a7e0323c1ce62ffe5` |
 | `tcl/cells.tcl` | `197c0bfc3110bc94a021e013360ad5c973591346343a19e324ff241d6027aecc` |
 | `tcl/inputs.tcl` | `5cdcb8745879c87c0e355731438d4c1fe4f6a3c27be927e2c30a5da5f8f5b274` |
-| `tcl/liberty.tcl` | `d2587072fa30fd67560f5e12c6a057e467959487de8b95d870786658396d27a4` |
+| `tcl/liberty.tcl` | `5919ed17174d38457cfeeb07d1acfeb78794bc2cd94e9eb228555496b81cf24f` |
 | `tcl/pending.tcl` | `b6344818b1b78a98103913bfd375d29d9984dd4978ad77a134e9c2dc8705796c` |
 | `tcl/plan.tcl` | `c50636723f22801f65a335007e798c6b9e6a3f22cbcbf1da8aacfa33daacfb4c` |
 | `tcl/records.tcl` | `ce1501be1e10dab7e7caacaf0aa906e02038c44d677a792f21a00adccd98ae50` |
-| `tcl/spice.tcl` | `eff6c7b2127e782ff27486ee59434332d8a88c04cc44402f46c44e292e809063` |
+| `tcl/spice.tcl` | `c56020730bd0bfd9d38e03ae20b25d77bd52a2569eb5af4bd7c5182c36b0befb` |
 | `make -n report` | `f69a81c8a4381e3f4c593783fe8733602922ace64f188ae6b96f833ffafb0862` |
 
 ## Topologies side by side
@@ -94,9 +94,9 @@ supply, are printed and never judged.
 |  | run |
 | --- | --- |
 | command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
-| date | 2026-12-23 |
-| commit | 5bfe26d with uncommitted changes |
-| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 5bfe26d |
+| date | 2026-12-24 |
+| commit | 0c7b14e |
+| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 0c7b14e |
 | kit views | sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef of sg13g2_stdcell |
 | invariant | the run of section "Keeper invariant" |
 
@@ -491,8 +491,8 @@ on any disagreement. A count past the largest run has no study figure, and its f
 |  | run |
 | --- | --- |
 | command | `tclsh study/leaves.tcl run -netlists build/extracted -samples 200 -out build/study/leaves/results.txt` |
-| date | 2026-12-23 |
-| commit | 5bfe26d with uncommitted changes |
+| date | 2026-12-24 |
+| commit | 0c7b14e |
 
 ## What the leaf would need
 
@@ -525,7 +525,7 @@ for the leaf with one olka_skfoot_4 and for the leaf alone. The delay is the wor
 both edges in the shared setup of study/transitions.tcl, the surroundings of the leaf's Liberty with
 3 neighbours whose inputs follow Z, at a load of 0.0234 pF and an input slew of 0.0966 ns.
 
-The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-23, commit 5bfe26d with uncommitted changes.
+The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-24, commit 0c7b14e.
 
 ### Answers
 
@@ -670,8 +670,8 @@ column has the neighbours of the Liberty, which follow Z.
 | | |
 |---|---|
 | command | `tclsh study/supply.tcl run -netlists build/extracted -samples 200 -section mos_tt_mismatch -out build/study/supply/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
-| date | 2026-12-23 |
-| commit | 5bfe26d with uncommitted changes |
+| date | 2026-12-24 |
+| commit | 0c7b14e |
 | model section | mos_tt_mismatch, nominal mos_tt |
 | samples | 200, seeds 1 to 200 |
 
@@ -761,7 +761,7 @@ condition and these checks.
 |  | mismatch run | global run |
 | --- | --- | --- |
 | command | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_mismatch -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/results.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2_cfb_1 olka_c2r_wk_1` | `tclsh study/invariant.tcl -netlists build/extracted -samples 200 -section mos_tt_stat -supplies {1.2 0.9 0.6 0.45} -out build/study/invariant/stat.txt olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
-| date | 2026-12-23 | 2026-12-23 |
+| date | 2026-12-24 | 2026-12-24 |
 | model section | mos_tt_mismatch | mos_tt_stat |
 | samples | 200 | 200 |
 | first seed | 1 | 1 |
@@ -792,7 +792,7 @@ These misses are listed in signoff/pending, with the reasons given there:
 - `study:invariant:olka_c2sk_1/tt/0.6/pullup/write/ln`: margin 0.828 at K = 6 (0.913 at K = 20): three neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it; the linear form is met at 1.003
 - `study:invariant:olka_c2sk_1/tt/0.45/pullup/write/linear`: margin 0.749 at K = 6 (0.925 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
 - `study:invariant:olka_c2sk_1/tt/0.45/pullup/write/ln`: margin 0.435 at K = 6 (0.569 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
-- `study:invariant:olka_c2sk_1/tt/0.45/pullup/hold/linear`: margin -1580 at K = 6: keeper Ion - 3 sigma is negative for a log-normal current at every K from 1 to 20; the ln form is met at 973
+- `study:invariant:olka_c2sk_1/tt/0.45/pullup/hold/linear`: margin -1530 at K = 6: keeper Ion - 3 sigma is negative for a log-normal current at every K from 1 to 20; the ln form is met at 973
 - `study:invariant:olka_c2sk_1/tt/0.45/pulldown/write/linear`: margin 0.520 at K = 6 (0.547 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
 - `study:invariant:olka_c2sk_1/tt/0.45/pulldown/write/ln`: margin 0.613 at K = 6 (0.650 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
 - `study:invariant:olka_c2_cfb_1/tt/0.45/pullup/hold/linear`: margin -682: keeper Ion - 3 sigma is negative for a log-normal current (R5), since the keeper's two minimum devices in series are subthreshold at 0.45 V; the ln form is met at 583, and the cell has no foot to lengthen
@@ -925,7 +925,7 @@ order, which moves with the layout, and the same seeds on other devices moved th
 private feet by up to seven steps (row R12 of the design review). The chosen K is therefore one
 estimate from 200 samples, not a bound.
 
-The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1` on 2026-12-23 23:31 UTC.
+The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1` on 2026-12-24 00:33 UTC.
 
 ### Chosen K
 
