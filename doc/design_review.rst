@@ -130,6 +130,8 @@ Where the part is not built yet, the last column names the step of
        the study stage 1006 s of it. Since the study moved to
        ``make report``, CI on a clean clone of commit 1c858c4 took 964 s
        under ``taskset -c 0,1`` (views 700 s of it) and 448 s on 8 cores.
+       With olka_c2_cfb_1 and olka_c2r_wk_1, commit ef39b0a took 1457 s
+       under ``taskset -c 0,1`` (views 1156 s) and 518 s on 8 cores.
    * - R9
      - The Pelgrom second opinion used the threshold term only and gave 1.2%
        of current for the foot at 1.2 V against 3.0% from Monte Carlo, so a

@@ -266,17 +266,17 @@ The table does not cover signoff/pending, whose reasons the report quotes for it
 
 `make unit` runs tests/all.tcl, which runs each tests/*.test in its own tclsh and totals the cases. A case that fails, and a case that tcltest skips because a tool or constraint is missing, counts as failed and is named, unless signoff/pending lists it as `test:misses:FILE/CASE`. A file that stops before its summary, or whose summary does not match the cases it names, counts as one failure.
 
-On a clean clone of commit 1c858c4 with an empty HOME (2026-12-23), `.ci/run` took 448 s on 8 cores (36.5 core-minutes of user time) and 964 s under `taskset -c 0,1`. Before the study left CI, the same run of commit f21141c took 2350 s on two cores, 1006 s of it in the study stage.
+On a clean clone of commit ef39b0a with an empty HOME (2026-12-24), `.ci/run` took 518 s on 8 cores (48.7 core-minutes of user time) and 1457 s under `taskset -c 0,1`. At commit 1c858c4, before olka_c2_cfb_1 and olka_c2r_wk_1, the same runs took 448 s and 964 s. The two cells and the reset's constraint decks added 455 s to the views stage on two cores. Before the study left CI, commit f21141c took 2350 s on two cores, 1006 s of it in the study stage.
 
-| stage | 8 cores | 2 cores |
-|---|---|---|
-| views | 203 s | 700 s |
-| block | 88 s | 37 s |
-| invariant | 14 s | 35 s |
-| report check | 2 s | 2 s |
-| unit | 71 s | 67 s |
-| signoff | 59 s | 94 s |
-| models | 10 s | 29 s |
+| stage | 8 cores | 2 cores | 2 cores at 1c858c4 |
+|---|---|---|---|
+| views | 323 s | 1156 s | 700 s |
+| block | 36 s | 37 s | 37 s |
+| invariant | 16 s | 47 s | 35 s |
+| report check | 3 s | 2 s | 2 s |
+| unit | 81 s | 75 s | 67 s |
+| signoff | 49 s | 99 s | 94 s |
+| models | 10 s | 42 s | 29 s |
 
 `make report` took 902 s on 8 cores (95 core-minutes of user time) in the run that wrote the committed report, after the views were built. Before olka_c2_cfb_1 and olka_c2r_wk_1 it took 773 s.
 
