@@ -162,12 +162,7 @@ proc ::verilog::checks {library cell} {
 }
 
 proc ::verilog::first_value {group} {
-    set row [lindex [::liberty::attribute $group values] 0]
-    set first [string trim [lindex [split $row ,] 0]]
-    if {![string is double -strict $first]} {
-        error "Liberty: [dict get $group kind] has \"$first\" first in values"
-    }
-    return $first
+    return [lindex [dict get [::liberty::read_table $group] values] 0 0]
 }
 
 proc ::verilog::condition {side} {
@@ -250,7 +245,7 @@ proc ::verilog::text {cell delays command {checks {}}} {
         }
         lassign $check - reset pin input when recovery removal
         set edge [expr {$input eq "fall" ? "negedge" : "posedge"}]
-        set condition [expr {$when eq "" ? "" : " &&& ([string map {& " && " | " || " ! "!"} $when])"}]
+        set condition [expr {$when eq "" ? "" : " &&& ([string map {& " && " | " || "} $when])"}]
         append text "    \$recrem(posedge $reset, $edge $pin$condition, $recovery, $removal);\n"
     }
     append text "  endspecify\nendmodule\n`endcelldefine\n"

@@ -124,17 +124,17 @@ proc ::invariant::canonical {text} {
     return [join $lines \n]
 }
 
-# A copy of the cell's subcircuit as CELL_split with the ports x xk xs zk
+# A copy of the cell's subcircuit as CELL_split with the ports x xk xu xs zk
 # added. Devices with a channel terminal on x are moved off it by branch: a
 # branch is every device reached through channels from x without crossing
 # x or a port. A branch with a device gated by the output is a keeper: its
-# devices on x go to xk, and its gates on the output to zk. Any other branch
-# with a device gated by an input is a stack, and its devices on x go to xs.
-# Devices with only their gate on x, such as the output inverter, stay.
-# With polarity, keepers that pull x up (a PMOS on x) go to a port xu of
-# their own instead, so that each keeper can be measured alone.
-# Returns a dict of text, keepers and stacks (instance names on x).
-proc ::invariant::split_cell {text cell {polarity 0}} {
+# devices on x go to xk (pulling down, an NMOS on x) or xu (pulling up), so
+# that each keeper can be measured alone, and its gates on the output go to
+# zk. Any other branch with a device gated by an input is a stack, and its
+# devices on x go to xs. Devices with only their gate on x, such as the
+# output inverter, stay. Returns a dict of text, keepers and stacks
+# (instance names on x).
+proc ::invariant::split_cell {text cell} {
     set function [::cells::logic $cell]
     set inputs [string tolower [dict get $function inputs]]
     set output [string tolower [dict get $function output]]
@@ -239,7 +239,7 @@ proc ::invariant::split_cell {text cell {polarity 0}} {
     }
 
     set text "* $cell with its keeper and stack moved off x (written by study/invariant.tcl)\n"
-    append text ".subckt ${cell}_split [join $ports { }] x xk [expr {$polarity ? "xu " : ""}]xs zk\n"
+    append text ".subckt ${cell}_split [join $ports { }] x xk xu xs zk\n"
     foreach entry $body {
         if {[dict exists $entry line]} {
             append text [dict get $entry line]\n
@@ -253,7 +253,7 @@ proc ::invariant::split_cell {text cell {polarity 0}} {
             continue
         }
         set node [expr {[dict get $role $name] eq "keeper" ? "xk" : "xs"}]
-        if {$node eq "xk" && $polarity && [regexp -nocase {pmos$} [dict get $device model]]} {
+        if {$node eq "xk" && [regexp -nocase {pmos$} [dict get $device model]]} {
             set node xu
         }
         set moved [lmap terminal $terminals {expr {[string tolower $terminal] eq "x" ? $node : $terminal}}]
@@ -274,6 +274,12 @@ proc ::invariant::split_cell {text cell {polarity 0}} {
 # that holds x low, so Z high
 proc ::invariant::held {side} {
     return [expr {$side eq "pullup" ? 1 : 0}]
+}
+
+# Sources of the split cell's keepers on a side: the one that holds the old
+# state, then the other, which is counted with the stacks
+proc ::invariant::keeper_sources {side} {
+    return [expr {$side eq "pullup" ? {vxk vxu} : {vxu vxk}}]
 }
 
 # Inputs that write the side. Where several do, the one with the opposite
@@ -342,8 +348,7 @@ proc ::invariant::operations {cell supplies} {
             if {$fixture ne ""} {
                 dict set common vn [expr {[neighbour_level $cell $side] * $vdd}]
             }
-            # the keeper that holds the old state, and the other one beside the stacks
-            lassign [expr {$side eq "pullup" ? {vxk vxu} : {vxu vxk}}] holding other
+            lassign [keeper_sources $side] holding other
             set write [write_vector $cell $side]
             set sources $common
             foreach name $inputs {
@@ -448,7 +453,7 @@ proc ::invariant::deck {cell section library netlists split_path supplies first 
             append text "  alter $source dc = [::spice::number $value]\n"
         }
         append text "  op\n"
-        lassign [expr {[dict get $op side] eq "pullup" ? {vxk vxu} : {vxu vxk}}] holding other
+        lassign [keeper_sources [dict get $op side]] holding other
         append text "  let keeper = $holding#branch\n  let stack = vxs#branch + $other#branch\n"
         append text "  echo $::spice::tag \$point keeper_$index \$&keeper >> $figures_file\n"
         append text "  echo $::spice::tag \$point stack_$index \$&stack >> $figures_file\n"
@@ -635,7 +640,7 @@ proc ::invariant::plan {options} {
                 set first_path $path
             }
         }
-        if {[catch {split_cell $text $cell 1} split]} {
+        if {[catch {split_cell $text $cell} split]} {
             error "$first_path: $split"
         }
         set split_path [file join $base ${cell}_split.spice]

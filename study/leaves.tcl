@@ -696,8 +696,8 @@ proc ::leaves::current_deck {split_path netlists count vdd} {
     }
     append text ".temp $::transitions::temp\n"
     append text "VDD VDD 0 [::spice::number $vdd]\nVNEIGHBOURS VNEIGHBOURS 0 [::spice::number $vdd]\nVSS VSS 0 0\n"
-    append text "VA A 0 0\nVB B 0 0\nVX x 0 0\nVXK xk 0 0\nVXS xs 0 0\nVZK zk 0 0\n"
-    append text "XLEAF A B P Q Z VDD VSS x xk xs zk ${cell}_split\n"
+    append text "VA A 0 0\nVB B 0 0\nVX x 0 0\nVXK xk 0 0\nVXU xu 0 0\nVXS xs 0 0\nVZK zk 0 0\n"
+    append text "XLEAF A B P Q Z VDD VSS x xk xu xs zk ${cell}_split\n"
     for {set i 1} {$i < $count} {incr i} {
         append text "VNA$i NA$i 0 0\nVNB$i NB$i 0 0\nXNEIGHBOUR$i NA$i NB$i P Q ZN$i VNEIGHBOURS VSS $cell\n"
     }
@@ -708,11 +708,12 @@ proc ::leaves::current_deck {split_path netlists count vdd} {
     foreach {side inputs gate rest} [list pullup 0 $high 0 pulldown $high 0 $high] {
         set old $gate
         append text "alter va dc = $inputs\nalter vb dc = $inputs\nalter vx dc = $rest\nalter vzk dc = $gate\n"
-        append text "alter vxk dc = $half\nalter vxs dc = $half\n"
+        append text "alter vxk dc = $half\nalter vxu dc = $half\nalter vxs dc = $half\n"
         for {set i 1} {$i < $count} {incr i} {
             append text "alter vna$i dc = $old\nalter vnb$i dc = $old\n"
         }
-        append text "op\nlet keeper = vxk#branch\nlet stack = vxs#branch\n"
+        lassign [::invariant::keeper_sources $side] holding other
+        append text "op\nlet keeper = $holding#branch\nlet stack = vxs#branch + $other#branch\n"
         append text "echo $::spice::tag $side keeper_ioff \$&keeper\necho $::spice::tag $side stack_ion \$&stack\ndestroy all\n"
     }
     append text "quit\n.endc\n.end\n"

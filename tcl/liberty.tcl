@@ -118,27 +118,25 @@ proc ::liberty::header {library corner {constraints 0}} {
 # pin's slew, and a pulse table has one row
 proc ::liberty::constraint_table {kind template rows indent} {
     variable constraint_slews
-    set pad [string repeat " " $indent]
-    set text "$pad$kind ($template) \{\n"
-    append text "$pad  index_1 ([quoted_list $constraint_slews]);\n"
-    if {[llength $rows] > 1} {
-        append text "$pad  index_2 ([quoted_list $constraint_slews]);\n"
-    }
-    append text "$pad  values ( \\\n"
-    set lines [lmap row $rows {string cat "$pad    " [quoted_list $row]}]
-    append text "[join $lines ", \\\n"] \\\n"
-    append text "$pad  );\n$pad\}\n"
-    return $text
+    set indices [list $constraint_slews [expr {[llength $rows] > 1 ? $constraint_slews : ""}]]
+    return [table $kind $template $rows $indent $indices]
 }
 
-# A table group on the grid; rows follow index_1
-proc ::liberty::table {kind template rows indent} {
+# A table group, on the delay grid unless other indices are given; rows
+# follow index_1, and a table with one index has one row
+proc ::liberty::table {kind template rows indent {indices {}}} {
     variable slews
     variable loads
+    if {$indices eq ""} {
+        set indices [list $slews $loads]
+    }
     set pad [string repeat " " $indent]
     set text "$pad$kind ($template) \{\n"
-    append text "$pad  index_1 ([quoted_list $slews]);\n"
-    append text "$pad  index_2 ([quoted_list $loads]);\n"
+    foreach index $indices number {1 2} {
+        if {$index ne ""} {
+            append text "$pad  index_$number ([quoted_list $index]);\n"
+        }
+    }
     append text "$pad  values ( \\\n"
     set lines [lmap row $rows {string cat "$pad    " [quoted_list $row]}]
     append text "[join $lines ", \\\n"] \\\n"
@@ -309,7 +307,8 @@ proc ::liberty::cell {library name} {
 proc ::liberty::read_table {group} {
     set result {}
     foreach key {index_1 index_2 values} {
-        set found [attribute $group $key]
+        # a table with one index has no index_2 and one row
+        set found [attribute $group $key [expr {$key eq "index_2" ? "" : "\u0000"}]]
         set numbers {}
         foreach row $found {
             set numbers_row {}
@@ -328,6 +327,12 @@ proc ::liberty::read_table {group} {
         dict set result $key $numbers
     }
     set rows [dict get $result values]
+    if {[dict get $result index_2] eq ""} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength [dict get $result index_1]]} {
+            error "Liberty: [dict get $group kind] has one index of [llength [dict get $result index_1]] and values that are not one row of as many"
+        }
+        return $result
+    }
     if {[llength $rows] != [llength [dict get $result index_1]]} {
         error "Liberty: [dict get $group kind] has [llength $rows] rows for [llength [dict get $result index_1]] slews"
     }

@@ -7,6 +7,13 @@ namespace eval ::spice {
     variable failure {\mfailed\M|^\s*error|\merror:|fatal|unable to find|singular|timestep too small|no such vector|aborted}
     variable setup_ramp 20e-12
 
+    # constraint decks: a bisection inside ngspice for each pair of slews, on
+    # the output level at the end of the run, over this many rounds and this
+    # bracket either side. The bracket ends are checked first, and a bracket
+    # that does not hold gives bracketed 0.
+    variable bisections 12
+    variable bracket 1.5e-9
+
     # inout charge runs: settle time before the first edge, and each edge's window
     variable pin_start 1e-9
     variable pin_window 2e-9
@@ -360,21 +367,14 @@ proc ::spice::arc_deck {cell corner netlists arc side slews loads {neighbours 0}
     return $text
 }
 
-# Constraint decks: a bisection inside ngspice for each pair of slews, on
-# the output level at the end of the run. The bracket ends are checked
-# first, and a bracket that does not hold gives bracketed 0.
-namespace eval ::spice {
-    variable bisections 12
-    variable bracket 1.5e-9
-}
-
 # Bisection over the parameter offset; passes is an ngspice condition on
-# zend, true on the high side of the bracket. Each tran makes a new plot and
-# leaves the vectors of the last behind, so the bracket is kept in variables.
-proc ::spice::bisection {point low high passes stop step} {
+# zend, the output at the stop time, true on the high side of the bracket.
+# Each tran makes a new plot and leaves the vectors of the last behind, so
+# the bracket is kept in variables.
+proc ::spice::bisection {point output low high passes stop step} {
     variable tag
     variable bisections
-    set run "reset\ntran 1p [number [expr {$stop + 10e-12}]] 0 [number $step]\nmeas tran zend find v(z) at=[number $stop]\n"
+    set run "reset\ntran 1p [number [expr {$stop + 10e-12}]] 0 [number $step]\nmeas tran zend find v([string tolower $output]) at=[number $stop]\n"
     set text "set bracketed = 1\n"
     foreach {value expected} [list $low 0 $high 1] {
         append text "alterparam offset=[number $value]\n$run"
@@ -432,7 +432,7 @@ proc ::spice::race_deck {cell corner netlists race side slews} {
             set stop [expr {$edge + $bracket + $ramp / 2 + 3e-9}]
             append text "alterparam reset_slew=[number $reset_slew]\nalterparam pin_slew=[number $pin_slew]\n"
             append text "alterparam edge=[number $edge]\n"
-            append text [bisection $point [expr {-$bracket}] $bracket $passes $stop 10e-12]
+            append text [bisection $point [dict get $function output] [expr {-$bracket}] $bracket $passes $stop 10e-12]
             incr point
         }
     }
@@ -478,7 +478,7 @@ proc ::spice::pulse_deck {cell corner netlists reset side slews} {
         set edge [expr {[llength $path] * 1e-9 + 0.5e-9 + $ramp / 2}]
         set stop [expr {$edge + $bracket + 1.5 * $ramp + 3e-9}]
         append text "alterparam reset_slew=[number $reset_slew]\nalterparam edge=[number $edge]\n"
-        append text [bisection $point 1e-12 [expr {$ramp + $bracket}] "zend < [number [expr {$vdd / 2}]]" $stop 10e-12]
+        append text [bisection $point [dict get $function output] 1e-12 [expr {$ramp + $bracket}] "zend < [number [expr {$vdd / 2}]]" $stop 10e-12]
         incr point
     }
     append text "quit\n.endc\n.end\n"

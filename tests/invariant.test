@@ -85,7 +85,7 @@ proc tie_back {cell vector held} {
         if {$copy == 1} {
             append text "X1 [join $nodes { }] $cell\n"
         } else {
-            append text "X2 [join $nodes { }] x2 x2 x2 Z2 ${cell}_split\n"
+            append text "X2 [join $nodes { }] x2 x2 x2 x2 Z2 ${cell}_split\n"
         }
         if {$fixture ne ""} {
             append text "XF$copy P$copy Q$copy VDD$copy 0 [dict get $fixture cell]\n"
@@ -165,12 +165,12 @@ proc write_results {name text} {
 
 # Split netlist
 
-test invariant-split-devices {keepers go to xk with their gates on zk, the stack to xs, the rest stays} -body {
+test invariant-split-devices {keepers go to xk and xu with their gates on zk, the stack to xs, the rest stays} -body {
     set split [case_split invariant_c2_wk_1.spice olka_c2_wk_1]
     set text [dict get $split text]
     list [dict get $split keepers] [dict get $split stacks] \
-        [regexp -line {^\.subckt olka_c2_wk_1_split A B Z VDD VSS x xk xs zk$} $text] \
-        [regexp -line {^X4 kp zk xk VDD sg13_lv_pmos } $text] \
+        [regexp -line {^\.subckt olka_c2_wk_1_split A B Z VDD VSS x xk xu xs zk$} $text] \
+        [regexp -line {^X4 kp zk xu VDD sg13_lv_pmos } $text] \
         [regexp -line {^X7 kn zk xk VSS sg13_lv_nmos } $text] \
         [regexp -line {^X0 xs A n1 VSS sg13_lv_nmos } $text] \
         [regexp -line {^X8 xs A p1 VDD sg13_lv_pmos } $text] \
@@ -182,7 +182,7 @@ test invariant-split-shared-leaf {the shared leaf's keepers keep their sources o
     set split [case_split invariant_c2sk_1.spice olka_c2sk_1]
     set text [dict get $split text]
     list [dict get $split keepers] [dict get $split stacks] \
-        [regexp -line {^X2 P zk xk VDD } $text] [regexp -line {^X5 Q zk xk VSS } $text]
+        [regexp -line {^X2 P zk xu VDD } $text] [regexp -line {^X5 Q zk xk VSS } $text]
 } -result {{X2 X5} {X0 X6} 1 1}
 
 test invariant-split-branches {a keeper branch counts by its Z gate, which need not be on x} -body {
@@ -251,8 +251,8 @@ test invariant-operations {each side has a write and one hold per pattern, biase
     }
 } -result {{pullup write A0B0 0.6 0.6 0.6 1.2 0} {pullup hold A0B1 0.12 0 0 1.2 0} {pullup hold A1B0 0.12 0 0 1.2 0} {pulldown write A1B1 0.6 0.6 0.6 0 1.2} {pulldown hold A0B1 1.2 1.08 1.2 0 1.2} {pulldown hold A1B0 1.2 1.08 1.2 0 1.2}}
 
-test invariant-split-polarity {with polarity each keeper has its own port: pull-up keepers on xu, pull-down on xk} -body {
-    set split [invariant::split_cell [slurp [file join $::cases invariant_c2_cfb_1.spice]] olka_c2_cfb_1 1]
+test invariant-split-polarity {each keeper has its own port: pull-up keepers on xu, pull-down on xk} -body {
+    set split [invariant::split_cell [slurp [file join $::cases invariant_c2_cfb_1.spice]] olka_c2_cfb_1]
     set text [dict get $split text]
     list [regexp -line {^\.subckt olka_c2_cfb_1_split A B Z VDD VSS x xk xu xs zk$} $text] \
         [regexp -line {^X4 xk A kn VSS } $text] [regexp -line {^X7 xu A kp VDD } $text] \

@@ -1,4 +1,4 @@
-* Stand-in: olka_c2r_wk_1 by hand, from the olka_c2_wk_1 stand-in with the reset devices added
+* Stand-in: olka_c2r_wk_1, the olka_c2_wk_1 stand-in with the reset devices added for the reset tests
 .subckt olka_c2r_wk_1 A B RESET_B Z VDD VSS
 X0 x A n1 VSS sg13_lv_nmos ad=0.1666p pd=1.27u as=0.1295p ps=1.09u w=0.74u l=0.13u pre_layout=0
 X1 Z x VSS VSS sg13_lv_nmos ad=0.3108p pd=2.32u as=0.13105p ps=1.15u w=0.74u l=0.13u pre_layout=0

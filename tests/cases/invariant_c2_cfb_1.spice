@@ -1,4 +1,4 @@
-* olka_c2_cfb_1 by hand: the keeper's input devices at x, its Z devices at the rails
+* Stand-in olka_c2_cfb_1 written for the split tests: the keeper's input devices at x, its Z devices at the rails
 .subckt olka_c2_cfb_1 A B Z VDD VSS
 X0 x A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
 X1 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -3,7 +3,7 @@
 
 ## Inputs
 
-Written by `make report` from commit 0c7b14e, started on 2026-12-24 00:21 UTC, in 902 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
+Written by `make report` from commit 5f8e0f3 with uncommitted changes to bench/verilog.tcl, study/invariant.tcl, study/leaves.tcl, tcl/liberty.tcl and tcl/spice.tcl, started on 2026-12-24 01:36 UTC, in 1218 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
 
 | input | SHA-256 |
 | --- | --- |
@@ -16,7 +16,7 @@ Written by `make report` from commit 0c7b14e, started on 2026-12-24 00:21 UTC, i
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib` | `cbf10b8453a18bb70b8ad0d6e40faa0937338e699b5460947a94900db6c92a6e` |
 | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_stat.lib` | `7f4cf8df714e327348ba3975a2630e9d7dd7ae1a7a88817df4890e82745f0f52` |
 | `bench/characterise.tcl` | `2d887c6a6495b47a140031296490f749bdca04eef1ebb08cf09791953fb241b3` |
-| `bench/verilog.tcl` | `a8ac579617d09585d13a58c2f6355ea478e27fc5ccc578e264a3c9762632ff6e` |
+| `bench/verilog.tcl` | `cb71ad29e1e042a21a1a8c2044a467b92148135aec76ee9402f9cb28d0f72ce3` |
 | `build/extracted/olka_ac2_wk_1.spice` | `fb3fdaa62088ab45c877ca7af5044e7a70129d83c5ff810515d190139a9b42d7` |
 | `build/extracted/olka_c2_cfb_1.spice` | `97c28494fbec8c06b327050e1735370dabe3e4767941414233cc41c64ddc1c5f` |
 | `build/extracted/olka_c2_maj_1.spice` | `a5393687b61ad015ac51e086ac91b1871b6b89d1d82ec1072dc1106855f71f43` |
@@ -41,10 +41,10 @@ Written by `make report` from commit 0c7b14e, started on 2026-12-24 00:21 UTC, i
 | `study/cost_k10.txt` | `a2218a05c7b80abacd0dd27b0407dedeb466b3f3cbf3d21355dcf59fb071df61` |
 | `study/feet.tcl` | `f347f66fc8dfe0592400c313eb954ff5fda5a363cc9e04ae94bdcf2c37c96000` |
 | `study/foot_gate.tcl` | `06a6144db47baf4b6fae5bfd42a16d2a63556e6f67d7c57abf6960a71b864de7` |
-| `study/invariant.tcl` | `e89af36353c78ca226435aa7b247acbd28480053b270a4def300e69a8b6c26fa` |
+| `study/invariant.tcl` | `4aa74e94212e7a4adbe441809ab57caf7600a04e07be7b3d37f5f3bc9f68ac51` |
 | `study/judge.tcl` | `e551d18defcda6d5d527ec2c3081e7e47063f1bdf062b910c2857cb81dae278e` |
 | `study/kit_c2.spice` | `dc1e93ba55c53beddcdd3afa39c96ab7e2a7c16128b77e66c5533d9ef2521c52` |
-| `study/leaves.tcl` | `7b9a44bcb3e0ce9e77743415fa3de20b302ed74378d1ccc66b6f28b610108bed` |
+| `study/leaves.tcl` | `f63db4663808e9ef0a37883a5b292eaa9255d05161fd5478b6af483a326e2996` |
 | `study/needs.tcl` | `9f756da3f6f31d44c55f8428b5101e2f5ce746758dadc909745b320ea87b1a62` |
 | `study/report.tcl` | `8bd5cd0c2e614e6f59c6bc7b45ef623c10d70cad2167d56ff45540170b48dedd` |
 | `study/second_opinion.tcl` | `11547b6767c79188582e10081358d764c0f9466848e004c1654fcd77ebfb917b` |
@@ -52,11 +52,11 @@ Written by `make report` from commit 0c7b14e, started on 2026-12-24 00:21 UTC, i
 | `study/transitions.tcl` | `7f80bafbd59069d431c62b0b55476c8a168abdea747f1a9a7e0323c1ce62ffe5` |
 | `tcl/cells.tcl` | `197c0bfc3110bc94a021e013360ad5c973591346343a19e324ff241d6027aecc` |
 | `tcl/inputs.tcl` | `5cdcb8745879c87c0e355731438d4c1fe4f6a3c27be927e2c30a5da5f8f5b274` |
-| `tcl/liberty.tcl` | `5919ed17174d38457cfeeb07d1acfeb78794bc2cd94e9eb228555496b81cf24f` |
+| `tcl/liberty.tcl` | `2ee5ccadf95cfeb54c579c1eb41e1e149604f9c65a4ac9bc3d4ac58af6db0c60` |
 | `tcl/pending.tcl` | `b6344818b1b78a98103913bfd375d29d9984dd4978ad77a134e9c2dc8705796c` |
 | `tcl/plan.tcl` | `c50636723f22801f65a335007e798c6b9e6a3f22cbcbf1da8aacfa33daacfb4c` |
 | `tcl/records.tcl` | `ce1501be1e10dab7e7caacaf0aa906e02038c44d677a792f21a00adccd98ae50` |
-| `tcl/spice.tcl` | `c56020730bd0bfd9d38e03ae20b25d77bd52a2569eb5af4bd7c5182c36b0befb` |
+| `tcl/spice.tcl` | `a39c969607ef7ada145c49a194eca3ae40c1565541f9df1ac49d9b6151002d88` |
 | `make -n report` | `f69a81c8a4381e3f4c593783fe8733602922ace64f188ae6b96f833ffafb0862` |
 
 ## Topologies side by side
@@ -95,8 +95,8 @@ supply, are printed and never judged.
 | --- | --- |
 | command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
 | date | 2026-12-24 |
-| commit | 0c7b14e |
-| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 0c7b14e |
+| commit | 5f8e0f3 with uncommitted changes |
+| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 5f8e0f3 |
 | kit views | sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef of sg13g2_stdcell |
 | invariant | the run of section "Keeper invariant" |
 
@@ -444,15 +444,15 @@ on any disagreement. A count past the largest run has no study figure, and its f
 | 1.2 V | 9 | last | Z rise (ns) | - | 0.17404 | no study figure |
 | 1.2 V | 9 | last | Z fall (ns) | - | 0.194197 | no study figure |
 | 1.2 V | 1 | pullup | keeper Ioff (A) | 1.70357e-5 | 1.7069e-05 | within |
-| 1.2 V | 1 | pullup | stack Ion (A) | 9.67462e-5 | 9.67161e-05 | within |
+| 1.2 V | 1 | pullup | stack Ion (A) | 9.67462e-5 | 9.67162e-05 | within |
 | 1.2 V | 1 | pulldown | keeper Ioff (A) | 5.63508e-6 | 5.6574e-06 | within |
 | 1.2 V | 1 | pulldown | stack Ion (A) | 0.000139962 | 0.000139758 | within |
 | 1.2 V | 8 | pullup | keeper Ioff (A) | 6.44288e-5 | 6.41964e-05 | within |
-| 1.2 V | 8 | pullup | stack Ion (A) | 9.67462e-5 | 9.67161e-05 | within |
+| 1.2 V | 8 | pullup | stack Ion (A) | 9.67462e-5 | 9.67162e-05 | within |
 | 1.2 V | 8 | pulldown | keeper Ioff (A) | 3.4602e-5 | 3.4775e-05 | within |
 | 1.2 V | 8 | pulldown | stack Ion (A) | 0.000139962 | 0.000139758 | within |
 | 1.2 V | 9 | pullup | keeper Ioff (A) | - | 6.50619e-05 | no study figure |
-| 1.2 V | 9 | pullup | stack Ion (A) | - | 9.67161e-05 | no study figure |
+| 1.2 V | 9 | pullup | stack Ion (A) | - | 9.67162e-05 | no study figure |
 | 1.2 V | 9 | pulldown | keeper Ioff (A) | - | 3.54224e-05 | no study figure |
 | 1.2 V | 9 | pulldown | stack Ion (A) | - | 0.000139758 | no study figure |
 | 1.2 V | 8 | last | growth, worse edge | +4.4% | +4.4% | agree |
@@ -469,7 +469,7 @@ on any disagreement. A count past the largest run has no study figure, and its f
 | 0.6 V | 3 | last | Z fall (ns) | 1.70618 | 1.70692 | within |
 | 0.6 V | 1 | pullup | keeper Ioff (A) | 1.41017e-6 | 1.41743e-06 | within |
 | 0.6 V | 1 | pullup | stack Ion (A) | 5.39305e-6 | 5.40282e-06 | within |
-| 0.6 V | 1 | pulldown | keeper Ioff (A) | 4.10455e-7 | 4.15514e-07 | within |
+| 0.6 V | 1 | pulldown | keeper Ioff (A) | 4.10455e-7 | 4.15515e-07 | within |
 | 0.6 V | 1 | pulldown | stack Ion (A) | 4.81247e-6 | 4.81256e-06 | within |
 | 0.6 V | 2 | pullup | keeper Ioff (A) | 1.99833e-6 | 2.01202e-06 | within |
 | 0.6 V | 2 | pullup | stack Ion (A) | 5.39305e-6 | 5.40282e-06 | within |
@@ -483,16 +483,16 @@ on any disagreement. A count past the largest run has no study figure, and its f
 | 0.6 V | 3 | last | growth, worse edge | +1.2% | +1.2% | agree |
 | 0.45 V | 1 | alone | Z rise (ns) | 12.0887 | 12.0898 | within |
 | 0.45 V | 1 | alone | Z fall (ns) | 12.7008 | 12.7031 | within |
-| 0.45 V | 1 | pullup | keeper Ioff (A) | 2.09237e-7 | 2.1219e-07 | within |
-| 0.45 V | 1 | pullup | stack Ion (A) | 6.42114e-7 | 6.45672e-07 | within |
-| 0.45 V | 1 | pulldown | keeper Ioff (A) | 6.13666e-8 | 6.31075e-08 | within |
-| 0.45 V | 1 | pulldown | stack Ion (A) | 3.69099e-7 | 3.71861e-07 | within |
+| 0.45 V | 1 | pullup | keeper Ioff (A) | 2.09237e-7 | 2.12191e-07 | within |
+| 0.45 V | 1 | pullup | stack Ion (A) | 6.42114e-7 | 6.45673e-07 | within |
+| 0.45 V | 1 | pulldown | keeper Ioff (A) | 6.13666e-8 | 6.3109e-08 | within |
+| 0.45 V | 1 | pulldown | stack Ion (A) | 3.69099e-7 | 3.71862e-07 | within |
 
 |  | run |
 | --- | --- |
 | command | `tclsh study/leaves.tcl run -netlists build/extracted -samples 200 -out build/study/leaves/results.txt` |
 | date | 2026-12-24 |
-| commit | 0c7b14e |
+| commit | 5f8e0f3 with uncommitted changes |
 
 ## What the leaf would need
 
@@ -525,7 +525,7 @@ for the leaf with one olka_skfoot_4 and for the leaf alone. The delay is the wor
 both edges in the shared setup of study/transitions.tcl, the surroundings of the leaf's Liberty with
 3 neighbours whose inputs follow Z, at a load of 0.0234 pF and an input slew of 0.0966 ns.
 
-The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-24, commit 0c7b14e.
+The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-24, commit 5f8e0f3 with uncommitted changes.
 
 ### Answers
 
@@ -671,7 +671,7 @@ column has the neighbours of the Liberty, which follow Z.
 |---|---|
 | command | `tclsh study/supply.tcl run -netlists build/extracted -samples 200 -section mos_tt_mismatch -out build/study/supply/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
 | date | 2026-12-24 |
-| commit | 0c7b14e |
+| commit | 5f8e0f3 with uncommitted changes |
 | model section | mos_tt_mismatch, nominal mos_tt |
 | samples | 200, seeds 1 to 200 |
 
@@ -925,7 +925,7 @@ order, which moves with the layout, and the same seeds on other devices moved th
 private feet by up to seven steps (row R12 of the design review). The chosen K is therefore one
 estimate from 200 samples, not a bound.
 
-The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1` on 2026-12-24 00:33 UTC.
+The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1` on 2026-12-24 01:53 UTC.
 
 ### Chosen K
 
