@@ -24,11 +24,11 @@ The main stacks and the output inverter of both cells use the drive of sg13g2_in
 
 **olka_c2_cfb_1.** The main stacks are those of olka_c2_wk_1. The keeper is Sutherland's combinational feedback, drawn as two stacks of their own: `Z & (A | B)` pulls `x_` down and `!Z & (!A | !B)` pulls it up, each a device gated by Z at `x_` in series with two parallel devices gated by A and B, all 0.15 x 0.13 um. Whenever one main stack drives, the keeper branch that would oppose it has both its input devices off, so the keeper never fights a write and the cell needs no foot. The circuit is that of olka_c2_maj_1 with the keeper at minimum size. In the layout the Z-gated keeper devices sit next to `x_`, and each keeper's B device is a horizontal gate across a diffusion branch that loops back to the inverter's supply, so the keeper nodes need no contact. `x_` has one contact per band, so that the A and B wires can pass it.
 
-**olka_c2r_wk_1.** This is olka_c2_wk_1 with an active-low reset. A 0.56 um PMOS gated by `RESET_B` pulls `x_` up, and a 0.74 um NMOS gated by `RESET_B` sits at the VSS end of the main pull-down stack (`x_`, A, B, RESET_B, VSS), so that A = B = 1 cannot hold `x_` low during reset (row R7 of the design review). A 0.15 um reset PMOS left Z high at ss and 0.45 V, and in 200 samples of mos_ss_mismatch at 0.45 V it failed in 147, 0.30 um in 27 and 0.50 um in 1. At 0.56 um, half the main stack's width, no sample failed at tt or ss. Right of gate B the layout is that of olka_c2_wk_1 moved right by three pin pitches, with the reset devices and the RESET_B pin at the left. The feet take K from the foot sweep like the other cells, and the script draws DRC-clean at every K from 10 to 22.
+**olka_c2r_wk_1.** This is olka_c2_wk_1 with an active-low reset. A 0.56 um PMOS gated by `RESET_B` pulls `x_` up, and a 0.74 um NMOS gated by `RESET_B` sits at the VSS end of the main pull-down stack (`x_`, A, B, RESET_B, VSS), so that A = B = 1 cannot hold `x_` low during reset (row R7 of the design review). A 0.15 um reset PMOS left Z high at ss and 0.45 V, and in 200 samples of mos_ss_mismatch at 0.45 V it failed in 147, 0.30 um in 27 and 0.50 um in 1. At 0.56 um, half the main stack's width, none of 200 samples failed at tt or ss at 0.45 V and 25 C. At 0.45 V, which is outside the library's corners, the reset still fails in a larger draw at ss and in most samples at ss and -40 C. Right of gate B the layout is that of olka_c2_wk_1 moved right by three pin pitches, with the reset devices and the RESET_B pin at the left. The feet take K from the foot sweep like the other cells, and the script draws DRC-clean at every K from 10 to 22.
 
 **olka_c2sk_1 and olka_skfoot_4.** The leaf is olka_c2_wk_1 without its feet. The sources of its two minimum keeper devices are the pins P (PMOS keeper) and Q (NMOS keeper), and one olka_skfoot_4 feeds the P and Q nets of up to four leaves. The leaf's layout keeps the stacks of olka_c2_wk_1 and ends each keeper strip in a contact for P or Q, then the output inverter. The foot cell holds only the two long devices with their gates tied on. Its layout script also takes K: for feet shorter than 1.30 um the right part moves left, by at most 0.50 um, where the two gate ties come within poly spacing of each other.
 
-The leaf holds state only with a foot on P and Q, and in a tree it shares that foot with other leaves. signoff and the characteriser therefore judge it in the same surroundings: one olka_skfoot_4 and as many more olka_c2sk_1 as the foot's rating less one (three at the rating of four), all on the same P and Q. The lines come from `::spice::surroundings` in tcl/spice.tcl, signoff/olka_library.toml repeats them as the leaf's `fixture` (with P and Q left to it by `bias`), and tests/characterise.test holds the two equal. A VCVS copies Z onto the neighbours' inputs, so that before every edge they hold the leaf's old state, which is what a timing tool must assume, and Z sees no load from them. A second VCVS copies VDD as the neighbours' supply, so their own currents never reach the leaf's VDD. The leaf's Liberty leakage still includes one foot, and the currents that cross P and Q between the leaf and its neighbours. In the characteriser's run of `make views` at typ the mean is 236.5 pW from VDD and the inputs, of which 123.0 pW go into the leaf itself. Against the same decks with the foot alone, the leaf's own share does not move, while the total falls by up to 63 pW in the states where the neighbours' stacks hold P and the leaf's `x_` hangs on its keeper, and rises by 7 pW where the foot feeds the neighbours' off PMOS keepers. In a tree, the foot's own Liberty entry repeats the foot's share, so the tree's leakage from Liberty is high by one foot per leaf. P and Q are `inout` pins with no function. Their capacitance is charge over swing of a ramp on the pin, with the inputs holding the state in which the keeper device on that pin is off, and with the foot and the neighbours moved off that pin. The foot's pin capacitance is a small-signal AC figure at the level the foot holds the pin at, because its devices never turn off. signoff does not simulate these capacitances again, so tests/characterise.test compares both methods with a 10 mV step in a transient on stand-in netlists. Run once by the same procedures on the extracted cells at typ, the step gave 1.167 and 1.310 fF on the foot's P and Q (AC 1.168 and 1.309 fF), and 0.439 and 0.411 fF on the leaf's P and Q at mid-supply (ramp 0.442 and 0.414 fF).
+The leaf holds state only with a foot on P and Q, and in a tree it shares that foot with other leaves. signoff and the characteriser therefore judge it in the same surroundings: one olka_skfoot_4 and as many more olka_c2sk_1 as the foot's rating less one (three at the rating of four), all on the same P and Q. The lines come from `::spice::surroundings` in tcl/spice.tcl, signoff/olka_library.toml repeats them as the leaf's `fixture` (with P and Q left to it by `bias`), and tests/characterise.test holds the two equal. A VCVS copies Z onto the neighbours' inputs, so that before every edge they hold the leaf's old state, which is what a timing tool must assume, and Z sees no load from them. A second VCVS copies VDD as the neighbours' supply, so their own currents never reach the leaf's VDD. The leaf's Liberty leakage still includes one foot, and the currents that cross P and Q between the leaf and its neighbours. In the characteriser's run of `make views` at typ the mean is 236.5 pW from VDD and the inputs, of which 123.0 pW go into the leaf itself. Against the same decks with the foot alone, the leaf's own share does not move, while the total falls by up to 63 pW in the states where the neighbours' stacks hold P and the leaf's `x_` hangs on its keeper, and rises by 7 pW where the foot feeds the neighbours' off PMOS keepers. In a tree, the foot's own Liberty entry repeats the foot's share, so the tree's leakage from Liberty is high by one foot per leaf. P and Q are `inout` pins with no function. Their capacitance is charge over swing of a ramp on the pin, with the inputs holding the state in which the keeper device on that pin is off, and with the foot and the neighbours moved off that pin. The foot's pin capacitance is a small-signal AC figure at the level the foot holds the pin at, because its devices never turn off. signoff does not simulate these capacitances again, so tests/characterise.test compares both methods with a 10 mV step in a transient on stand-in netlists. Run once by the same procedures on the extracted cells at typ, the step gave 0.439 and 0.411 fF on the leaf's P and Q at mid-supply (ramp 0.442 and 0.414 fF). The foot's AC figures at typ are those of the typical Liberty, 0.929 and 0.935 fF on P and Q. A 10 mV step on the extracted foot gives less than these, because the foot's channel is a distributed RC that stays on, so the two methods agree on the stand-in netlists but not on the extracted foot.
 
 The Liberty delays of the leaf at typ and 23.4 fF, with one foot (lib/ at a0959b2) and at the foot's rating (lib/ now), are:
 
@@ -61,13 +61,13 @@ Both are judged in DC at every corner. A write starts from a `.nodeset` at the o
 
 These figures are from `signoff sim signoff/olka.toml foot` and `foot4` on the extracted netlists, with the feet at K = 6. The neighbours cut the write margin by half, as row R11 of the design review predicted, and the worst write is the pull-up write (x_ rising against the NMOS keeper). Neighbours held at the same state as the leaf under test raise its hold margin. The margins depend on the path that ngspice's Newton iteration takes from the `.nodeset` near the point where the old state vanishes: with both circuits in one deck and no nodeset on `x_`, the same cells gave margins up to 67 mV apart (slow, four leaves, hold high). The flags at the nominal levels did not change.
 
-**olka_ac2_wk_1.** This is olka_c2_wk_1 without the B PMOS. `A & B` pulls `x_` down, `!A` pulls it up through one PMOS, and the cell holds only with A = 1 and B = 0, by the same split keeper with private feet of 2.08 um (K = 16). B's poly stops at its contact above the n band. Its Liberty has three arcs (A rising with B, A falling in either state of B, B rising with A), and no B arc to a falling Z.
+**olka_ac2_wk_1.** This is olka_c2_wk_1 without the B PMOS. `A & B` pulls `x_` down, `!A` pulls it up through one PMOS, and the cell holds only with A = 1 and B = 0, by the same split keeper with private feet of 2.08 um (K = 16). B's poly stops at its contact above the n band. Its Liberty has three arcs (A rising with B, A falling in either state of B, B rising with A), and no B arc to a falling Z. The A falling arc has no `when`: at each point its tables hold the slower state's delay and the larger transition, so they are pessimistic for maximum delay and optimistic for minimum delay.
 
 ## The reset of olka_c2r_wk_1
 
-`RESET_B` low forces Z low from any state, so its falling arc to Z is a Liberty `clear` arc, characterised in every state of A and B that lets Z be high. Once the reset is released the cell follows its inputs again, and with A and B high the release itself raises Z, so the rising arc from `RESET_B` is an ordinary combinational arc. `RESET_B` is the third input of the statetable.
+`RESET_B` low forces Z low from any state, so its falling arc to Z is a Liberty `clear` arc, characterised in every state of A and B that lets Z be high. Its tables (`when : "A|B"`) hold at each point the slowest state's delay and the largest transition, so they are pessimistic for maximum delay and optimistic for minimum delay. Once the reset is released the cell follows its inputs again, and with A and B high the release itself raises Z, so the rising arc from `RESET_B` is an ordinary combinational arc. `RESET_B` is the third input of the statetable.
 
-The release of the reset races an input only where the order of the two decides the state. tcl/cells.tcl finds these races from the function: with B high, a release before A falls leaves Z high, and a release after it leaves Z low (and the same for B with A high). bench/characterise.tcl bisects the time by which the release leads the input's falling edge (50% to 50%) until the output ends at the other level, at each pair of slews of the kit's 4 x 4 constraint grid (0.0186 to 2.5074 ns), and takes the worst over the side states. That time is the `recovery_falling` constraint. Since the output's end level decides both orders, the `removal_falling` constraint is the same time with its sign changed, so that a release that lags the edge by more than its negative works. The `min_pulse_width` of a low pulse on `RESET_B` is the shortest pulse that clears a held 1, bisected the same way in both hold states. A bisection takes 12 rounds over a bracket of 1.5 ns on each side, and a bracket whose ends do not give the two levels fails the run. The Verilog model checks `$recrem` and `$width` at the first point of each table.
+The release of the reset races an input only where the order of the two decides the state. tcl/cells.tcl finds these races from the function: with B high, a release before A falls leaves Z high, and a release after it leaves Z low (and the same for B with A high). bench/characterise.tcl bisects the time by which the release leads the input's falling edge (50% to 50%) until the output ends at the other level, at each pair of slews of the kit's 4 x 4 constraint grid (0.0186 to 2.5074 ns), and takes the worst over the side states. That time is the `recovery_falling` constraint. Since the output's end level decides both orders, the `removal_falling` constraint is the same time with its sign changed, so that a release that lags the edge by more than its negative works. The `min_pulse_width` of a low pulse on `RESET_B` is the shortest pulse that clears a held 1, bisected the same way in both hold states. A bisection takes 12 rounds over a bracket of 1.5 ns on each side, and a bracket whose ends do not give the two levels fails the run. The Verilog model checks `$recrem` and `$width` at the first point of each table. The constraints hold with 1 fF on Z. Because the keeper is gated by Z, a larger load on Z needs a longer recovery than the Liberty gives.
 
 | corner | recovery against A falling (removal is its negative) | minimum low pulse |
 |---|---|---|
