@@ -12,7 +12,8 @@ requirement and the plan. Row R22 was found while the supply search was
 built (issue 17). Rows R23 to R27 come from the review of the plan change
 before the trees ("Design review of the OLKA plan", section "Review of the
 plan change before the trees"), which moved the keeper study out of CI
-into ``make report`` (issue 27).
+into ``make report`` (issue 27). Row R28 was found when ``make mc1000``
+ran on all five keeper cells (issue 36).
 Each row says how the case fails, how serious it is, what we changed in
 "OLKA architecture" (or why nothing changed), and which test or run covers it.
 Where the part is not built yet, the last column names the step of
@@ -482,3 +483,9 @@ Where the part is not built yet, the last column names the step of
        load. ("OLKA architecture, Blocks")
      - Issue 30: tree_disturb at every corner. Until then the locked row
        ``olka:spec:tree_disturb`` stays in signoff/pending.
+   * - R28
+     - ``make mc1000`` was not run again when two keeper cells were added,
+       and failed on five unlisted misses at 0.45 V.
+     - minor
+     - Run again; each miss listed under its own key.
+     - ``make mc1000`` at 5d29bc6.

@@ -346,6 +346,15 @@ condition and these checks.
             lappend lines "- `$judge::prefix[dict get $verdict key]`: [dict get $verdict reason]"
         }
     }
+    # rows of the 1000-sample run, which make report does not run
+    set larger [dict keys $rows study:mc1000:*/*]
+    if {[llength $larger]} {
+        lappend lines "" "`make mc1000` (1000 samples at tt and ss) runs outside `make report`. Its misses\
+            are listed in signoff/pending, with the run and reasons given there:" ""
+        foreach key $larger {
+            lappend lines "- `$key`: [dict get $rows $key]"
+        }
+    }
     if {[llength [dict get $judged stale]]} {
         lappend lines "" "These rows of signoff/pending are stale:" ""
         foreach row [dict get $judged stale] {

@@ -128,7 +128,7 @@ These figures are from the flow's reports (6_report.json, 5_1_grt.json, 5_2_rout
 
 The keeper invariant is measured for every keeper cell (olka_c2_wk_1, olka_ac2_wk_1, olka_c2_cfb_1, olka_c2r_wk_1 and olka_c2sk_1 with four leaves on one olka_skfoot_4, its neighbours driven to the old state) on the extracted netlists, in 200 samples of mos_tt_mismatch at 25 C and 1.2, 0.9, 0.6 and 0.45 V, with 200 samples of mos_tt_stat beside it in `make report`. CI runs the mismatch run and its judge alone (`make invariant`). study/invariant.tcl splits each netlist so that the keeper branch and the stack branch at `x_` are forced and measured apart. A branch is every device reached through channels from `x_` without crossing `x_` or a port, and it is a keeper when one of its devices is gated by Z, wherever that device sits in the branch. Each keeper has a node of its own, and each condition takes the current of the keeper that holds the old state alone. The other keeper is biased and counted with the stacks, since it helps the write and leaks against the hold. For olka_c2_cfb_1 the keeper Ioff of a write is therefore the off current of the branch whose input devices are off. The sum of both keepers that was measured before is not a figure of the plan, and for olka_c2_cfb_1 it changes sign at 1.2 V, because the other branch leaks more than the opposing one conducts. The reset of olka_c2r_wk_1 is held released in every condition. study/judge.tcl decides each condition in both forms and fails on a miss that signoff/pending does not list under its own key, or on a listed row that no longer misses. study/second_opinion.tcl, in `make report`, compares the Monte Carlo with Pelgrom's law and with one operating point of the schematic. doc/keeper_report.md is written by `make report` from these runs and gives every margin. The global run is printed beside the mismatch run and never judged (row R24 of the design review).
 
-In the run of `make report` named in the keeper report, with the feet chosen below, 153 of 160 conditions were met. Six misses belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and one to olka_c2_cfb_1 (the linear form of its pull-up hold at 0.45 V). All seven are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make invariant` does. Its run at commit 21485f0 (2026-12-23) missed the same six tt conditions as the 200-sample run and 13 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8), because the feet are sized at tt. All 19 are listed in signoff/pending. That run predates olka_c2_cfb_1, olka_c2r_wk_1 and the measurement of each keeper alone, and `make mc1000` has not been run since. Its rows cover only the three earlier keeper cells.
+In the run of `make report` named in the keeper report, with the feet chosen below, 153 of 160 conditions were met. Six misses belong to olka_c2sk_1 at 0.6 and 0.45 V, because its neighbours bypass the shared foot, and one to olka_c2_cfb_1 (the linear form of its pull-up hold at 0.45 V). All seven are listed in signoff/pending. The foot_short fault (feet of 0.26 um) gives four unlisted misses of olka_c2_wk_1 at 0.45 V and is caught in `signoff run`. `make mc1000` runs 1000 samples at tt and ss outside CI and judges them against rows of their own, `study:mc1000:CELL/PROCESS/VDD/SIDE/CONDITION/FORM`, so that a miss that only the larger run finds can be listed. It fails on an unlisted miss or a stale row, as `make invariant` does. Its run at commit 5d29bc6 (2026-12-24), on all five keeper cells, missed the same seven tt conditions as the 200-sample run and 17 conditions at ss, all at 0.6 or 0.45 V (olka_c2_wk_1 3, olka_ac2_wk_1 2, olka_c2sk_1 8, olka_c2_cfb_1 1, olka_c2r_wk_1 3). The writes of olka_c2sk_1 at tt miss because its neighbours bypass the shared foot (row R11), the writes at ss because the feet are sized at tt, and the linear holds because the keeper Ion less three sigma of a log-normal current is negative (row R5). All 24 are listed in signoff/pending.
 
 ## Foot length
 
@@ -209,7 +209,7 @@ These figures are from the run of `make study` at commit 3a4e352 (2026-12-23), w
 
 The worst delay of the delay study is in the keeper report beside these figures and judges nothing. Every keeper cell writes in every sample only from 0.34 to 0.42 V, although its nominal write still works below 0.10 V. The worst sample's pull-up write (`x_` up, from Z = 1) loses to its keeper, as the invariant's pull-up write margins at 0.45 V (1.02 in ln form for olka_c2_wk_1) suggest. The majority gate and the kit-built C-element have no keeper to overcome and write down to 0.12 V. With three neighbours holding, the shared leaf needs 18 mV more than alone, because the neighbours bypass the foot (row R11). At 125 C every cell of ours holds down to 0.21 to 0.24 V and the kit-built C-element to 0.18 V. The non-monotone verdict is real in this run: 8 samples of olka_c2_wk_1 fail their write somewhere in the scan and pass again at 0.10 V (seed 26 fails at every supply of the scan from 0.32 down to 0.17 V, and passes at 0.37 V and again at 0.12 and 0.10 V), and the shared leaf has 6 such samples alone and 7 with its neighbours. In all 20 bracketed searches the 1 mV sweep agreed with the search. The first version of the search (commit ecfe383), which left gmin stepping on in its one-step decks, gave the same 24 figures.
 
-`make mc1000` runs the invariant and these searches with 1000 samples at tt and at ss (the write at 25 C and the hold at 125 C in both). Its run at commit 21485f0 (2026-12-23, 26 minutes on 8 cores, 171 core-minutes) gave:
+`make mc1000` runs the invariant and these searches with 1000 samples at tt and at ss (the write at 25 C and the hold at 125 C in both). Its run at commit 5d29bc6 (2026-12-24, 42 minutes on 8 cores and 258 core-minutes, with a run of `make report` sharing the cores for 18 of them) gave:
 
 | cell | write, tt | write, ss | hold, tt | hold, ss |
 |---|---|---|---|---|
@@ -218,9 +218,11 @@ The worst delay of the delay study is in the keeper report beside these figures 
 | olka_c2sk_1, alone on one foot | 0.436 V | 0.498 V | 0.240 V | 0.259 V |
 | olka_c2sk_1, 3 neighbours holding | 0.514 V | 0.550 V | 0.240 V | 0.259 V |
 | olka_ac2_wk_1 | 0.336 V | 0.407 V | 0.236 V | 0.245 V |
+| olka_c2_cfb_1 | 0.114 V | 0.116 V | 0.251 V | 0.273 V |
+| olka_c2r_wk_1 | 0.411 V | 0.483 V | 0.259 V | 0.276 V |
 | kit_c2 (kit cells) | 0.126 V | 0.129 V | 0.181 V | 0.184 V |
 
-With 1000 samples the shared leaf with its neighbours writes only from 0.514 V at tt and 0.550 V at ss (seed 812), above the invariant's lowest supply of 0.45 V but below the 0.6 V that the plan's rule for the winner asks.
+With 1000 samples the shared leaf with its neighbours writes only from 0.514 V at tt and 0.550 V at ss (seed 812), and olka_c2r_wk_1 from 0.483 V at ss (seed 768), above the invariant's lowest supply of 0.45 V but below the 0.6 V that the plan's rule for the winner asks.
 
 ## The keeper report and CI
 

@@ -3,7 +3,7 @@
 
 ## Inputs
 
-Written by `make report` from commit 5f8e0f3 with uncommitted changes to bench/verilog.tcl, study/invariant.tcl, study/leaves.tcl, tcl/liberty.tcl and tcl/spice.tcl, started on 2026-12-24 01:36 UTC, in 1218 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
+Written by `make report` from commit 5d29bc6 with uncommitted changes to study/report.tcl, started on 2026-12-24 15:37 UTC, in 1112 s on 8 cores. That run made every figure below afresh, and the report is written only when every check of the study passes. The table gives the SHA-256 of every file that `make report` depends on and the study does not build itself: an extracted netlist as built, any other built file through its sources. The row `make -n report` covers the study's commands as `make -n` prints them with one job. CI's `make report-check` recomputes every hash and holds the margins of its own invariant run to those of section "Keeper invariant", so the report is renewed with `make report` whenever an input changes.
 
 | input | SHA-256 |
 | --- | --- |
@@ -46,7 +46,7 @@ Written by `make report` from commit 5f8e0f3 with uncommitted changes to bench/v
 | `study/kit_c2.spice` | `dc1e93ba55c53beddcdd3afa39c96ab7e2a7c16128b77e66c5533d9ef2521c52` |
 | `study/leaves.tcl` | `f63db4663808e9ef0a37883a5b292eaa9255d05161fd5478b6af483a326e2996` |
 | `study/needs.tcl` | `9f756da3f6f31d44c55f8428b5101e2f5ce746758dadc909745b320ea87b1a62` |
-| `study/report.tcl` | `8bd5cd0c2e614e6f59c6bc7b45ef623c10d70cad2167d56ff45540170b48dedd` |
+| `study/report.tcl` | `18c2839bedc1b69ae03bdf929d73639f96194ad0aed879dd172dfece971d9adb` |
 | `study/second_opinion.tcl` | `11547b6767c79188582e10081358d764c0f9466848e004c1654fcd77ebfb917b` |
 | `study/supply.tcl` | `75b6361888c1cc5fc3ebb84a3c87be465bd8ff2ccacd5a6e4e7cd3e718fa46fe` |
 | `study/transitions.tcl` | `7f80bafbd59069d431c62b0b55476c8a168abdea747f1a9a7e0323c1ce62ffe5` |
@@ -95,8 +95,8 @@ supply, are printed and never judged.
 | --- | --- |
 | command | `tclsh study/transitions.tcl run -netlists build/extracted -out build/study/transitions/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
 | date | 2026-12-24 |
-| commit | 5f8e0f3 with uncommitted changes |
-| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 5f8e0f3 |
+| commit | 5d29bc6 with uncommitted changes |
+| Liberty and LEF | lib/olka_typ_1p20V_25C.lib and lef/CELL.lef, as committed at 5d29bc6 |
 | kit views | sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef of sg13g2_stdcell |
 | invariant | the run of section "Keeper invariant" |
 
@@ -492,7 +492,7 @@ on any disagreement. A count past the largest run has no study figure, and its f
 | --- | --- |
 | command | `tclsh study/leaves.tcl run -netlists build/extracted -samples 200 -out build/study/leaves/results.txt` |
 | date | 2026-12-24 |
-| commit | 5f8e0f3 with uncommitted changes |
+| commit | 5d29bc6 with uncommitted changes |
 
 ## What the leaf would need
 
@@ -525,7 +525,7 @@ for the leaf with one olka_skfoot_4 and for the leaf alone. The delay is the wor
 both edges in the shared setup of study/transitions.tcl, the surroundings of the leaf's Liberty with
 3 neighbours whose inputs follow Z, at a load of 0.0234 pF and an input slew of 0.0966 ns.
 
-The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-24, commit 5f8e0f3 with uncommitted changes.
+The runs were made by `tclsh study/needs.tcl run -netlists build/extracted -samples 200 -out build/study/needs/results.txt olka_c2sk_1` on 2026-12-24, commit 5d29bc6 with uncommitted changes.
 
 ### Answers
 
@@ -671,7 +671,7 @@ column has the neighbours of the Liberty, which follow Z.
 |---|---|
 | command | `tclsh study/supply.tcl run -netlists build/extracted -samples 200 -section mos_tt_mismatch -out build/study/supply/results.txt olka_c2_wk_1 olka_c2_maj_1 olka_c2sk_1 olka_skfoot_4 olka_ac2_wk_1 olka_c2_cfb_1 olka_c2r_wk_1` |
 | date | 2026-12-24 |
-| commit | 5f8e0f3 with uncommitted changes |
+| commit | 5d29bc6 with uncommitted changes |
 | model section | mos_tt_mismatch, nominal mos_tt |
 | samples | 200, seeds 1 to 200 |
 
@@ -796,6 +796,33 @@ These misses are listed in signoff/pending, with the reasons given there:
 - `study:invariant:olka_c2sk_1/tt/0.45/pulldown/write/linear`: margin 0.520 at K = 6 (0.547 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
 - `study:invariant:olka_c2sk_1/tt/0.45/pulldown/write/ln`: margin 0.613 at K = 6 (0.650 at K = 20): neighbours at the old state bypass the shared foot (R11), and no foot length from K = 1 to 20 meets it
 - `study:invariant:olka_c2_cfb_1/tt/0.45/pullup/hold/linear`: margin -682: keeper Ion - 3 sigma is negative for a log-normal current (R5), since the keeper's two minimum devices in series are subthreshold at 0.45 V; the ln form is met at 583, and the cell has no foot to lengthen
+
+`make mc1000` (1000 samples at tt and ss) runs outside `make report`. Its misses are listed in signoff/pending, with the run and reasons given there:
+
+- `study:mc1000:olka_c2sk_1/tt/0.6/pullup/write/ln`: margin 0.851 in make mc1000 at 5d29bc6 (1000 samples from seed 1): neighbours at the old state bypass the shared foot (R11); the 200-sample run lists the same condition under study:invariant
+- `study:mc1000:olka_c2sk_1/tt/0.45/pullup/write/linear`: margin 0.761 in make mc1000 at 5d29bc6 (1000 samples from seed 1): neighbours at the old state bypass the shared foot (R11); the 200-sample run lists the same condition under study:invariant
+- `study:mc1000:olka_c2sk_1/tt/0.45/pullup/write/ln`: margin 0.461 in make mc1000 at 5d29bc6 (1000 samples from seed 1): neighbours at the old state bypass the shared foot (R11); the 200-sample run lists the same condition under study:invariant
+- `study:mc1000:olka_c2sk_1/tt/0.45/pullup/hold/linear`: margin -1.60e+03 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met
+- `study:mc1000:olka_c2sk_1/tt/0.45/pulldown/write/linear`: margin 0.533 in make mc1000 at 5d29bc6 (1000 samples from seed 1): neighbours at the old state bypass the shared foot (R11); the 200-sample run lists the same condition under study:invariant
+- `study:mc1000:olka_c2sk_1/tt/0.45/pulldown/write/ln`: margin 0.595 in make mc1000 at 5d29bc6 (1000 samples from seed 1): neighbours at the old state bypass the shared foot (R11); the 200-sample run lists the same condition under study:invariant
+- `study:mc1000:olka_c2_cfb_1/tt/0.45/pullup/hold/linear`: margin -670 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met; the 200-sample run lists the same condition under study:invariant
+- `study:mc1000:olka_c2_wk_1/ss/0.45/pullup/write/linear`: margin 0.905 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2_wk_1/ss/0.45/pullup/write/ln`: margin 0.458 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2_wk_1/ss/0.45/pullup/hold/linear`: margin -8.89e+03 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met
+- `study:mc1000:olka_ac2_wk_1/ss/0.45/pullup/write/ln`: margin 0.859 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_ac2_wk_1/ss/0.45/pullup/hold/linear`: margin -9.61e+03 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met
+- `study:mc1000:olka_c2sk_1/ss/0.6/pullup/write/linear`: margin 0.997 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2sk_1/ss/0.6/pullup/write/ln`: margin 0.706 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2sk_1/ss/0.45/pullup/write/linear`: margin 0.660 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2sk_1/ss/0.45/pullup/write/ln`: margin 0.306 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2sk_1/ss/0.45/pullup/hold/linear`: margin -1.50e+04 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met
+- `study:mc1000:olka_c2sk_1/ss/0.45/pulldown/write/linear`: margin 0.522 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2sk_1/ss/0.45/pulldown/write/ln`: margin 0.818 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2sk_1/ss/0.45/pulldown/hold/linear`: margin -1.21e+03 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met
+- `study:mc1000:olka_c2_cfb_1/ss/0.45/pullup/hold/linear`: margin -3.26e+03 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met
+- `study:mc1000:olka_c2r_wk_1/ss/0.45/pullup/write/linear`: margin 0.913 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2r_wk_1/ss/0.45/pullup/write/ln`: margin 0.461 in make mc1000 at 5d29bc6 (1000 samples from seed 1): the feet are sized at tt, as the plan's rule says, and mos_ss_mismatch leaves less margin at low supply
+- `study:mc1000:olka_c2r_wk_1/ss/0.45/pullup/hold/linear`: margin -6.08e+03 in make mc1000 at 5d29bc6 (1000 samples from seed 1): keeper Ion - 3 sigma is negative for a log-normal current (R5); the ln form is met
 
 ### olka_c2_wk_1
 
@@ -925,7 +952,7 @@ order, which moves with the layout, and the same seeds on other devices moved th
 private feet by up to seven steps (row R12 of the design review). The chosen K is therefore one
 estimate from 200 samples, not a bound.
 
-The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1` on 2026-12-24 01:53 UTC.
+The sweep was made by `tclsh study/feet.tcl sweep -steps {1 20} -samples 200 olka_c2_wk_1 olka_ac2_wk_1 olka_c2sk_1 olka_c2r_wk_1` on 2026-12-24 15:53 UTC.
 
 ### Chosen K
 
